@@ -1,0 +1,44 @@
+.subckt wurx_analog VDD VSS RFIN IBIAS EN BYP S4 S3 S2 S1 S0 R4 R3 R2 R1 R0 D4 D3 D2 D1 D0 HS HR HD COMP
+
+* enable
+xenb EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1
+
+* dac and bypass drivers
+xdrv_byp BYP VSS VSS VDD VDD byp_g sky130_fd_sc_hd__buf_1
+xdrv_s4 S4 VSS VSS VDD VDD s4_g sky130_fd_sc_hd__buf_1
+xdrv_s3 S3 VSS VSS VDD VDD s3_g sky130_fd_sc_hd__buf_1
+xdrv_s2 S2 VSS VSS VDD VDD s2_g sky130_fd_sc_hd__buf_1
+xdrv_s1 S1 VSS VSS VDD VDD s1_g sky130_fd_sc_hd__buf_1
+xdrv_s0 S0 VSS VSS VDD VDD s0_g sky130_fd_sc_hd__buf_1
+xdrv_r4 R4 VSS VSS VDD VDD r4_g sky130_fd_sc_hd__buf_1
+xdrv_r3 R3 VSS VSS VDD VDD r3_g sky130_fd_sc_hd__buf_1
+xdrv_r2 R2 VSS VSS VDD VDD r2_g sky130_fd_sc_hd__buf_1
+xdrv_r1 R1 VSS VSS VDD VDD r1_g sky130_fd_sc_hd__buf_1
+xdrv_r0 R0 VSS VSS VDD VDD r0_g sky130_fd_sc_hd__buf_1
+xdrv_d4 D4 VSS VSS VDD VDD d4_g sky130_fd_sc_hd__buf_1
+xdrv_d3 D3 VSS VSS VDD VDD d3_g sky130_fd_sc_hd__buf_1
+xdrv_d2 D2 VSS VSS VDD VDD d2_g sky130_fd_sc_hd__buf_1
+xdrv_d1 D1 VSS VSS VDD VDD d1_g sky130_fd_sc_hd__buf_1
+xdrv_d0 D0 VSS VSS VDD VDD d0_g sky130_fd_sc_hd__buf_1
+xdrv_hs HS VSS VSS VDD VDD hs_g sky130_fd_sc_hd__buf_1
+xdrv_hr HR VSS VSS VDD VDD hr_g sky130_fd_sc_hd__buf_1
+xdrv_hd HD VSS VSS VDD VDD hd_g sky130_fd_sc_hd__buf_1
+
+* blocks
+xiref VDD VSS EN enb idet idac wurx_iref
+xbias VDD VSS IBIAS EN enb igain icomp wurx_bias
+xcore VDD VSS RFIN sig ref idet idac byp_g s4_g s3_g s2_g s1_g s0_g r4_g r3_g r2_g r1_g r0_g d4_g d3_g d2_g d1_g d0_g hs_g hr_g hd_g wurx_core
+xgain VDD VSS sig ref igain gainp gainn wurx_gain
+* comparator high when sig is below ref
+xcomp VDD VSS gainn gainp icomp COMP wurx_comp
+
+* wire loads, estimated
+cwsig sig VSS 20f
+cwref ref VSS 20f
+cwgainp gainp VSS 10f
+cwgainn gainn VSS 10f
+cwidet idet VSS 15f
+cwidac idac VSS 30f
+cwcomp COMP VSS 5f
+
+.ends wurx_analog

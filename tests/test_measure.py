@@ -1,0 +1,255 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wurx.measure import (
+    MeasurementError,
+    average,
+    bit_errors,
+    crossing,
+    decode,
+    read_wrdata,
+    require_pattern,
+    require_span,
+    step_height,
+    time_above,
+    worst,
+)
+
+CASES = Path(__file__).parent / "cases"
+US = 1e-6
+
+# detector_step.cir: sig drops 60 mV at 10 us through a 1 us pole
+STEP = -0.060
+QUIET = (2 * US, 9 * US)
+SETTLED = (20 * US, 28 * US)
+
+# data_pattern.cir carries 10111010 from 20 us at 100 kb/s
+SENT = "10110010"
+FIRST_CENTRE = 25 * US
+BIT_PERIOD = 10 * US
+
+
+def write(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    return path
+
+
+# reading
+
+def test_read_wrdata_columns():
+    data = read_wrdata(CASES / "detector_step.txt", ["v(sig)", "V(REF)"])
+    assert set(data) == {"time", "v(sig)", "V(REF)"}
+    assert data["time"][0] == 0.0
+    assert data["time"][-1] == pytest.approx(30 * US)
+    assert data["v(sig)"][0] == pytest.approx(1.1)
+    assert data["v(sig)"][-1] == pytest.approx(1.04, abs=1e-6)
+    assert np.all(data["V(REF)"] == pytest.approx(1.1))
+
+
+def test_truncated_file_fails():
+    with pytest.raises(MeasurementError, match="fields"):
+        read_wrdata(CASES / "detector_step_truncated.txt", ["v(sig)"])
+
+
+def test_truncated_file_without_partial_row_fails_span(tmp_path):
+    lines = (CASES / "detector_step_truncated.txt").read_text().splitlines()
+    data = read_wrdata(write(tmp_path, "\n".join(lines[:-1]) + "\n"), ["v(sig)"])
+    with pytest.raises(MeasurementError, match="not inside"):
+        step_height(data["time"], data["v(sig)"], QUIET, SETTLED)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_wrdata(CASES / "detector_step_garbled.txt", ["v(sig)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_wrdata(tmp_path / "absent.txt", ["v(sig)"])
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "empty"),
+        ("\n  \n", "empty"),
+        (" time v(sig)\n 0 1\n 1 1\n", "no column v\\(ref\\)"),
+        (" time v(sig) v(ref)\n 0 1 1\n", "at least 2"),
+        (" time v(sig) v(ref)\n 0 1 1\n 1 1\n", "fields"),
+        (" time v(sig) v(ref)\n 0 1 1\n 1 1 1 1\n", "fields"),
+        (" time v(sig) v(ref)\n 0 1 1\n 2 1 1\n 1 1 1\n", "decreases"),
+        (" time v(sig) v(ref)\n 0 1 1\n 1 nan 1\n", "non-finite"),
+        (" time v(sig) v(ref)\n 0 1 1\n time v(sig) v(ref)\n", "not a number"),
+    ],
+)
+def test_bad_tables_fail(tmp_path, text, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_wrdata(write(tmp_path, text), ["v(sig)", "v(ref)"])
+
+
+def test_repeated_time_is_accepted(tmp_path):
+    data = read_wrdata(write(tmp_path, " time v(a)\n 0 0\n 1 1\n 1 2\n 2 2\n"), ["v(a)"])
+    assert list(data["time"]) == [0, 1, 1, 2]
+
+
+# detector step
+
+def test_step_height_of_detector_step():
+    data = read_wrdata(CASES / "detector_step.txt", ["v(sig)", "v(ref)"])
+    height = step_height(data["time"], data["v(sig)"], QUIET, SETTLED)
+    assert height == pytest.approx(STEP, abs=0.5e-3)
+    assert step_height(data["time"], data["v(ref)"], QUIET, SETTLED) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_height_sign_follows_window_order():
+    data = read_wrdata(CASES / "detector_step.txt", ["v(sig)"])
+    rise = step_height(data["time"], data["v(sig)"], SETTLED, QUIET)
+    assert rise == pytest.approx(-STEP, abs=0.5e-3)
+
+
+def test_step_crossing_at_half_height():
+    data = read_wrdata(CASES / "detector_step.txt", ["v(sig)"])
+    level = 1.1 + STEP / 2
+    # the pwl edge starts at 10 us and lasts 10 ns, then the pole takes ln 2 time constants
+    expected = 10.005 * US + np.log(2) * US
+    assert crossing(data["time"], data["v(sig)"], level, "falling", 0.0) == pytest.approx(expected, abs=0.1 * US)
+    with pytest.raises(MeasurementError, match="no rising"):
+        crossing(data["time"], data["v(sig)"], level, "rising", 0.0)
+
+
+# averaging
+
+def test_average_is_time_weighted():
+    time = [0.0, 0.1, 1.0]
+    value = [1.0, 1.0, 0.0]
+    assert average(time, value, 0.0, 1.0) == pytest.approx(0.55)
+
+
+def test_average_interpolates_window_ends():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [0.0, 2.0, 2.0, 0.0]
+    assert average(time, value, 0.5, 2.5) == pytest.approx(1.75)
+    assert average(time, value, 1.2, 1.8) == pytest.approx(2.0)
+
+
+def test_average_of_offset_sine():
+    time = np.linspace(0.0, 2e-6, 2001)
+    value = 0.3 + 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    assert average(time, value, 0.0, 1e-6) == pytest.approx(0.3, abs=1e-9)
+    assert average(time, value, 0.0, 0.5e-6) == pytest.approx(0.3 + 0.2 / np.pi, abs=1e-6)
+
+
+def test_require_span():
+    time = [0.0, 1.0, 2.0]
+    require_span(time, 0.0, 2.0)
+    with pytest.raises(MeasurementError):
+        require_span(time, 0.0, 2.5)
+    with pytest.raises(MeasurementError):
+        require_span(time, -0.1, 1.0)
+    with pytest.raises(MeasurementError, match="empty window"):
+        require_span(time, 1.0, 1.0)
+
+
+# crossings
+
+TRIANGLE_TIME = [0.0, 1.0, 2.0, 3.0, 4.0]
+TRIANGLE = [0.0, 1.0, 0.0, 1.0, 0.0]
+
+
+def test_rising_and_falling_crossings_differ():
+    rising = crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "rising", 0.0)
+    falling = crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "falling", 0.0)
+    assert rising == pytest.approx(0.25)
+    assert falling == pytest.approx(1.75)
+
+
+def test_crossing_after_a_time():
+    assert crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "rising", 0.5) == pytest.approx(2.25)
+    assert crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "falling", 1.8) == pytest.approx(3.75)
+    # the window starts mid-segment below the level, so 2.1 still sees the rise at 2.25
+    assert crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "rising", 2.1) == pytest.approx(2.25)
+
+
+def test_crossing_missing_fails():
+    with pytest.raises(MeasurementError, match="no falling"):
+        crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "falling", 3.9)
+    with pytest.raises(MeasurementError, match="no rising"):
+        crossing(TRIANGLE_TIME, TRIANGLE, 1.5, "rising", 0.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "rising", 5.0)
+    with pytest.raises(ValueError):
+        crossing(TRIANGLE_TIME, TRIANGLE, 0.25, "up", 0.0)
+
+
+# time above a threshold
+
+def test_time_above():
+    assert time_above(TRIANGLE_TIME, TRIANGLE, 0.5, 0.0, 4.0) == pytest.approx(2.0)
+    assert time_above(TRIANGLE_TIME, TRIANGLE, 0.75, 0.0, 4.0) == pytest.approx(1.0)
+    assert time_above(TRIANGLE_TIME, TRIANGLE, 0.5, 0.0, 1.0) == pytest.approx(0.5)
+    assert time_above(TRIANGLE_TIME, TRIANGLE, 0.5, 1.2, 2.8) == pytest.approx(0.6)
+    assert time_above(TRIANGLE_TIME, TRIANGLE, 2.0, 0.0, 4.0) == 0.0
+    with pytest.raises(MeasurementError):
+        time_above(TRIANGLE_TIME, TRIANGLE, 0.5, 0.0, 5.0)
+
+
+# decoding
+
+def test_decoded_pattern_with_one_flipped_bit_fails():
+    data = read_wrdata(CASES / "data_pattern.txt", ["v(data)"])
+    decoded = decode(data["time"], data["v(data)"], 0.9, FIRST_CENTRE, BIT_PERIOD, 8)
+    assert "".join(map(str, decoded)) == "10111010"
+    assert bit_errors(SENT, decoded) == 1
+    with pytest.raises(MeasurementError, match="1 bit errors, at bits \\[4\\]"):
+        require_pattern(SENT, decoded)
+
+
+def test_decoded_pattern_that_matches_passes():
+    data = read_wrdata(CASES / "data_pattern.txt", ["v(data)"])
+    decoded = decode(data["time"], data["v(data)"], 0.9, FIRST_CENTRE, BIT_PERIOD, 8)
+    require_pattern("10111010", decoded)
+    assert bit_errors("10111010", decoded) == 0
+
+
+def test_decode_outside_data_fails():
+    data = read_wrdata(CASES / "data_pattern.txt", ["v(data)"])
+    with pytest.raises(MeasurementError, match="outside"):
+        decode(data["time"], data["v(data)"], 0.9, FIRST_CENTRE, BIT_PERIOD, 10)
+    with pytest.raises(MeasurementError, match="outside"):
+        decode(data["time"], data["v(data)"], 0.9, -5 * US, BIT_PERIOD, 8)
+
+
+def test_bit_errors():
+    assert bit_errors([1, 0, 1, 1], [1, 0, 1, 1]) == 0
+    assert bit_errors([1, 0, 1, 1], [0, 1, 1, 1]) == 2
+    with pytest.raises(MeasurementError, match="3 bits expected, 4 decoded"):
+        bit_errors("101", "1010")
+    with pytest.raises(MeasurementError, match="not a bit pattern"):
+        bit_errors([1, 2], [1, 0])
+
+
+# worst case
+
+@pytest.mark.parametrize(
+    "values, expected",
+    [
+        ([2.0, -5.0], -5.0),
+        ([-5.0, 2.0], -5.0),
+        ([5.0, -2.0], 5.0),
+        ([-2.0, 5.0], 5.0),
+        ([0.1, -0.3, 0.2], -0.3),
+        ([-0.3, 0.1, 0.2], -0.3),
+    ],
+)
+def test_worst_keeps_sign(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(MeasurementError):
+        worst([])
+    with pytest.raises(MeasurementError):
+        worst([1.0, float("nan")])

@@ -1,0 +1,88 @@
+# wurx
+
+wurx is an 868 MHz on-off-keying wake-up receiver macro for a SKY130 low-power
+microcontroller, designed at transistor level. It listens at a few microamps
+while the CPU sleeps, trims its own detection threshold through the whole
+signal chain on every enable, and puts the demodulated bits on one wake line
+(DATA).
+
+Two identical weak-inversion NMOS envelope detectors form the front end. The
+first sees the RF through an off-chip L network, and the second is a replica
+whose filtered output is the comparator's reference. A sign-magnitude 6-bit
+current DAC nulls their mismatch in a successive-approximation search, then
+adds N LSBs as the threshold. A resistor-loaded gain stage with no feedback and
+a continuous-time comparator follow. The logic clock stops after calibration.
+
+```
+ RF 50 ohm ─ L network ─ RFIN ─┬─ M_RF ── R_L ─ VDD ── SIG ─┐
+  (off chip, Q 30)              │                            ├─ wurx_gain ─ wurx_comp ─┬─ and2 ─ DATA
+               replica M_REP ── R_L ── R_F/C_F ──────── REF ─┘                         │
+               trim DAC: sign + 5-bit magnitude + half unit, on SIG or replica drain    │
+ IBIAS ─ wurx_bias ─ gain, comparator        wurx_iref ─ DAC unit (V/R), detectors (PTAT/R)
+ EN, CLK, THR[2:0] ─ kit buffers ─ wurx_ctrl (SystemVerilog) ─ TRIM[5:0], CAL_DONE ─┘
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 to 70 C |
+| RFIN | in | RF from the off-chip L network; DC-coupled to ground by the shunt coil, biased on chip behind 1 pF |
+| IBIAS | in | 100 nA drawn by the bench; its current comes from VDD and is counted in the supply current |
+| CLK | in | 1 MHz calibration clock; gated at the pin once CAL_DONE is high |
+| EN | in | high runs the macro; each rising edge restarts calibration; low turns the bias off and resets the logic |
+| THR[2:0] | in | threshold N in LSBs, read at the end of calibration (0 gives 1) |
+| DATA | out | demodulated bits, held low until CAL_DONE |
+| CAL_DONE | out | high once the trim code and threshold are applied |
+| TRIM[5:0] | out | final code: TRIM[5] selects the REF side, TRIM[4:0] is the magnitude |
+
+## Results
+
+Every figure below comes from the schematic (kit devices and cells, estimated
+wire loads), from the run named beside it. The model, the drawn core and the
+logic flow are not built yet, so no figure comes from a model or an extracted
+layout.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| decode_typical, bit errors at -45 dBm | 0 | RESULT_DECODE | `signoff sim signoff/wurx.toml wake --corner tt` |
+| cal_time | 150 us | RESULT_CAL | same run |
+| idd_rx, receive current | 4.0 uA (stretch 2.5) | RESULT_IDD | same run |
+| trim_range_pos, trim_range_neg | 170 mV | 174.0, 174.0 mV | `signoff sim signoff/wurx.toml range --corner tt` |
+| iref_startup | 20 us | 12.8 us | `signoff sim signoff/wurx.toml startup --corner tt` |
+| comparator_noise (estimate from .noise) | reported | 105 uV rms | `signoff sim signoff/wurx.toml noise --corner tt` |
+| threshold_error | 4 mV | RESULT_TRIM | `signoff sim signoff/wurx.toml trim --corner tt --samples 0` |
+
+The corners, the mismatch samples and the rows not met or not built are
+printed by `signoff run`; `signoff/pending` lists what is open and why.
+
+## Use
+
+The sign-off tool `signoff` is required, with ngspice 45 (its d_cosim and
+Icarus bridge), Icarus Verilog, Yosys with read_slang, Python 3 with numpy,
+scipy and pytest, and the SKY130 kit under `$PDK_ROOT`. Only a last line of
+SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+| task | command |
+|---|---|
+| run the main bench (wake, typical corner) | `make wake` |
+| run the tests | `make test` |
+| run the sign-off | `make signoff` |
+
+`make test` runs the logic's self-checking Icarus benches and the pytest
+suite of the measurement code. CI (`.ci/run`) builds the logic, runs
+`make test`, then `signoff run signoff/wurx.toml` whole.
+
+## Layout of the tree
+
+| folder | content |
+|---|---|
+| spice | one subcircuit a file; `wurx_analog` and `wurx_top` are parents |
+| rtl | search logic, the d_cosim wrapper and its Icarus benches |
+| benches | ngspice decks of the sign-off benches |
+| scripts | bench post-processing, the trim command bench, synthesis for leakage |
+| wurx | measurement library |
+| tests | pytest suite, own cases in `tests/cases`, planted faults in `tests/faults` |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| doc | design review and design notes |
