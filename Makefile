@@ -6,7 +6,7 @@ CONFIG = signoff/wurx.toml
 rtl_sources = rtl/wurx_ctrl.sv
 cosim = build/rtl/wurx_ctrl.vvp
 
-.PHONY: all rtl test test-rtl test-python signoff wake clean
+.PHONY: all rtl test test-rtl test-python signoff wake wake50 clean
 
 all: rtl
 
@@ -34,8 +34,15 @@ test-python:
 signoff: rtl
 	signoff run $(CONFIG)
 
-wake: rtl
-	signoff sim $(CONFIG) wake --corner tt
+# whole-circuit run at the typical corner, outside sign-off: it takes over an hour
+wake wake50: rtl
+	rm -rf build/$@ && mkdir -p build/$@
+	sed 's#$$ROOT#$(CURDIR)#g' spice/wurx_top.spice > build/$@/wurx_top.spice
+	sed -e 's#\.\./spice/wurx_top\.spice#wurx_top.spice#' -e 's#\.\./spice/#$(CURDIR)/spice/#' \
+	    -e 's#^\.include wake\.inc#.param vdd=1.8\n.temp 27\n.option reltol=1e-4\n.include $(CURDIR)/benches/wake.inc#' \
+	    benches/$@.sp > build/$@/$@.sp
+	cd build/$@ && ngspice -b $@.sp > $@.log 2>&1
+	cd build/$@ && SIGNOFF_DIR=. SIGNOFF_VDD=1.8 $(PYTHON) ../../scripts/wake_post.py | tee figures.txt
 
 clean:
 	rm -rf build

@@ -9,8 +9,9 @@ iibias ibias 0 100n
 ribias ibias 0 100meg
 
 * ook source, open-circuit amplitude from available power
-* rf only inside the one bits: 10010010 from 250 us, 10 us a bit
-venv envelope 0 pwl(0 0 250u 0 250.02u 1 260u 1 260.02u 0 280u 0 280.02u 1 290u 1 290.02u 0 310u 0 310.02u 1 320u 1 320.02u 0)
+* rf only inside the one bits: 01000010 from 250 us, 10 us a bit
+* two ones only, because every carrier microsecond costs minutes of simulation
+venv envelope 0 pwl(0 0 260u 0 260.02u 1 270u 1 270.02u 0 310u 0 310.02u 1 320u 1 320.02u 0)
 brf rfsource 0 v = {rf_amplitude}*v(envelope)*sin(6.283185307*868e6*time)
 rsource rfsource rfn1 50
 * off-chip network, coil q of 30

@@ -29,6 +29,12 @@ Detector and input network
        about 50 us to charge.
      - 1 pF coupling and 1 pF replica gate capacitors, 2 Mohm gate resistors,
        and the gate resistors shorted during WAIT.
+   * - Trim range at ss_cold was 170.4 mV against 170 (range bench, first
+       cut).
+     - The unit sinks carried 5 % less than IDAC/8 at the detector drain
+       voltage, so the LSB was 5.6 mV.
+     - DAC reference diode units drawn 0.5 um longer than the sinks. The
+       range rose to 180 mV at ss_cold.
    * - Carrier accuracy costs time: at 22 points a cycle the amplitude was
        10 % low.
      - Trapezoidal integration of the 868 MHz tank with automatic steps.

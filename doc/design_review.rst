@@ -101,7 +101,7 @@ below with its fix and the run that covers it. Runs named here are benches of
    * - R17
      - The wake deck is millions of carrier points.
      - CI time
-     - Carrier only inside one bits, three ones in the pattern, linearised
+     - Carrier only inside one bits, two ones in the pattern, linearised
        output, faults aimed at the range bench.
      - CI log
    * - S1

@@ -41,8 +41,8 @@ def leakage_ua(netlist_text, liberty_text, volts=LIBERTY_VOLTS):
     return total_nw / volts * 1e-3
 
 
-def main(netlist="build/rtl/wurx_ctrl_synth.v"):
-    path = Path(netlist)
+def main(netlist=None):
+    path = Path(netlist) if netlist else Path(__file__).resolve().parent.parent / "build/rtl/wurx_ctrl_synth.v"
     if not path.is_file():
         raise LeakageError(f"{netlist} is missing: run make rtl")
     liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), LIBERTY)
