@@ -106,6 +106,14 @@ Benches
    * - The noise deck lost its fine-sweep limits.
      - Vectors made in one dc plot are not visible in the next.
      - Limits kept as shell variables.
+   * - The first wake run at tt (three ones) had not finished after 90
+       minutes.
+     - Each microsecond of carrier takes about 40,000 time points at 4.5 ms
+       in the whole circuit. With the logic's d_cosim and bridges in the
+       netlist the point count doubles (22,000 without them), and a wider
+       truncation tolerance did not change it.
+     - Two ones in the pattern, and the wake bench run outside the
+       configuration (``make wake``) until it fits CI; its rows stay open.
    * - Calibration took minutes of simulation per microsecond of clock.
      - A transient step of 10 ns also caps the largest time step.
      - Step 100 ns, largest step 200 ns.

@@ -102,8 +102,9 @@ below with its fix and the run that covers it. Runs named here are benches of
      - The wake deck is millions of carrier points.
      - CI time
      - Carrier only inside one bits, two ones in the pattern, linearised
-       output, faults aimed at the range bench.
-     - CI log
+       output, faults aimed at the range bench. The whole circuit still takes
+       over an hour a corner, so the wake bench runs outside CI for now.
+     - CI log; ``make wake`` (open)
    * - S1
      - A detector current fixed by IBIAS gives an offset that falls as 1/T
        while the trim is flat, so the threshold drifts after calibration.
