@@ -35,6 +35,13 @@ Detector and input network
        voltage, so the LSB was 5.6 mV.
      - DAC reference diode units drawn 0.5 um longer than the sinks. The
        range rose to 180 mV at ss_cold.
+   * - Threshold error of 3.997 mV in mismatch sample 8 at tt (sign-off run),
+       with errors of +3.5 to +4.0 mV at N = 1, 4 and 7 and the search ending
+       at code 0.
+     - A residual of 0.66 LSB points at the rounding step. The half unit is
+       two stacked units, which carry only roughly half a unit and have their
+       own mismatch.
+     - Open. To be checked against the half-unit current of that sample.
    * - Carrier accuracy costs time: at 22 points a cycle the amplitude was
        10 % low.
      - Trapezoidal integration of the 868 MHz tank with automatic steps.

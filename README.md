@@ -48,11 +48,12 @@ layout.
 | decode_typical, bit errors at -45 dBm | 0 | not yet measured | `make wake` (outside CI) |
 | cal_time | 150 us | 139 us in each of three calibrations | `signoff sim signoff/wurx.toml trim --corner tt --samples 0` |
 | idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.46 uA, calibration-only run of the wake circuit | standalone ngspice run of the wake deck to 250 us, tt |
-| trim_range_pos, trim_range_neg | 170 mV | 180.0, 179.9 mV at ss_cold | `signoff sim signoff/wurx.toml range --corner ss_cold` |
-| iref_startup | 20 us | 12.8 us | `signoff sim signoff/wurx.toml startup --corner tt` |
-| comparator_noise (estimate from .noise) | reported | 105 uV rms | `signoff sim signoff/wurx.toml noise --corner tt` |
-| threshold_error | 4 mV | 0.30 mV nominal; 0.44 to 2.38 mV in mismatch samples 1 to 5 | `signoff sim signoff/wurx.toml trim --corner tt` (samples 6 to 8 not finished) |
-| untrimmed_offset (reported) | | -42.8 to +27.6 mV in samples 1 to 5 | same run |
+| trim_range_pos, trim_range_neg | 170 mV | 180.0, 179.9 mV (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
+| iref_startup | 20 us | 13.9 us (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
+| comparator_noise (estimate from .noise) | reported | 95 to 122 uV rms | `signoff run signoff/wurx.toml`, all corners |
+| threshold_error | 4 mV | 0.44 to 3.997 mV over 8 mismatch samples (worst: sample 8) | `signoff run signoff/wurx.toml`, tt with mismatch |
+| untrimmed_offset (reported) | | -42.8 to +27.6 mV over 8 samples | same run |
+| logic_reset | 0 | 0 unknown outputs | same run |
 
 The corners, the mismatch samples and the rows not met or not built are
 printed by `signoff run`; `signoff/pending` lists what is open and why.
@@ -63,7 +64,11 @@ d_cosim every microsecond of 868 MHz carrier costs about 3 minutes of
 simulation (40,000 time points at 4.5 ms each), so one corner takes over an
 hour. It runs as `make wake`, and its rows stay open until it fits CI.
 
-Bench times seen while designing, one ngspice run a core: range 1 to 2 min,
+The worst threshold error is met by 3 uV. A rounding residual of half an
+LSB (about 3 mV) is expected, and this sample adds about 1 mV, probably from the
+stacked half unit (see the design notes). It is the row with the least margin.
+
+A whole `signoff run` took 16 minutes on 8 cores (CI log). Bench times seen while designing, one ngspice run a core: range 1 to 2 min,
 startup under 1 min, noise under 1 min, trim 9 to 14 min a sample (8 samples
 at each of three corners), logic_reset seconds.
 
