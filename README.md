@@ -45,9 +45,10 @@ layout.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| decode_typical, bit errors at -45 dBm | 0 | not yet measured | `make wake` (outside CI) |
-| cal_time | 150 us | 139 us in each of three calibrations | `signoff sim signoff/wurx.toml trim --corner tt --samples 0` |
-| idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.46 uA, calibration-only run of the wake circuit | standalone ngspice run of the wake deck to 250 us, tt |
+| decode_typical, bit errors at -45 dBm | 0 | 0 (pattern 01000010, SIG step 67.6 mV) | `make wake`, tt, outside sign-off |
+| cal_time | 150 us | 139 us | same run |
+| idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.47 uA (logic leakage 0.5 nA of it) | same run |
+| DATA high before CAL_DONE, quiet drift after it | | 0 us, 0.03 mV | same run |
 | trim_range_pos, trim_range_neg | 170 mV | 180.0, 179.9 mV (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
 | iref_startup | 20 us | 13.9 us (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
 | comparator_noise (estimate from .noise) | reported | 95 to 122 uV rms | `signoff run signoff/wurx.toml`, all corners |
