@@ -34,15 +34,9 @@ test-python:
 signoff: rtl
 	signoff run $(CONFIG)
 
-# whole-circuit run at the typical corner, outside sign-off: it takes over an hour
+# whole-circuit run at the typical corner, about half an hour on a free core
 wake wake50: rtl
-	rm -rf build/$@ && mkdir -p build/$@
-	sed 's#$$ROOT#$(CURDIR)#g' spice/wurx_top.spice > build/$@/wurx_top.spice
-	sed -e 's#\.\./spice/wurx_top\.spice#wurx_top.spice#' -e 's#\.\./spice/#$(CURDIR)/spice/#' \
-	    -e 's#^\.include wake\.inc#.param vdd=1.8\n.temp 27\n.option reltol=1e-4\n.include $(CURDIR)/benches/wake.inc#' \
-	    benches/$@.sp > build/$@/$@.sp
-	cd build/$@ && ngspice -b $@.sp > $@.log 2>&1
-	cd build/$@ && SIGNOFF_DIR=. SIGNOFF_VDD=1.8 $(PYTHON) ../../scripts/wake_post.py | tee figures.txt
+	signoff sim $(CONFIG) $@ --corner tt --out build/$@
 
 clean:
 	rm -rf build

@@ -115,12 +115,20 @@ Benches
      - Limits kept as shell variables.
    * - The first wake run at tt (three ones) had not finished after 90
        minutes.
-     - Each microsecond of carrier takes about 40,000 time points at 4.5 ms
-       in the whole circuit. With the logic's d_cosim and bridges in the
-       netlist the point count doubles (22,000 without them), and a wider
-       truncation tolerance did not change it.
-     - Two ones in the pattern, and the wake bench run outside the
-       configuration (``make wake``) until it fits CI; its rows stay open.
+     - Each microsecond of carrier takes about 33,500 accepted time points
+       in the whole circuit, twice as many as with the logic's outputs held
+       by static sources.
+     - Two ones in the pattern. The wake and wake50 benches run in the
+       configuration, with 90 minutes a run.
+   * - Any XSPICE instance, even one adc_bridge on the comparator, doubled
+       the time points of the carrier, and a wider ``trtol`` had no effect.
+     - ngspice sets ``trtol`` to 1 whenever the netlist has an A device,
+       whatever the options say (``set xtrtol`` overrides it).
+     - Kept at 1. The tt wake deck with the carrier from 150 us, 3 us of
+       carrier: trtol 1 gave a SIG drop of 58.5 mV over 100,700 points,
+       trtol 3 gave 52.5 mV over 67,700 and trtol 7 gave 47.0 mV over
+       49,500. The looser settings are faster only because they lose up to
+       20 % of the detected step.
    * - Calibration took minutes of simulation per microsecond of clock.
      - A transient step of 10 ns also caps the largest time step.
      - Step 100 ns, largest step 200 ns.

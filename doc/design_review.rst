@@ -102,9 +102,9 @@ below with its fix and the run that covers it. Runs named here are benches of
      - The wake deck is millions of carrier points.
      - CI time
      - Carrier only inside one bits, two ones in the pattern, linearised
-       output, faults aimed at the range bench. The whole circuit still takes
-       over an hour a corner, so the wake bench runs outside CI for now.
-     - CI log; ``make wake`` (open)
+       output, faults aimed at the range bench. A wake run takes about
+       34 minutes a corner, so the four wake runs set the length of CI.
+     - CI log prints each configuration's time
    * - S1
      - A detector current fixed by IBIAS gives an offset that falls as 1/T
        while the trim is flat, so the threshold drifts after calibration.
@@ -123,3 +123,11 @@ below with its fix and the run that covers it. Runs named here are benches of
      - breaks a mode
      - Supply-level detector, not built.
      - open
+   * - C1
+     - The wake bench was left out of CI, so decode_typical, decode,
+       cal_time and idd_rx were unjudged.
+     - decode rows unjudged
+     - wake in the configuration at every corner and wake50 at tt, reltol
+       1e-4 and 90 minutes a run. The doubled point count is ngspice's trtol
+       of 1 for any A device, kept for accuracy.
+     - wake at every corner, wake50 at tt

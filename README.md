@@ -41,37 +41,45 @@ a continuous-time comparator follow. The logic clock stops after calibration.
 Every figure below comes from the schematic (kit devices and cells, estimated
 wire loads), from the run named beside it. The model, the drawn core and the
 logic flow are not built yet, so no figure comes from a model or an extracted
-layout.
+layout. Runs named `signoff sim` are single benches of `signoff/wurx.toml`
+at the corner given; the whole `signoff run` repeats them in CI.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| decode_typical, bit errors at -45 dBm | 0 | 0 (pattern 01000010, SIG step 67.6 mV) | `make wake`, tt, outside sign-off |
-| cal_time | 150 us | 139 us | same run |
-| idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.47 uA (logic leakage 0.5 nA of it) | same run |
-| DATA high before CAL_DONE, quiet drift after it | | 0 us, 0.03 mV | same run |
+| decode_typical, bit errors at -45 dBm | 0 | 0 (pattern 01000010, SIG step 67.6 mV) | `signoff sim signoff/wurx.toml wake --corner tt` |
+| decode, every corner | 0 | 0 at ss_cold and ff_hot (SIG steps 69.2 and 62.0 mV) | `signoff sim ... wake --corner ss_cold`, `--corner ff_hot` |
+| cal_time | 150 us | 139 us at every corner | same runs |
+| idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.47 uA at tt (logic leakage 0.5 nA of it) | wake, tt |
+| DATA high before CAL_DONE, quiet drift after it | | 0 us, 0.03 mV at tt | wake, tt |
+| decode_50dbm (stretch) | 0 | 2 bit errors (SIG step 26.7 mV against N = 4) | `signoff sim signoff/wurx.toml wake50 --corner tt` |
 | trim_range_pos, trim_range_neg | 170 mV | 180.0, 179.9 mV (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
 | iref_startup | 20 us | 13.9 us (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
 | comparator_noise (estimate from .noise) | reported | 95 to 122 uV rms | `signoff run signoff/wurx.toml`, all corners |
-| threshold_error | 4 mV | 0.44 to 3.997 mV over 8 mismatch samples (worst: sample 8) | `signoff run signoff/wurx.toml`, tt with mismatch |
-| untrimmed_offset (reported) | | -42.8 to +27.6 mV over 8 samples | same run |
-| logic_reset | 0 | 0 unknown outputs | same run |
+| threshold_error, tt | 4 mV | 0.44 to 3.997 mV over 8 mismatch samples (worst: sample 8) | `signoff run signoff/wurx.toml` |
+| threshold_error, ss_cold | 4 mV | 0.51 to 3.85 mV over 8 samples | `signoff sim signoff/wurx.toml trim --corner ss_cold --samples 8` |
+| threshold_error, ff_hot | 4 mV | 0.48 to 2.62 mV over 8 samples | `signoff sim signoff/wurx.toml trim --corner ff_hot --samples 8` |
+| untrimmed_offset (reported) | | -42.8 to +27.6 mV over 8 samples | `signoff run signoff/wurx.toml`, tt |
+| logic_reset | 0 | 0 unknown outputs | `signoff run signoff/wurx.toml` |
 
 The corners, the mismatch samples and the rows not met or not built are
 printed by `signoff run`; `signoff/pending` lists what is open and why.
 
-The whole-circuit wake bench (calibration, then the pattern 01000010 at
--45 dBm) is not in the sign-off configuration yet. With the search logic in
-d_cosim every microsecond of 868 MHz carrier costs about 3 minutes of
-simulation (40,000 time points at 4.5 ms each), so one corner takes over an
-hour. It runs as `make wake`, and its rows stay open until it fits CI.
+The wake bench (calibration, then the pattern 01000010 at -45 dBm with
+THR = 4) runs at every corner, and wake50 at tt. Each takes about 34 minutes,
+with four wake runs and up to four other benches sharing the 8 cores. The
+search logic runs in d_cosim, so ngspice tightens its truncation tolerance
+(trtol 1 in place of 7) and the carrier costs about 33,500 time points a
+microsecond. The looser tolerance would halve that but loses up to 20 % of the
+detected step (see the design notes), so it is kept.
 
-The worst threshold error is met by 3 uV. A rounding residual of half an
-LSB (about 3 mV) is expected, and this sample adds about 1 mV, probably from the
-stacked half unit (see the design notes). It is the row with the least margin.
+The worst threshold error is met by 3 uV (tt, sample 8). A rounding residual
+of half an LSB (about 3 mV) is expected, and this sample adds about 1 mV,
+probably from the stacked half unit (see the design notes). It is the row
+with the least margin.
 
-A whole `signoff run` took 16 minutes on 8 cores (CI log). Bench times seen while designing, one ngspice run a core: range 1 to 2 min,
-startup under 1 min, noise under 1 min, trim 9 to 14 min a sample (8 samples
-at each of three corners), logic_reset seconds.
+Bench times seen while designing, one ngspice run a core: wake and wake50
+about 34 min, trim 5 to 6 min a sample (8 samples at each of three corners),
+range 1 to 2 min, startup and noise under 1 min, logic_reset seconds.
 
 ## Use
 
@@ -83,13 +91,13 @@ everything that failed is on the pending list.
 
 | task | command |
 |---|---|
-| run the main bench (wake, typical corner, over an hour) | `make wake` |
+| run the main bench (wake, typical corner, about half an hour) | `make wake` |
 | run the tests | `make test` |
 | run the sign-off | `make signoff` |
 
 `make test` runs the logic's self-checking Icarus benches and the pytest
 suite of the measurement code. CI (`.ci/run`) builds the logic, runs
-`make test`, then `signoff run signoff/wurx.toml` whole.
+`make test`, then `signoff run` whole on each configuration in `signoff/`.
 
 ## Layout of the tree
 
