@@ -41,36 +41,37 @@ a continuous-time comparator follow. The logic clock stops after calibration.
 Every figure below comes from the schematic (kit devices and cells, estimated
 wire loads), from the run named beside it. The model, the drawn core and the
 logic flow are not built yet, so no figure comes from a model or an extracted
-layout. Runs named `signoff sim` are single benches of `signoff/wurx.toml`
-at the corner given; the whole `signoff run` repeats them in CI.
+layout. The figures are those of one whole `signoff run signoff/wurx.toml`
+on a clean clone through `.ci/run` (44 minutes on 8 cores), where single
+bench runs (`signoff sim`) gave the same values.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| decode_typical, bit errors at -45 dBm | 0 | 0 (pattern 01000010, SIG step 67.6 mV) | `signoff sim signoff/wurx.toml wake --corner tt` |
-| decode, every corner | 0 | 0 at ss_cold and ff_hot (SIG steps 69.2 and 62.0 mV) | `signoff sim ... wake --corner ss_cold`, `--corner ff_hot` |
+| decode_typical, bit errors at -45 dBm | 0 | 0 (pattern 01000010, SIG step 67.6 mV) | `signoff run`, wake at tt |
+| decode, every corner | 0 | 0 at every corner (SIG steps 69.2 mV at ss_cold, 62.0 mV at ff_hot) | `signoff run`, wake at every corner |
 | cal_time | 150 us | 139 us at every corner | same runs |
 | idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.47 uA at tt (logic leakage 0.5 nA of it) | wake, tt |
 | DATA high before CAL_DONE, quiet drift after it | | 0 us, 0.03 mV at tt | wake, tt |
-| decode_50dbm (stretch) | 0 | 2 bit errors (SIG step 26.7 mV against N = 4) | `signoff sim signoff/wurx.toml wake50 --corner tt` |
-| trim_range_pos, trim_range_neg | 170 mV | 180.0, 179.9 mV (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
-| iref_startup | 20 us | 13.9 us (worst, ss_cold) | `signoff run signoff/wurx.toml`, all corners |
-| comparator_noise (estimate from .noise) | reported | 95 to 122 uV rms | `signoff run signoff/wurx.toml`, all corners |
-| threshold_error, tt | 4 mV | 0.44 to 3.997 mV over 8 mismatch samples (worst: sample 8) | `signoff run signoff/wurx.toml` |
-| threshold_error, ss_cold | 4 mV | 0.51 to 3.85 mV over 8 samples | `signoff sim signoff/wurx.toml trim --corner ss_cold --samples 8` |
-| threshold_error, ff_hot | 4 mV | 0.48 to 2.62 mV over 8 samples | `signoff sim signoff/wurx.toml trim --corner ff_hot --samples 8` |
-| untrimmed_offset (reported) | | -42.8 to +27.6 mV over 8 samples | `signoff run signoff/wurx.toml`, tt |
-| logic_reset | 0 | 0 unknown outputs | `signoff run signoff/wurx.toml` |
+| decode_50dbm (stretch) | 0 | 2 bit errors (SIG step 26.7 mV against N = 4) | `signoff run`, wake50 at tt |
+| trim_range_pos, trim_range_neg | 170 mV | 180.0, 179.9 mV (worst, ss_cold) | `signoff run`, range at every corner |
+| iref_startup | 20 us | 13.9 us (worst, ss_cold) | `signoff run`, startup at every corner |
+| comparator_noise (estimate from .noise) | reported | 95 to 122 uV rms | `signoff run`, noise at every corner |
+| threshold_error, tt | 4 mV | 0.44 to 3.997 mV over 8 mismatch samples (worst: sample 8) | `signoff run`, trim |
+| threshold_error, ss_cold | 4 mV | 0.51 to 3.85 mV over 8 samples | same run |
+| threshold_error, ff_hot | 4 mV | 0.48 to 2.62 mV over 8 samples | same run |
+| untrimmed_offset (reported) | | -42.8 to +27.6 mV over 8 samples | `signoff run`, trim at tt |
+| logic_reset | 0 | 0 unknown outputs | `signoff run` |
 
 The corners, the mismatch samples and the rows not met or not built are
 printed by `signoff run`; `signoff/pending` lists what is open and why.
 
-The wake bench (calibration, then the pattern 01000010 at -45 dBm with
-THR = 4) runs at every corner, and wake50 at tt. Each takes about 34 minutes,
-with four wake runs and up to four other benches sharing the 8 cores. The
-search logic runs in d_cosim, so ngspice tightens its truncation tolerance
-(trtol 1 in place of 7) and the carrier costs about 33,500 time points a
-microsecond. The looser tolerance would halve that but loses up to 20 % of the
-detected step (see the design notes), so it is kept.
+The wake bench (calibration, then the pattern 01000010 at -45 dBm with THR =
+4) runs at every corner, and wake50 at tt. Each took about 34 minutes in
+single runs with four wake runs sharing the 8 cores, and the four set the
+length of the sign-off. The search logic runs in d_cosim, so ngspice tightens
+its truncation tolerance (trtol 1 in place of 7) and the carrier costs about
+33,500 time points a microsecond. The looser tolerance would halve that but
+loses up to 20 % of the detected step (see the design notes), so it is kept.
 
 The worst threshold error is met by 3 uV (tt, sample 8). A rounding residual
 of half an LSB (about 3 mV) is expected, and this sample adds about 1 mV,
