@@ -66,10 +66,11 @@ The corners, the mismatch samples and the rows not met or not built are
 printed by `signoff run`; `signoff/pending` lists what is open and why.
 
 The wake bench (calibration, then the pattern 01000010 at -45 dBm with THR =
-4) runs at every corner, and wake50 at tt. Each took about 34 minutes in
-single runs with four wake runs sharing the 8 cores, and the four set the
-length of the sign-off. The search logic runs in d_cosim, so ngspice tightens
-its truncation tolerance (trtol 1 in place of 7) and the carrier costs about
+4) runs at every corner, and wake50 at tt. Each took 33 to 34 minutes as a
+single-bench run (`signoff sim`) with up to seven other ngspice runs on the 8
+cores, and in the clean-clone sign-off the ss_cold wake run was the last bench
+to finish. The search logic runs in d_cosim, so ngspice tightens its
+truncation tolerance (trtol 1 in place of 7) and the carrier costs about
 33,500 time points a microsecond. The looser tolerance would halve that but
 loses up to 20 % of the detected step (see the design notes), so it is kept.
 
