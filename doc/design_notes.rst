@@ -47,6 +47,12 @@ Detector and input network
      - Trapezoidal integration of the 868 MHz tank with automatic steps.
      - Accepted as a conservative error (the step is under-estimated). The
        wake deck leaves the step to the truncation-error control.
+   * - The -50 dBm pattern (wake50, tt, sign-off run) decoded with 2 bit
+       errors.
+     - The SIG step of 26.7 mV is close to the bench's threshold of N = 4,
+       about 24 mV.
+     - Open. The stretch row is printed as missed and listed in the pending
+       list; sensitivity against N goes in the datasheet.
 
 Blocks
 ------
