@@ -1,12 +1,14 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG = signoff/wurx.toml
 
 rtl_sources = rtl/wurx_ctrl.sv
 cosim = build/rtl/wurx_ctrl.vvp
+python_packages = build/python-packages.stamp
 
-.PHONY: all rtl test test-rtl test-python signoff wake wake50 clean
+.PHONY: all rtl python test test-rtl test-python signoff wake wake50 crossings temperature-hold clean
 
 all: rtl
 
@@ -20,6 +22,14 @@ build/rtl/%.vvp: rtl/tb/%.sv $(rtl_sources)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
+# the machine image has no pytest, so the targets that run python install its packages
+python: $(python_packages)
+
+$(python_packages): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
 test: test-rtl test-python
 
 test-rtl: build/rtl/wurx_ctrl_tb.vvp build/rtl/wurx_ctrl_reset_tb.vvp
@@ -28,18 +38,58 @@ test-rtl: build/rtl/wurx_ctrl_tb.vvp build/rtl/wurx_ctrl_reset_tb.vvp
 	$(VVP) -n build/rtl/wurx_ctrl_reset_tb.vvp | tee build/rtl/wurx_ctrl_reset_tb.log
 	grep -qx 'unknown_outputs = 0' build/rtl/wurx_ctrl_reset_tb.log
 
-test-python:
+test-python: $(python_packages)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout $(python_packages)
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 # whole-circuit run at the typical corner, about half an hour on a free core
-wake wake50: rtl
+wake wake50: rtl layout $(python_packages)
 	signoff sim $(CONFIG) $@ --corner tt --out build/$@
+
+.PHONY: layout
+layout: build/layout/wurx_core.gds
+
+# magic exits with 0 after a script error, so the file's presence is the test
+build/layout/wurx_core.gds: layout/wurx_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/wurx_core.tcl < /dev/null > build/layout/wurx_core.log 2>&1
+	test -s $@
+
+# each block's shortest bench at the crossings, outside ci; results go to doc/design_notes.rst
+# a missed row does not stop the others, since every crossing is recorded
+crossing_benches = range startup noise noise_chain
+crossing_runs = ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ff_passives_high ss_passives_low
+crossing_ss_cold_1v98 = --corner ss_cold --at vdd=1.98
+crossing_ss_hot = --corner ss_cold --at temp=70
+crossing_ff_hot_1v62 = --corner ff_hot --at vdd=1.62
+crossing_ff_cold = --corner ff_hot --at temp=0
+crossing_ff_passives_high = --corner ff_passives_high
+crossing_ss_passives_low = --corner ss_passives_low
+
+crossings: $(addprefix build/crossings/,$(addsuffix /spec/table.md,$(crossing_runs)))
+	for run in $(crossing_runs); do echo "== $$run"; cat build/crossings/$$run/spec/table.md; done | tee build/crossings/summary.txt
+
+build/crossings/%/spec/table.md: rtl layout $(python_packages)
+	-signoff sim sweeps/wurx.toml $(crossing_benches) $(crossing_$*) -j 2 --out build/crossings/$* > build/crossings.$*.log 2>&1
+	test -s $@
+
+# trim code held over 20 C each way, 8 mismatch samples at tt, outside ci
+temperature-hold: rtl $(python_packages)
+	signoff sim sweeps/wurx.toml temperature_hold --corner tt -j 4 --out build/temperature_hold
 
 clean:
 	rm -rf build
+
+# dac currents over 30 mismatch samples at tt, two ngspice runs at a time
+.PHONY: dac-mismatch
+dac-mismatch: $(python_packages)
+	$(PYTHON) scripts/dac_mismatch.py --samples 30 --jobs 2
 
 build/rtl/wurx_ctrl_synth.v: scripts/synth_ctrl.tcl $(rtl_sources)
 	mkdir -p $(dir $@)

@@ -21,7 +21,7 @@ rsig sigsrc sig 1.4meg noisy=0
 csig sig 0 0.7p
 vref refsrc 0 {vdd-0.7}
 rref refsrc ref 1.4meg noisy=0
-cref ref 0 1.07p
+cref ref 0 0.32p
 
 xgain vdd 0 sig ref ibgain outp outn wurx_gain
 xcomp vdd 0 outp outn ibcomp cout wurx_comp

@@ -44,9 +44,9 @@ xld_t0 trim0 0 0 vdd vdd t0_l sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(data) v(cal_done) v(en) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.xcore.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(data) v(cal_done) v(en) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 100n 340u 0 200n
 linearize
-wrdata wake.txt v(en) v(cal_done) v(data) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.xcore.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata wake.txt v(en) v(cal_done) v(data) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 echo "source_amplitude_mv = $&source_amplitude"
 .endc

@@ -3,6 +3,8 @@ wurx wake: calibration then an 8-bit ook pattern at -50 dBm
 .param rf_dbm=-50
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/wurx_core.spice
+.include ../spice/wurx_input.spice
+.include ../spice/wurx_por.spice
 .include ../spice/wurx_iref.spice
 .include ../spice/wurx_bias.spice
 .include ../spice/wurx_gain.spice

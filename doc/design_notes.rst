@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and fix. All
-were seen in schematic simulations at the corner named.
+Each failure met while building the circuit, with its cause and fix. All
+were seen in schematic simulations at the corner named, except where the
+extracted core is named.
 
 Detector and input network
 --------------------------
@@ -41,7 +42,10 @@ Detector and input network
      - A residual of 0.66 LSB points at the rounding step. The half unit is
        two stacked units, which carry only roughly half a unit and have their
        own mismatch.
-     - Open. To be checked against the half-unit current of that sample.
+     - Each LSB unit is now two equal devices and the half unit is one of
+       them: the range bench gives a half-unit ratio of 0.496 to 0.502 at
+       every corner, and ``make dac-mismatch`` 1.012 with a sigma of 0.015
+       (30 samples, tt).
    * - Carrier accuracy costs time: at 22 points a cycle the amplitude was
        10 % low.
      - Trapezoidal integration of the 868 MHz tank with automatic steps.
@@ -96,12 +100,163 @@ Blocks
      - The core no longer depends on it; a kick on the PMOS gate starts it.
    * - Across 8 mismatch samples the DAC reference moved -14 % to +1 %.
      - Weak-inversion PMOS mirror units.
-     - Open. Four times the mirror area gives 46.4 to 49.6 mV but start-up
-       rises to 37 us at ss_cold, over the 20 us limit.
+     - Mirror units of w 1.5 um l 12 um and w 2.5 um l 20 um: -7.56 % to
+       +4.79 % over 30 samples (``make dac-mismatch``, tt), start-up 14.6 us
+       at ss_cold. Larger units broke start-up: w 2 um l 16 um gave 24 to
+       27 us, w 1.75 um l 14 um 18 to 19 us, a w 8 um l 16 um pair 18.6 us,
+       four times the CTAT mirror 58 us.
    * - A supply-level power-on detector released at 1.45 V (tt), 1.02 V
        (ff_hot) and not at all on a 1.62 V ramp (ss_cold).
      - The spread of Vth_p + Vth_n is wider than the supply window.
-     - Open. The logic's reset input is tied low.
+     - ``wurx_por`` compares the currents of 4 and 96 pnp emitters fed from
+       VDD through res_high_po, a level of Vbe plus about 18 delta-Vbe:
+       1.49 V at tt, 1.48 V at ss_cold, 1.51 V at ff_hot (DC), 1.46 to
+       1.55 V over 8 mismatch samples. A PTAT current on a 7.7 pF MIM gives
+       the hold-off, 1.2 to 2.2 ms. It draws 23 to 48 nA. Its 109 resistor
+       pieces and 109 emitters make it the largest block, and they slow
+       every whole-chain bench.
+
+Trim DAC and drawn core
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - failure
+     - cause
+     - fix
+   * - With a bank of 32 unit devices on IDAC the extracted core reached
+       only 164.9 mV at ss_cold (core_range; 174.6 mV at tt).
+     - An LSB of 5.6 mV at tt, 8 % under the 6.1 mV aim, with the bank of
+       32 devices of w 2 um l 20 um.
+     - 15 devices of w 2 um l 10 um, each 1.94 unit devices within 1 % at
+       every corner: core_range 182.6 mV at ss_cold.
+   * - IDAC's time constant with the array is 7.8 us at every corner, so the
+       precharge ends 4.2 tau before the first MSB vote, not 6.
+     - About 13 pF of array gate with its wiring, on a 68 nA reference.
+     - Precharge to within 1.4 to 8.4 % of the final current, which leaves
+       0.01 to 0.06 % at the first MSB vote (startup, every corner). Open
+       for the 6 tau: 30 % more reference current is over the 50 nA the
+       block may add, and a longer WAIT breaks cal_time.
+   * - The replica-side DAC step reached 63 % in 3.5 to 3.9 us on the
+       extracted core (range, every corner), and IDAC dipped 1.7 mV when 31
+       units switched.
+     - The 1 pF replica filter capacitor loaded the replica drain through
+       R_L, and 179 fF of wiring coupled the unit drains to IDAC.
+     - Filter capacitor 0.3 pF, the unit drains routed in metal3 under a VSS
+       metal2 plane, IDAC collected above the array, and the metal1 over
+       the units' drain contacts removed: 6.6 fF in all to IDAC, 2.19 us at
+       tt. Open against the 1.9 us of the plan.
+   * - The chain's noise at SIG is 1.43 mV rms from 10 Hz to 1 MHz at tt
+       (noise_chain, estimate from .noise), against the 0.95 mV left in the
+       threshold budget after rounding.
+     - The gate resistors' kT/C on the 1 pF coupling and replica gate
+       capacitors (about 1.0 mV at SIG through the pair's gain of 19), and
+       the flicker noise of the w 5 um l 1 um pair halves (about 0.7 mV).
+     - Open. 10 pF gate capacitors gave 0.97 mV in the same bench but need
+       a gate precharge, because the 0.1 uA bias diode charges 20 pF in
+       about 90 us.
+
+Threshold budget
+----------------
+
+Rounding leaves 3.05 mV (half of the 6.1 mV LSB). The remaining 0.95 mV
+covers the step errors near the null, the half unit's error, the settling
+left at each vote, the comparator's trip spread and the noise at the
+decision. The measured parts: LSB-unit sigma 0.98 % and half-unit ratio
+1.012 (sigma 0.015) from ``make dac-mismatch``, IDAC within 0.06 % at the
+first MSB vote (startup), and a trip spread of 0.72 to 0.79 mV between the
+falling and the rising ramp (trim, tt). Noise is the term that does not
+fit: 1.43 mV rms at SIG for the whole chain, of which the gain stage and
+comparator give about 0.1 mV. A vote averages five comparator samples 1 us
+apart, but the gate network's noise has a corner near 70 kHz and the pair's
+flicker noise lies below it, so the samples are correlated and the noise at
+a decision is close to the full figure. The trim bench is noiseless (ngspice
+devices are silent in transient), so its threshold error does not contain
+this term.
+
+Temperature hold
+----------------
+
+The calibration is done once, at enable, and its code is then held while the
+temperature may move. ``make temperature-hold`` finds the code that the
+search rounds to at 27 C (from the offset and LSB of the same sample), holds
+it with N = 4, and measures the trip point of the comparator at 7 C, 27 C and
+47 C in one ngspice run, so the mismatch draw stays the same. Over 8 samples
+at tt the threshold error was 0.38 to 2.14 mV at the worst of the three
+temperatures, and it moved by at most 0.56 mV from its value at 27 C
+(schematic blocks around the extracted core). The search itself is not run
+in this bench; its rounding is taken from the logic's rule.
+
+Crossings
+---------
+
+Each block's shortest bench (range, startup, noise, noise_chain) was run
+once at six crossings beyond the sign-off corners with ``make crossings``
+(schematic blocks around the extracted core). Every row of these benches
+held. Two printed figures missed their aim, and both are listed here rather
+than mended: the unit-current error at the first MSB vote (review D1, aim
+0.2 %) and the replica-side settling (review R6, aim 1.9 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - crossing
+     - trim reach, mV
+     - LSB, mV
+     - startup, us
+     - IDAC error at MSB vote, %
+     - tau_ref, us
+     - chain noise, uV
+   * - ss, 0 C, 1.98 V
+     - 191.6
+     - 6.29
+     - 14.3
+     - 0.06
+     - 2.34
+     - 1586
+   * - ss, 70 C, 1.62 V
+     - 180.9
+     - 5.95
+     - 15.5
+     - -0.33 (missed)
+     - 3.02 (missed)
+     - 1489
+   * - ff, 70 C, 1.62 V
+     - 183.4
+     - 6.02
+     - 8.3
+     - 0.02
+     - 2.11 (missed)
+     - 1318
+   * - ff, 0 C, 1.98 V
+     - 194.1
+     - 6.37
+     - 9.3
+     - 0.07
+     - 1.60
+     - 1385
+   * - ff, 70 C, 1.98 V, res and cap high
+     - 188.7
+     - 6.21
+     - 16.1
+     - 0.28 (missed)
+     - 3.23 (missed)
+     - 1584
+   * - ss, 0 C, 1.62 V, res and cap low
+     - 185.2
+     - 6.07
+     - 12.6
+     - -0.01
+     - 1.44
+     - 1319
+
+The first run of the startup bench at ss, 0 C, 1.98 V gave 127 us: the
+current of the reference's own case left the 1 % band at 132 us, when the
+bench's array case switched EN off on the same 10 ohm supply. The array
+case now has its own supply, and the crossing gives 14.3 us.
 
 Benches
 -------

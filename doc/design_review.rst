@@ -20,7 +20,7 @@ below with its fix and the run that covers it. Runs named here are benches of
        the corners and 1.39x at the crossings, against 5.5 to 6.7 mV.
      - breaks threshold error and range
      - Unit current from ``wurx_iref`` as V/R, with R a res_high_po like R_L.
-     - range at every corner; crossings not yet run (open)
+     - range at every corner; ``make crossings``
    * - R2
      - An offset-binary DAC puts the likely null on the 15/16 carry.
      - breaks threshold error
@@ -44,8 +44,10 @@ below with its fix and the run that covers it. Runs named here are benches of
    * - R6
      - A slow replica filter leaves REF unsettled at each decision.
      - breaks threshold error
-     - Filter 0.5 Mohm by 1 pF after the 1 us drain pole; first sample 10 us
-       after each DAC change.
+     - Filter 0.5 Mohm by 0.3 pF after the 1 us drain pole; first sample
+       10 us after each DAC change. With 1 pF the filter loaded the replica
+       drain through R_L and the replica-side step took 2.6 to 3.5 us to
+       reach 63 %.
      - range prints ``tau_ref_us``; ``make test-rtl`` checks the sample time
    * - R7
      - A signed range definition fails one side by definition.
@@ -60,8 +62,8 @@ below with its fix and the run that covers it. Runs named here are benches of
    * - R9
      - Power-up with EN high never resets the logic.
      - breaks a mode
-     - Reset input ``por`` in the logic; the supply detector is not built.
-     - ``make test-rtl`` reset case; detector open
+     - Reset input ``por`` in the logic, driven by ``wurx_por``.
+     - ``make test-rtl`` reset case; por at every corner
    * - R10
      - THR = 0 leaves no threshold; THR = 7 can exceed the weakest step.
      - breaks a mode
@@ -96,7 +98,7 @@ below with its fix and the run that covers it. Runs named here are benches of
    * - R16
      - Large DAC units load SIG and the replica drain.
      - risk
-     - Steering switches at the array; units W 1 um, L 8 um.
+     - Steering switches at the array, so only the selected side is loaded.
      - range prints ``tau_sig_us`` and ``tau_ref_us``
    * - R17
      - The wake deck is millions of carrier points.
@@ -110,24 +112,109 @@ below with its fix and the run that covers it. Runs named here are benches of
        while the trim is flat, so the threshold drifts after calibration.
      - breaks threshold error in the receive window
      - Detectors biased by a PTAT/R current from ``wurx_iref``.
-     - hold-over-temperature run not built (open)
+     - ``make temperature-hold``: the code found at 27 C held at 7 C and
+       47 C, 8 samples at tt (sweeps configuration)
    * - S2
      - Gate-resistor and detector noise during the search are outside the
        threshold budget and outside every bench.
      - breaks threshold error
-     - Replica gate bypassed by 1 pF; majority of five comparator samples a
-       decision.
-     - noise bench without the core (open)
+     - Counted: the noise_chain bench adds the detector pair, the gate
+       network and the real loads. At tt it gives 1.43 mV rms at SIG from
+       10 Hz to 1 MHz, above the 0.95 mV left after rounding; the gate
+       resistors' kT/C on 1 pF (about 1.0 mV) and the pair's flicker noise
+       (about 0.7 mV) dominate. Open: 10 pF gate capacitors with a gate
+       precharge, and a longer pair.
+     - noise_chain at every corner (``chain_noise``, reported); open in
+       ``signoff/pending``
    * - S3
      - An RC power-on pulse gives no reset on a 1 ms supply ramp with EN high.
      - breaks a mode
-     - Supply-level detector, not built.
-     - open
+     - Supply-level detector ``wurx_por``.
+     - por at every corner (``por_trip_shift``)
    * - C1
      - The wake bench was left out of CI, so decode_typical, decode,
        cal_time and idd_rx were unjudged.
      - decode rows unjudged
      - wake in the configuration at every corner and wake50 at tt, reltol
-       1e-4 and 90 minutes a run. The doubled point count is ngspice's trtol
-       of 1 for any A device, kept for accuracy.
+       1e-4. The doubled point count is ngspice's trtol of 1 for any A
+       device, kept for accuracy.
      - wake at every corner, wake50 at tt
+   * - C2
+     - The gate bypass opened at the start of SIGN, so the sign votes saw
+       the release kick and the untrimmed offset was read inside it.
+     - risk to the sign decision
+     - Bypass and DAC precharge high for the first 16 cycles only, released
+       8 us before SIGN, 18 us before the first sign vote.
+     - ``make test-rtl`` checks the pulse and a lead of at least 10 us
+       before the first sign vote
+   * - C3
+     - threshold_error ran its samples at tt only.
+     - every-corner mismatch unjudged
+     - The locked row lists all three corners.
+     - trim, 8 samples at every corner
+   * - C4
+     - The half unit was two stacked units, 0.28 to 0.35 LSB.
+     - breaks threshold error
+     - Each LSB unit is two equal devices, and the half unit is one of them.
+     - range prints ``half_ratio_pos`` and ``half_ratio_neg`` at every
+       corner; ``make dac-mismatch``
+   * - C5
+     - DAC units of w 1 um l 8 um spread near 5 %.
+     - breaks threshold error
+     - Devices of w 2 um l 20 um (40 um2), two an LSB unit. The array's
+       capacitance on SIG and on the replica drain is in tau_sig and tau_ref.
+     - ``make dac-mismatch`` (30 samples, tt); range; trim at every corner
+   * - C6
+     - The DAC reference spread -14 % to +1 % over samples.
+     - breaks trim range on some parts
+     - Larger reference mirrors (w 1.5 um l 12 um and w 2.5 um l 20 um
+       units) with start-up kept within 20 us.
+     - ``make dac-mismatch`` (spread); startup at every corner
+   * - C7
+     - No power-on detector; the logic's reset input was tied low.
+     - breaks a mode
+     - ``wurx_por`` drives the logic's reset.
+     - por at every corner
+   * - C8
+     - The plan's bench times were 6x to 10x short.
+     - CI time
+     - Budgets from measured runs; each wake run about 31 to 33 minutes
+       with the whole sign-off on 8 cores.
+     - CI log prints each configuration's time
+   * - D1
+     - The array's gate capacitance on IDAC charged from zero past the MSB
+       votes, and the trim bench's short EN-low gaps left it charged.
+     - breaks threshold error and decode after sleep
+     - IDAC precharged while the bypass is high, discharged while EN is
+       low. The array's time constant is 7.8 us, so the precharge is
+       released 4.2 tau before the first MSB vote, not 6; the unit current
+       is then within 0.06 % (limit 0.2 %).
+     - startup prints ``idac_error_msb_pct``, ``idac_release_taus`` and
+       ``idac_gap_mv`` at every corner; open for the 6 tau in
+       ``signoff/pending``
+   * - D2
+     - A detector that releases low calibrates in the ramp.
+     - breaks threshold error after power-up
+     - Release from a Vbe-based level below 1.62 V (1.46 to 1.55 V over
+       corners and 8 mismatch samples, DC sweeps), then a hold-off of 1.2 to
+       2.2 ms, longer than the 1 ms ramp. The chain calibrates down to about
+       1.30 V at tt, 1.40 V at ss_cold and 1.20 V at ff_hot.
+     - por at every corner (fast and 1 ms ramps against an EN-edge
+       calibration)
+   * - D3
+     - N applied across zero reuses bits on the other side.
+     - breaks threshold error at 3 sigma
+     - LSB-unit sigma 0.98 % (limit 1.2 %).
+     - ``make dac-mismatch``; ``make test-rtl`` offsets +-(k + 0.4) and
+       +-(k + 0.6) LSB for k = -4, -2, 0, 1, 15; trim at every corner
+   * - D4
+     - The model's comparison transient is step-size bound.
+     - model agreement
+     - Not built yet; the model waits.
+     - model (open)
+   * - D5
+     - The wake bench's time-out had no measured margin.
+     - CI time
+     - minutes = 50, 1.5 times the slowest wake run (ss_cold, 32.4 min) of
+       a whole parallel sign-off.
+     - CI log prints each configuration's time

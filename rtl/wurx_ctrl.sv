@@ -18,6 +18,9 @@ module wurx_ctrl (
 );
 
   localparam int WAIT_CYCLES = 24;
+  // bypass and dac precharge end 8 us before the sign decision, so the release
+  // kick and the reference's last settling are over before its first vote
+  localparam int BYPASS_CYCLES = 16;
   localparam int DECISION_CYCLES = 16;
   localparam int SETTLE_CYCLES = 16;
   localparam int VOTES = 5;
@@ -110,11 +113,10 @@ module wurx_ctrl (
 
       WAIT: begin
         next_votes  = '0;
-        next_bypass = 1'b1;
+        next_bypass = tick < 5'(BYPASS_CYCLES - 1);
         if (tick == 5'(WAIT_CYCLES - 1)) begin
           next_phase  = SIGN;
           next_tick   = '0;
-          next_bypass = 1'b0;
         end
       end
 

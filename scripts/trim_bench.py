@@ -1,6 +1,5 @@
 """Trim search through the whole chain, port quiet, one mismatch sample a run."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wurx import measure  # noqa: E402
+from wurx.decks import BENCH_BIAS, QUIET_PORT, pwl, run_ngspice  # noqa: E402
 
 THRESHOLDS = (1, 4, 7)
 CYCLE = 400e-6
@@ -18,10 +18,6 @@ RAMP_CURRENT = 45e-9
 SIGN_WINDOW = (38e-6, 41e-6)
 NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)",
          "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time * 1e6:.6g}u {value}" for time, value in points) + ")"
 
 
 def stimulus(supply):
@@ -50,14 +46,9 @@ def deck(header, netlist, supply, folder):
 .include {folder}/wurx_top.spice
 
 vvdd vdd 0 {supply}
-iibias ibias 0 100n
-ribias ibias 0 100meg
+{BENCH_BIAS}
 
-* quiet port behind the off-chip network
-rsource 0 rfn1 50
-cseries rfn1 rfin 0.145p
-lshunt rfin rfcoil 85n
-rcoil rfcoil 0 15.5
+{QUIET_PORT}
 
 vclk clksource 0 pulse(0 {supply} 0 5n 5n 495n 1u)
 rclk clksource clk 50
@@ -151,11 +142,7 @@ def main():
             raise measure.MeasurementError(f"{key} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     supply = float(os.environ["SIGNOFF_VDD"])
-    (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply, folder))
-    with open(folder / "trim.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(folder / "trim.sp")], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
-    if done.returncode != 0:
-        raise SystemExit(f"ngspice failed with code {done.returncode}, see {folder / 'trim.log'}")
+    run_ngspice(folder, "trim", deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply, folder))
     for name, value in figures(folder / "trim.txt", supply).items():
         print(f"{name} = {value:.6g}")
 

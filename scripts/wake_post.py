@@ -14,7 +14,7 @@ FIRST_BIT = 250e-6
 BIT = 10e-6
 IDLE_WINDOW = (220e-6, 240e-6)
 NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)",
-         "v(xdut.xana.xcore.rfg)", "i(vvdd)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)",
+         "v(xdut.xana.rfg)", "i(vvdd)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)",
          "v(trim1)", "v(trim0)"]
 
 
@@ -51,7 +51,7 @@ def figures(path, supply):
         "logic_leakage_ua": leakage,
         "data_before_cal_us": measure.time_above(time, wave["v(data)"], half, 0.0, calibrated) * 1e6,
         "quiet_drift_mv": (late - early) * 1e3,
-        "gate_dc_v": measure.average(time, wave["v(xdut.xana.xcore.rfg)"], *IDLE_WINDOW),
+        "gate_dc_v": measure.average(time, wave["v(xdut.xana.rfg)"], *IDLE_WINDOW),
         "sig_step_mv": -step * 1e3,
         "trim_code": magnitude if code[0] == "1" else -magnitude,
     }

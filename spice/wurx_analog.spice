@@ -25,20 +25,18 @@ xdrv_hr HR VSS VSS VDD VDD hr_g sky130_fd_sc_hd__buf_1
 xdrv_hd HD VSS VSS VDD VDD hd_g sky130_fd_sc_hd__buf_1
 
 * blocks
-xiref VDD VSS EN enb idet idac wurx_iref
+xiref VDD VSS EN enb byp_g idet idac wurx_iref
 xbias VDD VSS IBIAS EN enb igain icomp wurx_bias
-xcore VDD VSS RFIN sig ref idet idac byp_g s4_g s3_g s2_g s1_g s0_g r4_g r3_g r2_g r1_g r0_g d4_g d3_g d2_g d1_g d0_g hs_g hr_g hd_g wurx_core
+xinput VSS RFIN idet byp_g rfg repg sig repd ref wurx_input
+xcore VDD VSS rfg repg sig repd idet idac s4_g s3_g s2_g s1_g s0_g r4_g r3_g r2_g r1_g r0_g d4_g d3_g d2_g d1_g d0_g hs_g hr_g hd_g wurx_core
 xgain VDD VSS sig ref igain gainp gainn wurx_gain
 * comparator high when sig is below ref
 xcomp VDD VSS gainn gainp icomp COMP wurx_comp
 
-* wire loads, estimated
-cwsig sig VSS 20f
+* wire loads outside the drawn core, estimated
 cwref ref VSS 20f
 cwgainp gainp VSS 10f
 cwgainn gainn VSS 10f
-cwidet idet VSS 15f
-cwidac idac VSS 30f
 cwcomp COMP VSS 5f
 
 .ends wurx_analog

@@ -9,8 +9,8 @@ xpin_thr0 THR0 VSS VSS VDD VDD thr0_i sky130_fd_sc_hd__buf_1
 xpin_clk CLK cal_b VSS VSS VDD VDD clk_i sky130_fd_sc_hd__and2_1
 xcal_b cal_l VSS VSS VDD VDD cal_b sky130_fd_sc_hd__inv_1
 
-* power-on reset input held low, no supply detector yet
-xpor_tie VSS VSS VDD VDD por_hi por_i sky130_fd_sc_hd__conb_1
+* power-on reset, high until the supply has held above its level for the hold-off
+xpor VDD VSS por_i wurx_por
 
 * analog
 xana VDD VSS RFIN IBIAS en_i byp_l s4_l s3_l s2_l s1_l s0_l r4_l r3_l r2_l r1_l r0_l d4_l d3_l d2_l d1_l d0_l hs_l hr_l hd_l comp wurx_analog

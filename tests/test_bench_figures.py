@@ -12,22 +12,11 @@ import trim_bench  # noqa: E402
 import wake_post  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+from tables import code_bits, write_table  # noqa: E402
+
 SUPPLY = 1.8
 STEP = 0.1e-6
-
-
-def write_table(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as out:
-        out.write(" ".join(names) + "\n")
-        for row in table:
-            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
-def code_bits(code):
-    magnitude = abs(code)
-    return [1 if code > 0 else 0] + [magnitude >> bit & 1 for bit in range(4, -1, -1)]
 
 
 # leakage
@@ -158,7 +147,7 @@ def wake_waveform(path, pattern=wake_post.PATTERN, cal_at=144e-6, idle_ua=2.5, s
     sig = np.where(ones, 0.95, 1.0)
     columns = {"time": time, "v(en)": enable, "v(cal_done)": calibrated, "v(data)": data,
                "v(xdut.xana.sig)": sig, "v(xdut.xana.ref)": np.full_like(time, 0.98),
-               "v(xdut.xana.xcore.rfg)": np.full_like(time, 0.5), "i(vvdd)": np.full_like(time, -idle_ua * 1e-6)}
+               "v(xdut.xana.rfg)": np.full_like(time, 0.5), "i(vvdd)": np.full_like(time, -idle_ua * 1e-6)}
     for bit, level in enumerate(code_bits(4)):
         columns[f"v(trim{5 - bit})"] = calibrated * level
     write_table(path, columns)

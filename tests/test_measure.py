@@ -25,7 +25,7 @@ STEP = -0.060
 QUIET = (2 * US, 9 * US)
 SETTLED = (20 * US, 28 * US)
 
-# data_pattern.cir carries 10111010 from 20 us at 100 kb/s
+# sent pattern; data_pattern.cir carries it from 20 us at 100 kb/s with bit 4 flipped
 SENT = "10110010"
 FIRST_CENTRE = 25 * US
 BIT_PERIOD = 10 * US

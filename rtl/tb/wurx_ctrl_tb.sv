@@ -4,7 +4,8 @@ module wurx_ctrl_tb;
 
   localparam realtime PERIOD = 1000ns;
   localparam realtime CAL_LIMIT = 145 * PERIOD;
-  localparam int WAIT_CYCLES = 24;
+  localparam int BYPASS_CYCLES = 16;
+  localparam realtime BYPASS_LEAD = 10us;
 
   // comp is unknown for this long after any dac change, so a decision that
   // samples it sooner turns the code to x
@@ -22,7 +23,7 @@ module wurx_ctrl_tb;
 
   int failures = 0;
   int checks = 0;
-  realtime fastest = 1s, slowest = 0;
+  realtime fastest = 1s, slowest = 0, lead = 1s;
 
   wurx_ctrl dut (.*);
 
@@ -81,6 +82,13 @@ module wurx_ctrl_tb;
   end
 
   always @(negedge bypass) if (en && !por) bypass_fall = $realtime;
+
+  // the first sign vote counts the comparator as sampled two clock edges earlier
+  realtime first_sign_sample;
+
+  always @(posedge dut.gclk)
+    if (dut.phase == dut.SIGN && dut.tick == 5'(dut.FIRST_VOTE) && first_sign_sample == 0)
+      first_sign_sample = $realtime - 2 * PERIOD;
 
   logic held_reset;
 
@@ -175,6 +183,7 @@ module wurx_ctrl_tb;
     bypass_pulses = 0;
     bypass_rise = 0;
     bypass_fall = 0;
+    first_sign_sample = 0;
     en = 1'b1;
     enable_time = $realtime;
     fork
@@ -190,10 +199,14 @@ module wurx_ctrl_tb;
     check(cal_done === 1'b1, $sformatf("d %0.1f thr %0d: no cal_done", d, pins));
     check(elapsed <= CAL_LIMIT && elapsed >= 136 * PERIOD,
           $sformatf("d %0.1f thr %0d: cal_done after %0.3f us", d, pins, elapsed / 1us));
-    check(bypass_pulses == 1 && bypass_fall - bypass_rise == WAIT_CYCLES * PERIOD
+    check(bypass_pulses == 1 && bypass_fall - bypass_rise == BYPASS_CYCLES * PERIOD
           && bypass_rise - enable_time <= 4 * PERIOD,
           $sformatf("d %0.1f thr %0d: bypass %0d pulses from %0.3f to %0.3f us", d, pins,
                     bypass_pulses, (bypass_rise - enable_time) / 1us, (bypass_fall - enable_time) / 1us));
+    if (first_sign_sample - bypass_fall < lead) lead = first_sign_sample - bypass_fall;
+    check(first_sign_sample - bypass_fall >= BYPASS_LEAD && first_sign_sample > 0,
+          $sformatf("d %0.1f thr %0d: bypass released %0.3f us before the first sign vote", d, pins,
+                    (first_sign_sample - bypass_fall) / 1us));
     check(signed_trim() == expected,
           $sformatf("d %0.1f thr %0d noise %0d: code %0d, expected %0d", d, pins, noise, signed_trim(), expected));
     check(final_state(),
@@ -229,7 +242,7 @@ module wurx_ctrl_tb;
 
   real offsets[$];
   logic [2:0] pins_list[4] = '{3'd1, 3'd4, 3'd7, 3'd0};
-  int ks[3] = '{0, 1, 15};
+  int ks[5] = '{-4, -2, 0, 1, 15};
   int cases = 0;
 
   initial begin
@@ -262,6 +275,7 @@ module wurx_ctrl_tb;
 
     $display("cases = %0d, checks = %0d, cal_done %0.3f to %0.3f us after en", cases, checks,
              fastest / 1us, slowest / 1us);
+    $display("bypass released at least %0.3f us before the first sign vote", lead / 1us);
     $display("failures = %0d", failures);
     $finish(0);
   end

@@ -1,0 +1,28 @@
+import subprocess
+from pathlib import Path
+
+# the off-chip network with the port quiet, as every whole-chain bench sees it
+QUIET_PORT = """* quiet port behind the off-chip network
+rsource 0 rfn1 50
+cseries rfn1 rfin 0.145p
+lshunt rfin rfcoil 85n
+rcoil rfcoil 0 15.5"""
+
+# bench reference current, with a finite output resistance
+BENCH_BIAS = """iibias ibias 0 100n
+ribias ibias 0 100meg"""
+
+
+def pwl(points):
+    """An ngspice pwl source from (time in s, value) pairs."""
+    return "pwl(" + " ".join(f"{time * 1e6:.6g}u {value:.6g}" for time, value in points) + ")"
+
+
+def run_ngspice(folder, name, text):
+    """Write NAME.sp in folder, run it in batch and stop on any ngspice failure."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    if done.returncode != 0:
+        raise SystemExit(f"ngspice failed with code {done.returncode}, see {folder / f'{name}.log'}")

@@ -86,30 +86,42 @@ range 1 to 2 min, startup and noise under 1 min, logic_reset seconds.
 ## Use
 
 The sign-off tool `signoff` is required, with ngspice 45 (its d_cosim and
-Icarus bridge), Icarus Verilog, Yosys with read_slang, Python 3 with numpy,
-scipy and pytest, and the SKY130 kit under `$PDK_ROOT`. Only a last line of
-SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+Icarus bridge), Icarus Verilog, Yosys with read_slang, Magic, Netgen and
+KLayout, Python 3, and the SKY130 kit under `$PDK_ROOT` (`/opt/pdk` if unset).
+The make targets install the Python packages they use (numpy, scipy, pytest,
+from `requirements.txt`). Only a last line of SIGNOFF PASS from `signoff run`
+is a sign-off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 | task | command |
 |---|---|
-| run the main bench (wake, typical corner, about half an hour) | `make wake` |
 | run the tests | `make test` |
-| run the sign-off | `make signoff` |
+| run the sign-off, both configurations | `make signoff` |
+| draw the core (build/layout/wurx_core.gds) | `make layout` |
+| run the main bench (wake, typical corner, about half an hour) | `make wake` |
+| DC mismatch run of the trim DAC, 30 samples at tt | `make dac-mismatch` |
+| each block's shortest bench at the crossings | `make -j 4 crossings` |
+| trim code held over 20 C each way, 8 samples at tt | `make temperature-hold` |
 
 `make test` runs the logic's self-checking Icarus benches and the pytest
-suite of the measurement code. CI (`.ci/run`) builds the logic, runs
-`make test`, then `signoff run` whole on each configuration in `signoff/`.
+suite of the measurement code. CI (`.ci/run`) builds the logic and the
+layout, runs `make test`, then `signoff run` whole on each configuration in
+`signoff/`: `wurx.toml` (kind models, the whole macro) and `wurx_core.toml`
+(kind analog, the drawn core alone). The crossings and the temperature hold
+run from `sweeps/wurx.toml`, outside CI, and their results are kept in the
+design notes.
 
 ## Layout of the tree
 
 | folder | content |
 |---|---|
 | spice | one subcircuit a file; `wurx_analog` and `wurx_top` are parents |
+| layout | Magic Tcl script of the drawn core and its plot script |
 | rtl | search logic, the d_cosim wrapper and its Icarus benches |
 | benches | ngspice decks of the sign-off benches |
-| scripts | bench post-processing, the trim command bench, synthesis for leakage |
+| scripts | bench post-processing, the trim, power-on and temperature-hold command benches, the DAC mismatch run, synthesis for leakage |
 | wurx | measurement library |
 | tests | pytest suite, own cases in `tests/cases`, planted faults in `tests/faults` |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| sweeps | configuration of the runs kept outside CI (crossings, temperature hold) |
+| doc | design review, design notes, the layout plot (written by `layout/wurx_core_png.py` from the GDS) |
