@@ -54,7 +54,7 @@ Detector and input network
    * - The -50 dBm pattern (wake50, tt, sign-off run) decoded with 2 bit
        errors.
      - The SIG step of 26.7 mV is close to the bench's threshold of N = 4,
-       about 24 mV.
+       about 24 mV (first circuit; 21.3 mV with the extracted core).
      - Open. The stretch row is printed as missed and listed in the pending
        list; sensitivity against N goes in the datasheet.
 
@@ -149,14 +149,25 @@ Trim DAC and drawn core
        the units' drain contacts removed: 6.6 fF in all to IDAC, 2.19 us at
        tt. Open against the 1.9 us of the plan.
    * - The chain's noise at SIG is 1.43 mV rms from 10 Hz to 1 MHz at tt
-       (noise_chain, estimate from .noise), against the 0.95 mV left in the
-       threshold budget after rounding.
+       (noise_chain, estimate from .noise, with the 1 pF replica filter
+       capacitor; 1.45 mV with 0.3 pF in the sign-off run), against the
+       0.95 mV left in the threshold budget after rounding.
      - The gate resistors' kT/C on the 1 pF coupling and replica gate
        capacitors (about 1.0 mV at SIG through the pair's gain of 19), and
        the flicker noise of the w 5 um l 1 um pair halves (about 0.7 mV).
      - Open. 10 pF gate capacitors gave 0.97 mV in the same bench but need
        a gate precharge, because the 0.1 uA bias diode charges 20 pF in
        about 90 us.
+   * - The SIG step at -45 dBm fell from 67.6 mV (first circuit) to 48.9 mV
+       at tt in the sign-off run with the extracted core (wake), against a
+       threshold of about 24.7 mV at N = 4.
+     - Not yet confirmed by a rerun. The extracted core adds 15 fF of wiring
+       on the RF gate, next to the 200 fF pad and about 40 fF of gate; with a
+       tank Q of 30 that shifts the resonance by about one bandwidth, and the
+       step goes as the square of the gate amplitude.
+     - Open. The off-chip network is to be retuned for the drawn input
+       capacitance (shunt coil), and the datasheet is to state that
+       capacitance.
 
 Threshold budget
 ----------------
@@ -166,9 +177,10 @@ covers the step errors near the null, the half unit's error, the settling
 left at each vote, the comparator's trip spread and the noise at the
 decision. The measured parts: LSB-unit sigma 0.98 % and half-unit ratio
 1.012 (sigma 0.015) from ``make dac-mismatch``, IDAC within 0.06 % at the
-first MSB vote (startup), and a trip spread of 0.72 to 0.79 mV between the
-falling and the rising ramp (trim, tt). Noise is the term that does not
-fit: 1.43 mV rms at SIG for the whole chain, of which the gain stage and
+first MSB vote (startup), and a trip spread of 0.68 to 0.94 mV between the
+falling and the rising ramp (trim, 24 runs of the sign-off; the trip point
+is their mean). Noise is the term that does not fit: 1.40 to 1.48 mV rms at
+SIG for the whole chain over the three corners, of which the gain stage and
 comparator give about 0.1 mV. A vote averages five comparator samples 1 us
 apart, but the gate network's noise has a corner near 70 kHz and the pair's
 flicker noise lies below it, so the samples are correlated and the noise at

@@ -104,8 +104,8 @@ below with its fix and the run that covers it. Runs named here are benches of
      - The wake deck is millions of carrier points.
      - CI time
      - Carrier only inside one bits, two ones in the pattern, linearised
-       output, faults aimed at the range bench. A wake run takes about
-       34 minutes a corner, so the four wake runs set the length of CI.
+       output, faults aimed at the range bench. A wake run takes 53 to
+       62 minutes a corner, so the four wake runs set the length of CI.
      - CI log prints each configuration's time
    * - S1
      - A detector current fixed by IBIAS gives an offset that falls as 1/T
@@ -119,7 +119,7 @@ below with its fix and the run that covers it. Runs named here are benches of
        threshold budget and outside every bench.
      - breaks threshold error
      - Counted: the noise_chain bench adds the detector pair, the gate
-       network and the real loads. At tt it gives 1.43 mV rms at SIG from
+       network and the real loads. At tt it gives 1.45 mV rms at SIG from
        10 Hz to 1 MHz, above the 0.95 mV left after rounding; the gate
        resistors' kT/C on 1 pF (about 1.0 mV) and the pair's flicker noise
        (about 0.7 mV) dominate. Open: 10 pF gate capacitors with a gate
@@ -178,8 +178,9 @@ below with its fix and the run that covers it. Runs named here are benches of
    * - C8
      - The plan's bench times were 6x to 10x short.
      - CI time
-     - Budgets from measured runs; each wake run about 31 to 33 minutes
-       with the whole sign-off on 8 cores.
+     - Budgets from measured runs: wake 53 to 62 minutes a corner, trim
+       about 8 minutes a sample, with the whole sign-off on 8 cores (82
+       minutes for ``.ci/run``).
      - CI log prints each configuration's time
    * - D1
      - The array's gate capacitance on IDAC charged from zero past the MSB
@@ -215,6 +216,7 @@ below with its fix and the run that covers it. Runs named here are benches of
    * - D5
      - The wake bench's time-out had no measured margin.
      - CI time
-     - minutes = 50, 1.5 times the slowest wake run (ss_cold, 32.4 min) of
-       a whole parallel sign-off.
+     - minutes = 93, 1.5 times the slowest wake run (tt, 61.7 min) of the
+       whole parallel sign-off on a clean clone; the power-on bench has 25,
+       1.5 times its slowest corner (ff_hot, 16.4 min) in the same run.
      - CI log prints each configuration's time

@@ -38,50 +38,62 @@ a continuous-time comparator follow. The logic clock stops after calibration.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices and cells, estimated
-wire loads), from the run named beside it. The model, the drawn core and the
-logic flow are not built yet, so no figure comes from a model or an extracted
-layout. The figures are those of one whole `signoff run signoff/wurx.toml`
-on a clean clone through `.ci/run` (44 minutes on 8 cores), where single
-bench runs (`signoff sim`) gave the same values.
+The figures below come from one whole `.ci/run` on a clean clone (both
+configurations, 8 cores), except where another run is named. In
+`signoff/wurx.toml` the core is simulated as its extracted netlist (Magic,
+capacitance only) and every other block as its schematic (kit devices and
+cells, estimated wire loads between blocks); `signoff/wurx_core.toml` judges
+the extracted core alone. Nothing comes from a model yet.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| decode_typical, bit errors at -45 dBm | 0 | 0 (pattern 01000010, SIG step 67.6 mV) | `signoff run`, wake at tt |
-| decode, every corner | 0 | 0 at every corner (SIG steps 69.2 mV at ss_cold, 62.0 mV at ff_hot) | `signoff run`, wake at every corner |
-| cal_time | 150 us | 139 us at every corner | same runs |
-| idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.47 uA at tt (logic leakage 0.5 nA of it) | wake, tt |
-| DATA high before CAL_DONE, quiet drift after it | | 0 us, 0.03 mV at tt | wake, tt |
-| decode_50dbm (stretch) | 0 | 2 bit errors (SIG step 26.7 mV against N = 4) | `signoff run`, wake50 at tt |
-| trim_range_pos, trim_range_neg | 170 mV | 180.0, 179.9 mV (worst, ss_cold) | `signoff run`, range at every corner |
-| iref_startup | 20 us | 13.9 us (worst, ss_cold) | `signoff run`, startup at every corner |
-| comparator_noise (estimate from .noise) | reported | 95 to 122 uV rms | `signoff run`, noise at every corner |
-| threshold_error, tt | 4 mV | 0.44 to 3.997 mV over 8 mismatch samples (worst: sample 8) | `signoff run`, trim |
-| threshold_error, ss_cold | 4 mV | 0.51 to 3.85 mV over 8 samples | same run |
-| threshold_error, ff_hot | 4 mV | 0.48 to 2.62 mV over 8 samples | same run |
-| untrimmed_offset (reported) | | -42.8 to +27.6 mV over 8 samples | `signoff run`, trim at tt |
-| logic_reset | 0 | 0 unknown outputs | `signoff run` |
+| row | limit | figure | view | run |
+|---|---|---|---|---|
+| decode_typical, bit errors at -45 dBm | 0 | 0 (pattern 01000010, SIG step 48.9 mV, trim code 4) | extracted core | wake at tt |
+| decode, every corner | 0 | 0 at every corner (SIG steps 47.9 mV at ss_cold, 47.6 mV at ff_hot) | extracted core | wake at every corner |
+| cal_time | 150 us | 139 us at every corner | extracted core | wake at every corner |
+| idd_rx, receive current | 4.0 uA (stretch 2.5) | 2.47 uA at tt (logic leakage 0.5 nA of it); 2.21 uA at ss_cold, 2.89 uA at ff_hot | extracted core | wake at tt |
+| decode_50dbm (stretch) | 0 | 2 bit errors (SIG step 21.3 mV against N = 4, about 24.7 mV) | extracted core | wake50 at tt |
+| threshold_error, tt | 4 mV | 0.25 to 3.06 mV over 8 mismatch samples (worst: sample 5) | extracted core | trim |
+| threshold_error, ss_cold | 4 mV | 0.17 to 2.98 mV over 8 samples | extracted core | trim |
+| threshold_error, ff_hot | 4 mV | 0.05 to 2.88 mV over 8 samples | extracted core | trim |
+| untrimmed_offset (reported) | | -26.4 to +53.5 mV over 8 samples and 3 corners | extracted core | trim |
+| trim_range_pos, trim_range_neg | 170 mV | 185.0, 185.1 mV (worst, ss_cold) | extracted core | range at every corner |
+| core_trim_range | 170 mV | 192.4, 182.8, 202.9 mV (tt, ss_cold, ff_hot) | extracted core alone | core_range at every corner |
+| iref_startup | 20 us | 14.6 us (worst, ss_cold) | schematic reference, extracted array | startup at every corner |
+| por_trip_shift (own row) | 0.5 LSB | under 2e-5 LSB at every corner (POR and EN-edge calibrations give code 4); release at 1.51 to 1.53 V, hold-off 1.24 to 2.24 ms, 23 to 48 nA | extracted core | por at every corner |
+| comparator_noise (estimate from .noise) | reported | 98 to 126 uV rms | schematic | noise at every corner |
+| chain_noise (own, estimate from .noise) | reported | 1.40 to 1.48 mV rms | schematic | noise_chain at every corner |
+| logic_reset | 0 | 0 unknown outputs | RTL | logic_reset |
+| DRC, LVS of wurx_core | clean, match | 0 errors (KLayout deck and Magic), LVS match, 22,454 um2 | layout | `signoff run signoff/wurx_core.toml` |
 
-The corners, the mismatch samples and the rows not met or not built are
-printed by `signoff run`; `signoff/pending` lists what is open and why.
+Other printed figures of the same run: DATA never high before CAL_DONE and a
+quiet drift of 0.005 to 0.019 mV after it (wake); LSB 6.08 to 6.21 mV,
+half-unit ratio 0.500 to 0.501, tau_sig 0.34 to 1.22 us and tau_ref 2.09 to 2.33 us (range);
+IDAC within 0.010 to 0.060 % at the first MSB vote, 4.2 array time constants
+after the precharge ends (startup). Outside CI, `make dac-mismatch` gave an
+LSB-unit sigma of 0.98 % and a reference spread of -7.6 % to +4.8 % (30
+samples, tt, schematic core), and `make temperature-hold` a threshold error
+of at most 2.14 mV with the code held from 7 C to 47 C (8 samples, tt,
+extracted core). The crossings are in the design notes.
 
-The wake bench (calibration, then the pattern 01000010 at -45 dBm with THR =
-4) runs at every corner, and wake50 at tt. Each took 33 to 34 minutes as a
-single-bench run (`signoff sim`) with up to seven other ngspice runs on the 8
-cores, and in the clean-clone sign-off the ss_cold wake run was the last bench
-to finish. The search logic runs in d_cosim, so ngspice tightens its
-truncation tolerance (trtol 1 in place of 7) and the carrier costs about
-33,500 time points a microsecond. The looser tolerance would halve that but
-loses up to 20 % of the detected step (see the design notes), so it is kept.
+The worst threshold error (3.06 mV) leaves 0.94 mV to the limit in this
+noiseless bench. The noise of the whole chain at SIG, 1.45 mV rms at tt as
+estimated from .noise, is larger than that margin and is not yet in any
+figure of the search; it is the open item with the most weight (see the
+design notes, Threshold budget).
 
-The worst threshold error is met by 3 uV (tt, sample 8). A rounding residual
-of half an LSB (about 3 mV) is expected, and this sample adds about 1 mV,
-probably from the stacked half unit (see the design notes). It is the row
-with the least margin.
-
-Bench times seen while designing, one ngspice run a core: wake and wake50
-about 34 min, trim 5 to 6 min a sample (8 samples at each of three corners),
-range 1 to 2 min, startup and noise under 1 min, logic_reset seconds.
+The wake runs (calibration, then the pattern 01000010 at -45 dBm with THR =
+4) took 61.7 min at tt, 53.0 min at ss_cold and 54.0 min at ff_hot, and
+wake50 53.7 min, with the whole sign-off sharing the 8 cores; the wake
+benches' time-out is 93 minutes, 1.5 times the slowest. The whole `.ci/run`
+took 82 minutes (`signoff run signoff/wurx.toml` 4885 s,
+`signoff/wurx_core.toml` 8 s). The search logic runs in d_cosim, so ngspice
+tightens its truncation tolerance (trtol 1 in place of 7) and the carrier
+costs about 33,500 time points a microsecond; the looser tolerance loses up
+to 20 % of the detected step (see the design notes). One wake deck run
+alone on a nearly free core, before the last change of the replica filter,
+took about 130 s a carrier microsecond, against 84 s in the first circuit.
+The added devices are the power-on detector (63 MOSFETs, 109 emitters) and
+the drawn core's dummies.
 
 ## Use
 
