@@ -305,3 +305,16 @@ Benches
    * - Calibration took minutes of simulation per microsecond of clock.
      - A transient step of 10 ns also caps the largest time step.
      - Step 100 ns, largest step 200 ns.
+   * - A wake run at tt with the second circuit timed out at 50 minutes
+       while the crossings shared the cores.
+     - Each carrier microsecond costs more with the added devices (about
+       130 s on a nearly free core against 84 s), and the time-out had been
+       set from the first circuit's times.
+     - Time-out from the clean-clone sign-off: 1.5 times its slowest wake
+       run, 93 minutes.
+   * - With the whole chain added to the noise deck, the comparator-only
+       figure moved between 100 and 1180 uV rms from run to run.
+     - Its trip point is found to 0.2 uV at a node with a gain near 1000, so
+       the operating point of the second circuit in the same matrix moved
+       it off the trip point.
+     - The chain has its own deck, ``benches/noise_chain.sp``.
