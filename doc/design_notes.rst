@@ -315,6 +315,6 @@ Benches
    * - With the whole chain added to the noise deck, the comparator-only
        figure moved between 100 and 1180 uV rms from run to run.
      - Its trip point is found to 0.2 uV at a node with a gain near 1000, so
-       the operating point of the second circuit in the same matrix moved
-       it off the trip point.
+       the second circuit in the same matrix most likely moved its operating
+       point off the trip (not examined further).
      - The chain has its own deck, ``benches/noise_chain.sp``.
