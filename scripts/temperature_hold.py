@@ -67,11 +67,12 @@ def hold_errors(trips, lsbs, threshold, reference):
 
 def select_sources(codes, supply):
     """One pwl a select line, stepping through the codes at the window starts."""
+    window_levels = [gate_levels(code) for _, code in codes]
     lines = []
     for name in [f"{side}{bit}" for side in "srd" for bit in range(MAGNITUDE_BITS)]:
         points = []
-        for start, code in codes:
-            level = gate_levels(code)[name] * supply
+        for (start, _), levels in zip(codes, window_levels):
+            level = levels[name] * supply
             if points:
                 points.append((start, points[-1][1]))
             points.append((start + 0.1e-6, level))
@@ -131,9 +132,7 @@ def window_differences(path, windows, stop):
 def trip_point(wave, supply):
     time, sig = wave["time"], wave["v(xana.sig)"]
     quiet = measure.average(time, sig, RAMP_START - 5e-6, RAMP_START)
-    falling = measure.crossing(time, wave["v(comp)"], supply / 2, "rising", RAMP_START)
-    rising = measure.crossing(time, wave["v(comp)"], supply / 2, "falling", falling)
-    drops = [quiet - measure.average(time, sig, edge - 100e-9, edge + 100e-9) for edge in (falling, rising)]
+    _, _, drops = measure.trip_drops(time, sig, wave["v(comp)"], supply / 2, RAMP_START, quiet)
     return sum(drops) / 2
 
 
@@ -152,6 +151,8 @@ def main():
     _, probe = window_differences(folder / "probe_0.txt", PROBE_WINDOWS, PROBE_STOP)
     searched = search_code(probe["zero"], probe["ref_one"] - probe["zero"], probe["zero"] - probe["sig_one"])
     held = held_code(searched, THRESHOLD)
+    if held == searched:
+        raise measure.MeasurementError("held code equals the searched code, no local lsb")
 
     # same netlist and seed, so the same mismatch draw, at three temperatures
     temperatures = [reference - TEMPERATURE_STEP, reference, reference + TEMPERATURE_STEP]
@@ -163,8 +164,6 @@ def main():
         if temp == reference and abs(windows["zero"] - probe["zero"]) > AGREEMENT:
             raise measure.MeasurementError(
                 f"offset {windows['zero'] * 1e3:.3f} mV in the hold run against {probe['zero'] * 1e3:.3f} mV: not the same draw")
-        if held == searched:
-            raise measure.MeasurementError("held code equals the searched code, no local lsb")
         lsbs[temp] = (windows["held"] - windows["searched"]) / (held - searched)
         trips[temp] = trip_point(wave, supply)
     errors, moves = hold_errors(trips, lsbs, THRESHOLD, reference)

@@ -100,11 +100,9 @@ def figures(path, supply):
         if calibrated > quiet_window[0]:
             raise measure.MeasurementError(f"calibration {index + 1} ended at {calibrated * 1e6:.1f} us")
         quiet_sig = measure.average(time, sig, *quiet_window)
-        falling = measure.crossing(time, wave["v(data)"], half, "rising", start + RAMP_START)
-        rising = measure.crossing(time, wave["v(data)"], half, "falling", falling)
+        falling, rising, drops = measure.trip_drops(time, sig, wave["v(data)"], half, start + RAMP_START, quiet_sig)
         if rising > start + RAMP_START + 2 * RAMP:
             raise measure.MeasurementError(f"data did not return low in cycle {index + 1}")
-        drops = [quiet_sig - float(measure.average(time, sig, edge - 100e-9, edge + 100e-9)) for edge in (falling, rising)]
         cycles.append({
             "threshold": threshold,
             "code": signed_code(wave, time, *quiet_window, half),

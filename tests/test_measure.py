@@ -14,6 +14,7 @@ from wurx.measure import (
     require_span,
     step_height,
     time_above,
+    trip_drops,
     worst,
 )
 
@@ -253,3 +254,27 @@ def test_worst_rejects_empty_and_nan():
         worst([])
     with pytest.raises(MeasurementError):
         worst([1.0, float("nan")])
+
+
+# trip drops: sig ramps down 1 mV/us from 10 us, back up from 110 us; output high below 0.97 V
+
+def trip_case():
+    time = np.arange(0, 220e-6, 10e-9)
+    sig = 1.0 - 1e3 * np.clip(time - 10e-6, 0, None) + 2e3 * np.clip(time - 110e-6, 0, None)
+    sig = np.minimum(sig, 1.0)
+    output = np.where(sig < 0.97, 1.8, 0.0)
+    return time, sig, output
+
+
+def test_trip_drops_known_answer():
+    time, sig, output = trip_case()
+    falling, rising, drops = trip_drops(time, sig, output, 0.9, 5e-6, 1.0)
+    assert falling == pytest.approx(40e-6, abs=20e-9)
+    assert rising == pytest.approx(180e-6, abs=20e-9)
+    assert drops == pytest.approx([0.030, 0.030], abs=0.2e-3)
+
+
+def test_trip_drops_with_an_inverted_output_fails():
+    time, sig, output = trip_case()
+    with pytest.raises(MeasurementError):
+        trip_drops(time, sig, 1.8 - output, 0.9, 5e-6, 1.0)

@@ -9,6 +9,7 @@ from .measure import (
     require_span,
     step_height,
     time_above,
+    trip_drops,
     worst,
 )
 
@@ -23,5 +24,6 @@ __all__ = [
     "require_span",
     "step_height",
     "time_above",
+    "trip_drops",
     "worst",
 ]

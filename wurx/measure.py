@@ -119,6 +119,17 @@ def crossing(time, value, level, edge, after):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def trip_drops(time, sig, output, level, after, quiet):
+    """Drops of sig below its quiet level where output rises and then falls back, after a time.
+
+    Returns the two crossing times and the drop at each, averaged over 200 ns.
+    """
+    falling = crossing(time, output, level, "rising", after)
+    rising = crossing(time, output, level, "falling", falling)
+    drops = [quiet - average(time, sig, edge - 100e-9, edge + 100e-9) for edge in (falling, rising)]
+    return falling, rising, drops
+
+
 def decode(time, value, threshold, first_centre, period, count):
     time, value = _series(time, value)
     if period <= 0 or count < 1:
