@@ -8,7 +8,7 @@ rtl_sources = rtl/wurx_ctrl.sv
 cosim = build/rtl/wurx_ctrl.vvp
 python_packages = build/python-packages.stamp
 
-.PHONY: all rtl python test test-rtl test-python signoff wake wake50 crossings temperature-hold clean
+.PHONY: all rtl python layout test test-rtl test-python signoff wake wake50 crossings temperature-hold dac-mismatch clean
 
 all: rtl
 
@@ -47,11 +47,10 @@ signoff: rtl layout $(python_packages)
 	  signoff run $$config || exit 1; \
 	done
 
-# whole-circuit run at the typical corner, about half an hour on a free core
+# whole-circuit run at the typical corner, about an hour on a free core
 wake wake50: rtl layout $(python_packages)
 	signoff sim $(CONFIG) $@ --corner tt --out build/$@
 
-.PHONY: layout
 layout: build/layout/wurx_core.gds
 
 # magic exits with 0 after a script error, so the file's presence is the test
@@ -75,19 +74,18 @@ crossing_ss_passives_low = --corner ss_passives_low
 crossings: $(addprefix build/crossings/,$(addsuffix /spec/table.md,$(crossing_runs)))
 	for run in $(crossing_runs); do echo "== $$run"; cat build/crossings/$$run/spec/table.md; done | tee build/crossings/summary.txt
 
-build/crossings/%/spec/table.md: rtl layout $(python_packages)
+build/crossings/%/spec/table.md: layout $(python_packages)
 	-signoff sim sweeps/wurx.toml $(crossing_benches) $(crossing_$*) -j 2 --out build/crossings/$* > build/crossings.$*.log 2>&1
 	test -s $@
 
 # trim code held over 20 C each way, 8 mismatch samples at tt, outside ci
-temperature-hold: rtl $(python_packages)
+temperature-hold: layout $(python_packages)
 	signoff sim sweeps/wurx.toml temperature_hold --corner tt -j 4 --out build/temperature_hold
 
 clean:
 	rm -rf build
 
 # dac currents over 30 mismatch samples at tt, two ngspice runs at a time
-.PHONY: dac-mismatch
 dac-mismatch: $(python_packages)
 	$(PYTHON) scripts/dac_mismatch.py --samples 30 --jobs 2
 

@@ -110,7 +110,7 @@ pending list.
 | run the tests | `make test` |
 | run the sign-off, both configurations | `make signoff` |
 | draw the core (build/layout/wurx_core.gds) | `make layout` |
-| run the main bench (wake, typical corner, about half an hour) | `make wake` |
+| run the main bench (wake, typical corner, about an hour) | `make wake` |
 | DC mismatch run of the trim DAC, 30 samples at tt | `make dac-mismatch` |
 | each block's shortest bench at the crossings | `make -j 4 crossings` |
 | trim code held over 20 C each way, 8 samples at tt | `make temperature-hold` |
