@@ -176,11 +176,12 @@ Rounding leaves 3.05 mV (half of the 6.1 mV LSB). The remaining 0.95 mV
 covers the step errors near the null, the half unit's error, the settling
 left at each vote, the comparator's trip spread and the noise at the
 decision. The measured parts: LSB-unit sigma 0.98 % and half-unit ratio
-1.012 (sigma 0.015) from ``make dac-mismatch``, IDAC within 0.06 % at the
-first MSB vote (startup), and a trip spread of 0.68 to 0.94 mV between the
-falling and the rising ramp (trim, 24 runs of the sign-off; the trip point
-is their mean). Noise is the term that does not fit: 1.40 to 1.48 mV rms at
-SIG for the whole chain over the three corners, of which the gain stage and
+1.012 (sigma 0.015) from ``make dac-mismatch`` (schematic core), IDAC within
+0.06 % at the first MSB vote (startup, extracted array), and a trip spread
+of 0.68 to 0.94 mV between the falling and the rising ramp (trim, 24 runs of
+the sign-off, extracted core; the trip point is their mean). Noise is the
+term that does not fit: 1.40 to 1.48 mV rms at SIG for the whole chain over
+the three corners (noise_chain, schematic), of which the gain stage and
 comparator give about 0.1 mV. A vote averages five comparator samples 1 us
 apart, but the gate network's noise has a corner near 70 kHz and the pair's
 flicker noise lies below it, so the samples are correlated and the noise at
