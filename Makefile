@@ -8,13 +8,17 @@ rtl_sources = rtl/wurx_ctrl.sv
 cosim = build/rtl/wurx_ctrl.vvp
 python_packages = build/python-packages.stamp
 
-.PHONY: all rtl python layout test test-rtl test-python signoff wake wake50 crossings temperature-hold dac-mismatch clean
+.PHONY: all rtl python layout test test-rtl test-python signoff wake wake50 crossings temperature-hold dac-mismatch flow datasheet clean
 
 all: rtl
 
 rtl: $(cosim) build/rtl/wurx_ctrl_synth.v
 
 $(cosim): rtl/wurx_ctrl_cosim.sv $(rtl_sources)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/rtl/wurx_ctrl_tb.vvp: rtl/tb/wurx_ctrl_tb.sv model/wurx_model.sv $(rtl_sources)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
@@ -88,6 +92,17 @@ clean:
 # dac currents over 30 mismatch samples at tt, two ngspice runs at a time
 dac-mismatch: $(python_packages)
 	$(PYTHON) scripts/dac_mismatch.py --samples 30 --jobs 2
+
+# datasheet tables and plots from a finished sign-off; RUN names it in every table and plot
+SIGNOFF_DIR ?= build/signoff
+datasheet: $(python_packages)
+	@test -n "$(RUN)" || { echo 'set RUN to the name of the sign-off run, e.g. make datasheet RUN="ci run of 2026-12-23"'; exit 1; }
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_DIR) --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_DIR) --run "$(RUN)"
+
+# stock openroad flow on the search logic, about two minutes on two threads
+flow:
+	$(PYTHON) scripts/flow.py
 
 build/rtl/wurx_ctrl_synth.v: scripts/synth_ctrl.tcl $(rtl_sources)
 	mkdir -p $(dir $@)

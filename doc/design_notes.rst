@@ -189,6 +189,77 @@ a decision is close to the full figure. The trim bench is noiseless (ngspice
 devices are silent in transient), so its threshold error does not contain
 this term.
 
+Model
+-----
+
+The real-number model (``model/wurx_model.sv``) takes every parameter from
+block runs at the corner made by ``scripts/model_bench.py``. The detector's
+law was first taken from three DC points 2 mV apart on the gate, read at SIG.
+That gave n = 2.25 and I0 = 0.72 uA at tt, and a model step of 33.8 mV
+against 56.8 mV from the transistors (40.6 %). The curvature over 4 mV is a
+1 % effect, so the fit was set by the load's own nonlinearity. The law now
+comes from the drain current of a second detector pair with its own supply
+and SIG held at its quiet level, fitted as a line of ln I_D over the gate
+swing that the carrier gives (about 22 mV). At tt this gives n = 1.66 and
+I0 = 0.533 uA. The device sits in moderate inversion, so n is the same
+within 0.2 % for fits over 5, 10 and 22 mV.
+
+In the sign-off the command benches run with ngspice's HSPICE compatibility
+mode (``ngbehavior=hsa``). In that mode every point of a dc sweep in the
+model's block deck converged only through gmin stepping, and the deck took
+more than ten minutes against 35 s without it. The law sweep now uses 10 nA
+steps, and the comparator's trip point for the noise run is found by 14
+bisection steps on ``op``. The deck then takes 87 s.
+
+The comparison transient does not settle with its time step. The same deck
+(core extracted, input network, references and the gain stage, -45 dBm, no
+HSPICE mode), run for 1.2 us at largest steps of 24, 12, 6 and 3 ps, gave a
+SIG drop after 1 us of carrier of 23.8, 26.0, 28.2 and 29.8 mV. The RF
+gate's amplitude settled (22.05, 22.44, 22.55 and 22.59 mV, against 22.54 mV
+from AC), but the gate's mean rose above the bias node by 0.01, 0.20, 0.48
+and 0.70 mV. That node has no DC path but the 2 Mohm gate resistor, and the
+kit models carry no gate current (igcmod and igbmod are 0). A physical
+shift would settle as the step shrinks, and this one does not, so it most
+likely comes from the integration of the detector's charge under the
+carrier. Its cause was not found. With Gear integration at 12 ps the shift
+was 0.34 mV. Review D4 asks
+for under 2 % movement when the step is halved, and this run moved 8 %. The
+rise of the gate's mean (about 0.8 mV after 6 us at 12 ps) adds about
+12 mV at SIG (g_m R_L = 15.4), which is the gap between the model and the
+transistor step. The model bench at the three corners (``signoff sim``, 12 ps,
+extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model step
+     - transistor step
+     - step error
+     - gate amplitude, transient against AC
+   * - tt
+     - 46.0 mV
+     - 56.8 mV
+     - 18.9 %
+     - 22.38 against 22.54 mV
+   * - ss_cold
+     - 45.2 mV
+     - 57.8 mV
+     - 21.9 %
+     - 21.35 against 21.52 mV
+   * - ff_hot
+     - 43.6 mV
+     - 43.7 mV
+     - 0.4 %
+     - 23.23 against 23.34 mV
+
+The same runs gave no missed bit in 20,000 bits at -45 dBm and no false one
+in 20,000 quiet bit slots at any corner, with the noise source at SIG set
+from .noise (1.32 mV rms, median frequency 35 kHz at tt). The wake bench's
+SIG step (48.9 mV at tt) lies between the model and the comparison
+transient. It carries the calibrated code and reads the step 5 to 9.5 us
+into a bit at the solver's own step.
+
 Temperature hold
 ----------------
 

@@ -206,13 +206,17 @@ below with its fix and the run that covers it. Runs named here are benches of
      - N applied across zero reuses bits on the other side.
      - breaks threshold error at 3 sigma
      - LSB-unit sigma 0.98 % (limit 1.2 %).
-     - ``make dac-mismatch``; ``make test-rtl`` offsets +-(k + 0.4) and
-       +-(k + 0.6) LSB for k = -4, -2, 0, 1, 15; trim at every corner
+     - ``make dac-mismatch``; logic_tb (around the model) offsets
+       +-(k + 0.4) and +-(k + 0.6) LSB for k = -4, -2, 0, 1, 15 at THR 0 to
+       7; trim at every corner
    * - D4
      - The model's comparison transient is step-size bound.
      - model agreement
-     - Not built yet; the model waits.
-     - model (open)
+     - Largest step 12 ps over 6 us of carrier; the gate amplitude is
+       printed beside the AC figure and agrees within 0.8 %. Halving the
+       step still moves the SIG drop by 8 %, through a drift of the RF
+       gate's mean (open, see the design notes, Model).
+     - model at every corner (model_agreement open)
    * - D5
      - The wake bench's time-out had no measured margin.
      - CI time

@@ -1,12 +1,20 @@
 import subprocess
 from pathlib import Path
 
-# the off-chip network with the port quiet, as every whole-chain bench sees it
-QUIET_PORT = """* quiet port behind the off-chip network
-rsource 0 rfn1 50
+
+def port_network(source):
+    """The 50 ohm port and the off-chip network (coil q of 30) from a source node to rfin."""
+    return f"""rsource {source} rfn1 50
 cseries rfn1 rfin 0.145p
 lshunt rfin rfcoil 85n
 rcoil rfcoil 0 15.5"""
+
+
+# the off-chip network with the port quiet, as every whole-chain bench sees it
+QUIET_PORT = "* quiet port behind the off-chip network\n" + port_network("0")
+
+# a deck that holds wurx_analog without wurx_top adds the top level's wire load on rfin
+RFIN_LOAD = "cwrfin rfin 0 200f"
 
 # bench reference current, with a finite output resistance
 BENCH_BIAS = """iibias ibias 0 100n

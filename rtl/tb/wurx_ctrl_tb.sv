@@ -7,67 +7,49 @@ module wurx_ctrl_tb;
   localparam int BYPASS_CYCLES = 16;
   localparam realtime BYPASS_LEAD = 10us;
 
-  // comp is unknown for this long after any dac change, so a decision that
-  // samples it sooner turns the code to x
-  localparam realtime SETTLE = 9300ns;
-
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       por = 1'b1;
-  logic       comp;
+  logic       comp, comparator, data;
   logic [2:0] thr = 3'd4;
   logic       cal_done;
   logic [5:0] trim;
   logic [4:0] sig_on, ref_on, dump;
   logic       half_sig, half_ref, half_dump, bypass;
+  real        rf_amplitude = 0.0;
+  real        sig, reference;
 
   int failures = 0;
   int checks = 0;
+  int cases = 0;
   realtime fastest = 1s, slowest = 0, lead = 1s;
 
   wurx_ctrl dut (.*);
 
+  wurx_model chain (
+    .rf_amplitude, .sig_on, .ref_on, .half_sig, .half_ref, .comp(comparator), .sig, .reference
+  );
+
+  assign data = comparator & cal_done;
+
   always #(PERIOD / 2) clk = ~clk;
 
-  // behavioural comparator
-  real offset = 0.0;
-  real effect;
-  logic target;
+  // offset of d lsb in the search's sense, where a positive code is units on the ref side
+  task automatic set_offset(input real d);
+    chain.pair_offset = -d * chain.lsb_sig;
+  endtask
 
-  always @* begin
-    effect = 0.0;
-    for (int i = 0; i < 5; i++) begin
-      if (ref_on[i]) effect += real'(1 << i);
-      if (sig_on[i]) effect -= real'(1 << i);
-    end
-    if (half_ref) effect += 0.5;
-    if (half_sig) effect -= 0.5;
-    target = (offset - effect) > 0.0;
-  end
-
-  logic clean = 1'b0;
-  int change_count = 0;
-  int settled_count = 0;
-
-  always @(target or effect) begin
-    clean = 1'bx;
-    change_count++;
-    settled_count <= #(SETTLE) change_count;
-  end
-
-  always @(settled_count) if (settled_count == change_count) clean = target;
-
-  // noise inverts exactly two of any five consecutive clock samples
-  bit noisy = 1'b0;
+  // stress mode inverts exactly two of any five consecutive clock samples
+  bit stress = 1'b0;
   logic flip = 1'b0;
   int cycle = 0;
 
   always @(negedge clk) begin
     cycle++;
-    flip = noisy && (cycle % 5 == 0 || cycle % 5 == 2);
+    flip = stress && (cycle % 5 == 0 || cycle % 5 == 2);
   end
 
-  assign comp = clean ^ flip;
+  assign comp = comparator ^ flip;
 
   // bypass and output monitors
   realtime enable_time, bypass_rise, bypass_fall;
@@ -115,6 +97,22 @@ module wurx_ctrl_tb;
     end
   end
 
+  // data gate
+  bit watching = 1'b0;
+  int early_data = 0;
+  bit comparator_high_in_search;
+  int searches_with_comparator_high = 0;
+
+  always @(data or cal_done)
+    if (watching && data !== 1'b0 && cal_done !== 1'b1) begin
+      early_data++;
+      failures++;
+      $display("FAIL data %b with cal_done %b at %t", data, cal_done, $realtime);
+    end
+
+  always @(posedge clk)
+    if (en && !por && cal_done === 1'b0 && comparator === 1'b1) comparator_high_in_search = 1'b1;
+
   // gated clock
   realtime gclk_rise;
   int late_pulses;
@@ -138,12 +136,16 @@ module wurx_ctrl_tb;
     end
   endfunction
 
-  function automatic int expected_code(input real d, input int n);
+  function automatic int threshold_units(input logic [2:0] pins);
+    return (pins == 3'd0) ? 1 : int'(pins);
+  endfunction
+
+  function automatic int expected_code(input real d, input logic [2:0] pins);
     int code;
     code = $rtoi(d >= 0.0 ? d + 0.5 : d - 0.5);
     if (code > 31) code = 31;
     if (code < -31) code = -31;
-    code += n;
+    code += threshold_units(pins);
     if (code > 31) code = 31;
     return code;
   endfunction
@@ -165,25 +167,38 @@ module wurx_ctrl_tb;
         && !(trim[5] && trim[4:0] == 5'd0);
   endfunction
 
-  task automatic calibrate(input real d, input logic [2:0] pins, input realtime phase, input bit noise);
-    int n, expected;
-    realtime elapsed;
-    logic [25:0] frozen;
+  function automatic string label(input real d, input logic [2:0] pins, input bit stressed, input bit noisy);
+    string name;
+    name = $sformatf("d %0.2f thr %0d", d, pins);
+    if (stressed) name = {name, " stressed"};
+    if (noisy) name = {name, " noisy"};
+    return name;
+  endfunction
 
-    n = (pins == 3'd0) ? 1 : int'(pins);
-    expected = expected_code(d, n);
+  task automatic calibrate(input real d, input logic [2:0] pins, input bit stressed, input bit noisy);
+    int expected, early_before;
+    realtime elapsed, phase;
+    logic [25:0] frozen;
+    string name;
+
+    name = label(d, pins, stressed, noisy);
+    expected = expected_code(d, pins);
+    phase = ((cases * 137) % 1000) * 1ns;
 
     en = 1'b0;
-    offset = d;
+    set_offset(d);
+    chain.noise_on = noisy;
     thr = pins;
-    noisy = noise;
+    stress = stressed;
     #(5 * PERIOD + phase);
-    check(outputs === '0, $sformatf("outputs %b with en low", outputs));
+    check(outputs === '0, $sformatf("%s: outputs %b with en low", name, outputs));
 
     bypass_pulses = 0;
     bypass_rise = 0;
     bypass_fall = 0;
     first_sign_sample = 0;
+    comparator_high_in_search = 1'b0;
+    early_before = early_data;
     en = 1'b1;
     enable_time = $realtime;
     fork
@@ -196,86 +211,136 @@ module wurx_ctrl_tb;
     if (elapsed > slowest) slowest = elapsed;
     #1;
 
-    check(cal_done === 1'b1, $sformatf("d %0.1f thr %0d: no cal_done", d, pins));
+    check(cal_done === 1'b1, $sformatf("%s: no cal_done", name));
     check(elapsed <= CAL_LIMIT && elapsed >= 136 * PERIOD,
-          $sformatf("d %0.1f thr %0d: cal_done after %0.3f us", d, pins, elapsed / 1us));
+          $sformatf("%s: cal_done after %0.3f us", name, elapsed / 1us));
     check(bypass_pulses == 1 && bypass_fall - bypass_rise == BYPASS_CYCLES * PERIOD
           && bypass_rise - enable_time <= 4 * PERIOD,
-          $sformatf("d %0.1f thr %0d: bypass %0d pulses from %0.3f to %0.3f us", d, pins,
-                    bypass_pulses, (bypass_rise - enable_time) / 1us, (bypass_fall - enable_time) / 1us));
+          $sformatf("%s: bypass %0d pulses from %0.3f to %0.3f us", name, bypass_pulses,
+                    (bypass_rise - enable_time) / 1us, (bypass_fall - enable_time) / 1us));
     if (first_sign_sample - bypass_fall < lead) lead = first_sign_sample - bypass_fall;
     check(first_sign_sample - bypass_fall >= BYPASS_LEAD && first_sign_sample > 0,
-          $sformatf("d %0.1f thr %0d: bypass released %0.3f us before the first sign vote", d, pins,
+          $sformatf("%s: bypass released %0.3f us before the first sign vote", name,
                     (first_sign_sample - bypass_fall) / 1us));
-    check(signed_trim() == expected,
-          $sformatf("d %0.1f thr %0d noise %0d: code %0d, expected %0d", d, pins, noise, signed_trim(), expected));
-    check(final_state(),
-          $sformatf("d %0.1f thr %0d: outputs %b disagree with trim", d, pins, outputs));
+    check(signed_trim() == expected, $sformatf("%s: code %0d, expected %0d", name, signed_trim(), expected));
+    check(final_state(), $sformatf("%s: outputs %b disagree with trim", name, outputs));
+    check(early_data == early_before, $sformatf("%s: data high before cal_done", name));
+    if (comparator_high_in_search) searches_with_comparator_high++;
 
     // the clock is gated after cal_done, so a new comparator input changes nothing
     frozen = outputs;
     late_pulses = 0;
-    offset = -d;
+    set_offset(-d);
     #(20 * PERIOD);
     check(outputs === frozen && late_pulses == 0,
-          $sformatf("d %0.1f thr %0d: %0d clock pulses after cal_done", d, pins, late_pulses));
+          $sformatf("%s: %0d clock pulses after cal_done", name, late_pulses));
 
     en = 1'b0;
     #1;
-    check(outputs === '0, $sformatf("d %0.1f thr %0d: outputs %b after en fell", d, pins, outputs));
+    check(outputs === '0, $sformatf("%s: outputs %b after en fell", name, outputs));
+    stress = 1'b0;
+    cases++;
   endtask
 
-  task automatic interrupted(input real d);
-    offset = d;
+  // reset or en low in mid-search, then a full calibration
+  task automatic interrupted(input real d, input bit by_por);
+    string name;
+
+    name = $sformatf("d %0.2f thr %0d", d, thr);
+    if (by_por) name = {name, " por"};
+    else name = {name, " en"};
+    en = 1'b0;
+    set_offset(d);
+    chain.noise_on = 1'b0;
+    #(5 * PERIOD);
     en = 1'b1;
     #(70 * PERIOD + 123ns);
-    check(!cal_done && trim != 6'd0, "interrupted run: search not under way at 70 us");
-    por = 1'b1;
+    check(!cal_done && trim != 6'd0, $sformatf("%s: search not under way at 70 us", name));
+    if (by_por) por = 1'b1;
+    else en = 1'b0;
+    #1;
+    check(outputs === '0, $sformatf("%s: outputs %b at once after the reset", name, outputs));
     #(3 * PERIOD);
-    check(outputs === '0, $sformatf("outputs %b with por high", outputs));
-    por = 1'b0;
-    #(150 * PERIOD);
-    check(cal_done === 1'b1 && signed_trim() == expected_code(d, int'(thr)),
-          $sformatf("run after por: cal_done %b code %0d", cal_done, signed_trim()));
-    en = 1'b0;
+    check(outputs === '0, $sformatf("%s: outputs %b in reset", name, outputs));
+
+    if (by_por) begin
+      por = 1'b0;
+      #(150 * PERIOD);
+      check(cal_done === 1'b1 && signed_trim() == expected_code(d, thr),
+            $sformatf("%s: run after por gave cal_done %b code %0d", name, cal_done, signed_trim()));
+      en = 1'b0;
+      cases++;
+    end else begin
+      calibrate(-d, thr, 1'b0, 1'b0);
+    end
   endtask
 
-  real offsets[$];
-  logic [2:0] pins_list[4] = '{3'd1, 3'd4, 3'd7, 3'd0};
-  int ks[5] = '{-4, -2, 0, 1, 15};
-  int cases = 0;
+  real sweep[$], edges[$], saturating[$];
+  real stress_offsets[] = '{-20.6, -1.4, 0.6, 3.4, 15.6, 31.4};
+  real noise_offsets[] = '{-12.0, 0.0, 7.0, 25.0};
+  int whole_units[] = '{-4, -2, 0, 1, 15};
+  logic [2:0] saturating_pins[] = '{3'd0, 3'd4, 3'd7};
 
   initial begin
-    foreach (ks[j]) begin
-      offsets.push_back(ks[j] + 0.4);
-      offsets.push_back(-(ks[j] + 0.4));
-      offsets.push_back(ks[j] + 0.6);
-      offsets.push_back(-(ks[j] + 0.6));
+    for (int i = 0; i < 88; i++) sweep.push_back(-33.0 + 0.75 * (i + 0.5));
+    foreach (whole_units[j]) begin
+      edges.push_back(whole_units[j] + 0.4);
+      edges.push_back(-(whole_units[j] + 0.4));
+      edges.push_back(whole_units[j] + 0.6);
+      edges.push_back(-(whole_units[j] + 0.6));
     end
-    offsets.push_back(40.0);
-    offsets.push_back(-40.0);
+    saturating = '{33.0, -33.0, 40.0, -40.0, 31.4, -31.4, 31.6, -31.6};
 
+    // the model's noise is muted wherever an exact code is due, because a rounding
+    // edge is only 0.1 lsb from its decision
+    chain.noise_on = 1'b0;
+
+    // sign of the pair offset, with the dac at zero
+    // the model's comparator output stays unknown until its first rising edge, so this
+    // check runs first and also defines it
     #(3 * PERIOD);
+    set_offset(1.0);
+    #(10 * PERIOD);
+    check(comparator === 1'b1, $sformatf("sign check: comparator %b with sig 1 lsb below ref", comparator));
+    set_offset(-1.0);
+    #(10 * PERIOD);
+    check(comparator === 1'b0, $sformatf("sign check: comparator %b with sig 1 lsb above ref", comparator));
+
     por = 1'b0;
+    watching = 1'b1;
 
-    foreach (pins_list[p])
-      foreach (offsets[i]) begin
-        calibrate(offsets[i], pins_list[p], ((cases * 137) % 1000) * 1ns, 1'b0);
-        cases++;
-      end
+    // offsets over the whole range
+    foreach (sweep[i]) calibrate(sweep[i], 3'd4, 1'b0, 1'b0);
 
-    foreach (offsets[i]) begin
-      calibrate(offsets[i], 3'd4, ((cases * 137) % 1000) * 1ns, 1'b1);
-      cases++;
-    end
-    noisy = 1'b0;
+    // rounding edges at every threshold
+    for (int pins = 0; pins < 8; pins++)
+      foreach (edges[i]) calibrate(edges[i], 3'(pins), 1'b0, 1'b0);
+
+    // saturation of the search and of code + n
+    foreach (saturating_pins[p])
+      foreach (saturating[i]) calibrate(saturating[i], saturating_pins[p], 1'b0, 1'b0);
+    calibrate(28.6, 3'd7, 1'b0, 1'b0);
+    calibrate(24.6, 3'd7, 1'b0, 1'b0);
+
+    // majority vote against two inverted samples in five
+    foreach (stress_offsets[i]) calibrate(stress_offsets[i], 3'd4, 1'b1, 1'b0);
+
+    // whole-lsb offsets sit half an lsb (three noise sigmas) from every decision,
+    // so these runs keep the noise on
+    foreach (noise_offsets[i]) calibrate(noise_offsets[i], 3'd4, 1'b0, 1'b1);
+    chain.noise_on = 1'b0;
 
     thr = 3'd4;
-    interrupted(-2.6);
+    interrupted(9.6, 1'b0);
+    interrupted(-2.6, 1'b1);
 
-    $display("cases = %0d, checks = %0d, cal_done %0.3f to %0.3f us after en", cases, checks,
-             fastest / 1us, slowest / 1us);
+    check(searches_with_comparator_high > 0, "no search had the comparator high before cal_done");
+
+    $display("cal_done from %0.3f to %0.3f us after en", fastest / 1us, slowest / 1us);
     $display("bypass released at least %0.3f us before the first sign vote", lead / 1us);
+    $display("%0d searches had the comparator high before cal_done", searches_with_comparator_high);
+    $display("cases = %0d", cases);
+    $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish(0);
   end

@@ -1,0 +1,546 @@
+wurx datasheet
+==============
+
+wurx is an 868 MHz on-off-keying wake-up receiver macro for SKY130, drawn at
+transistor level. It listens at a few microamps while the processor sleeps,
+trims its own detection threshold through the whole signal chain on every
+enable, and then puts the demodulated bits on one wake line (DATA).
+
+Every figure below names the view it was simulated in and the run that made
+it. The views are the real-number model, the schematic, the extracted core with
+the other blocks as schematics (the whole macro in ngspice), the extracted core
+alone, the RTL in Icarus, and the routed search logic. Figures quoted in the
+text without another name come from the ci run of 2026-12-23 08:29.
+
+Function
+--------
+
+The RF port reaches the RFIN pin through an off-chip L network. On chip, RFIN
+drives the gate of a weak-inversion NMOS envelope detector through a 1 pF
+coupling capacitor, and the detector's drain (SIG) falls as the carrier's
+amplitude grows. A second, identical detector whose gate sees only the bias is
+the replica, and its drain, filtered by an RC of about 0.15 us after its 1 us
+drain pole, is the reference (REF). The pair, their res_high_po loads and the
+trim DAC form the drawn core (``wurx_core``).
+
+A resistor-loaded differential gain stage without feedback (``wurx_gain``)
+amplifies SIG against REF, and a continuous-time comparator (``wurx_comp``)
+goes high when SIG is below REF. DATA is the comparator's output gated by
+CAL_DONE in a kit AND cell, so no bit reaches the pin during calibration.
+
+The trim DAC is sign and 5-bit magnitude, with a half unit used only during the
+search. Its unit current comes from a self-biased reference (``wurx_iref``) as
+V/R with R matched to the detector loads, so the LSB at SIG holds near 6.1 mV
+over the corners. On every rising edge of EN, the search logic (``wurx_ctrl``,
+SystemVerilog, kit cells) nulls the pair's offset by successive approximation
+through the whole chain, adds THR LSBs as the threshold, applies the code and
+raises CAL_DONE. The logic clock is then gated off at the pin. The gain stage
+and comparator currents are mirrored from IBIAS (``wurx_bias``), and a
+supply-level power-on detector (``wurx_por``) holds the logic in reset until
+the supply can run the chain.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.8 V supply and ground
+   * - RFIN
+     - in
+     - RF from the off-chip L network. DC-coupled to ground by the shunt coil,
+       biased on chip behind 1 pF.
+   * - IBIAS
+     - in
+     - 100 nA drawn by the bench. Its current comes from VDD and is counted in
+       the supply current.
+   * - CLK
+     - in
+     - 1 MHz calibration clock, gated at the pin once CAL_DONE is high
+   * - EN
+     - in
+     - High runs the macro and each rising edge restarts calibration. Low
+       turns the bias off and resets the logic.
+   * - THR[2:0]
+     - in
+     - threshold N in LSBs, read at the end of calibration (0 gives 1)
+   * - DATA
+     - out
+     - demodulated bits, held low until CAL_DONE
+   * - CAL_DONE
+     - out
+     - high once the trim code and threshold are applied
+   * - TRIM[5:0]
+     - out
+     - final code for readback. TRIM[5] high puts the magnitude TRIM[4:0] on
+       the REF side.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - condition
+     - value
+   * - supply VDD
+     - 1.62 to 1.98 V (1.8 V typical)
+   * - temperature
+     - 0 to 70 C (27 C typical)
+   * - CLK
+     - 1 MHz, needed until CAL_DONE rises (benches drive 5 ns edges through
+       50 ohm)
+   * - IBIAS
+     - 100 nA drawn from the pin (benches add 100 Mohm in parallel)
+   * - RF input
+     - 868 MHz OOK at 100 kb/s from a 50 ohm source, quiet during
+       calibration. Power is available power, so the open-circuit amplitude is
+       sqrt(8 P 50), 3.56 mV at -45 dBm.
+   * - off-chip network
+     - 0.145 pF in series from the port to RFIN, 85 nH with 15.5 ohm (Q 30)
+       from RFIN to ground
+   * - capacitance at RFIN
+     - 200 fF of pad and ESD (estimated) beside the 1 pF coupling capacitor,
+       plus about 15 fF of drawn wiring on the detector gate
+   * - THR[2:0]
+     - static while EN is high
+   * - supply ramp
+     - 10 us to 1 ms from 0 V to VDD, EN may already be high
+
+The power-on detector releases the logic's reset once VDD passes a level
+derived from Vbe, then holds it for a further hold-off from a PTAT current on a
+MIM capacitor. The por bench gave a release at 1.51 to 1.53 V, a hold-off of
+1.24 to 2.24 ms (0.24 ms longer than the 1 ms ramp at ff_hot) and a current of
+23 to 48 nA over the three corners (extracted core with other blocks
+schematic). A calibration that starts at the power-on release with EN already
+high ends on the same code as one started by an EN edge in the same run, which
+the ``por_trip_shift`` row below holds to 0.5 LSB after both ramps.
+
+Electrical characteristics
+--------------------------
+
+Each row is judged at every corner of the sign-off (tt: 1.8 V, 27 C; ss_cold:
+ss, 1.62 V, 0 C, high resistance and capacitance; ff_hot: ff, 1.98 V, 70 C,
+low resistance and capacitance) unless its words name fewer. Rows with mismatch
+run 8 fixed-seed samples. The worst is the value farthest on the
+wrong side of the limit, or the largest magnitude for a reported row. A row
+marked open stands in the pending list of the sign-off and is described under
+Known limits. Stretch rows are printed and gate nothing.
+
+.. begin of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 10 12 10
+
+   * - parameter
+     - limit
+     - typical (tt)
+     - worst
+     - corner of the worst
+     - view
+     - run
+   * - ``idd_rx`` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors)
+     - at most 4 uA
+     - 2.471 uA
+     - 2.471 uA
+     - tt
+     - extracted core with other blocks schematic
+     - wake, ci run of 2026-12-23 08:29
+   * - ``threshold_error`` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core)
+     - at most 4 mV
+     - 0.2502 to 3.064 mV
+     - 3.064 mV
+     - tt sample 5
+     - extracted core with other blocks schematic
+     - trim, ci run of 2026-12-23 08:29
+   * - ``trim_range_pos`` trim DAC reach above its centre at the detector output, every corner (extracted core)
+     - at least 170 mV
+     - 188 mV
+     - 185 mV
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - range, ci run of 2026-12-23 08:29
+   * - ``trim_range_neg`` trim DAC reach below its centre at the detector output, every corner (extracted core)
+     - at least 170 mV
+     - 188.2 mV
+     - 185.1 mV
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - range, ci run of 2026-12-23 08:29
+   * - ``cal_time`` enable rising to calibration-done rising, whole circuit on transistors, every corner
+     - at most 150 us
+     - 139 us
+     - 139 us
+     - tt
+     - extracted core with other blocks schematic
+     - wake, ci run of 2026-12-23 08:29
+   * - ``decode_typical`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical
+     - at most 0 bits
+     - 0 bits
+     - 0 bits
+     - tt
+     - extracted core with other blocks schematic
+     - wake, ci run of 2026-12-23 08:29
+   * - ``decode`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner
+     - at most 0 bits
+     - 0 bits
+     - 0 bits
+     - tt
+     - extracted core with other blocks schematic
+     - wake, ci run of 2026-12-23 08:29
+   * - ``missed_bits`` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner
+     - at most 0.000999
+     -
+     - open
+     -
+     - model
+     - model, ci run of 2026-12-23 08:29
+   * - ``false_ones`` ones decoded while the port is quiet, over a long window (model), every corner
+     - at most 0 bits
+     -
+     - open
+     -
+     - model
+     - model, ci run of 2026-12-23 08:29
+   * - ``model_agreement`` model's detected step at -45 dBm against the transistors at the same corner
+     - at most 15 %
+     -
+     - open
+     -
+     - model
+     - model, ci run of 2026-12-23 08:29
+   * - ``iref_startup`` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner
+     - at most 20 us
+     - 11.95 us
+     - 14.63 us
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - startup, ci run of 2026-12-23 08:29
+   * - ``logic_bench`` self-checking bench of the search logic around the model
+     - at most 0
+     -
+     - open
+     -
+     - RTL
+     - logic\_tb, ci run of 2026-12-23 08:29
+   * - ``logic_reset`` outputs that are X or Z after reset in Icarus
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - RTL
+     - logic\_reset, ci run of 2026-12-23 08:29
+   * - ``flow_setup_slow``
+     - at least 0 ns
+     -
+     - open
+     -
+     - routed logic
+     - flow, ci run of 2026-12-23 08:29
+   * - ``flow_hold_slow``
+     - at least 0 ns
+     -
+     - open
+     -
+     - routed logic
+     - flow, ci run of 2026-12-23 08:29
+   * - ``flow_setup_fast``
+     - at least 0 ns
+     -
+     - open
+     -
+     - routed logic
+     - flow, ci run of 2026-12-23 08:29
+   * - ``flow_hold_fast``
+     - at least 0 ns
+     -
+     - open
+     -
+     - routed logic
+     - flow, ci run of 2026-12-23 08:29
+   * - ``flow_violations`` detailed-route DRC violations, antenna violations and unrouted nets, summed
+     - at most 0
+     -
+     - open
+     -
+     - routed logic
+     - flow, ci run of 2026-12-23 08:29
+   * - ``flow_derate`` on-chip-variation derate applied to the slack figures above
+     - at least 5 %
+     -
+     - open
+     -
+     - routed logic
+     - flow, ci run of 2026-12-23 08:29
+   * - ``decode_50dbm`` 8-bit pattern at -50 dBm decoded without error, typical
+     - at most 0 bits (stretch)
+     - 2 bits
+     - 2 bits
+     - tt
+     - extracted core with other blocks schematic
+     - wake50, ci run of 2026-12-23 08:29
+   * - ``idd_rx_stretch``
+     - at most 2.5 uA (stretch)
+     - 2.471 uA
+     - 2.471 uA
+     - tt
+     - extracted core with other blocks schematic
+     - wake, ci run of 2026-12-23 08:29
+   * - ``untrimmed_offset`` detector-pair offset at the detector output with the trim DAC at its centre, reported only
+     - reported (stretch)
+     - -26.36 to 53.3 mV
+     - 53.3 mV
+     - tt sample 2
+     - extracted core with other blocks schematic
+     - trim, ci run of 2026-12-23 08:29
+   * - ``comparator_noise`` gain stage and comparator noise referred to the detector output, an estimate from .noise
+     - reported (stretch)
+     - 108.5 uV rms
+     - 125.6 uV rms
+     - ff\_hot
+     - schematic
+     - noise, ci run of 2026-12-23 08:29
+   * - ``logic_area`` core area of the search logic after the stock flow
+     - reported (stretch)
+     -
+     - not measured
+     -
+     - routed logic
+     - flow, ci run of 2026-12-23 08:29
+   * - ``por_trip_shift`` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner
+     - at most 0.5 LSB
+     - 1.358e-05 LSB
+     - 1.695e-05 LSB
+     - ff\_hot
+     - extracted core with other blocks schematic
+     - por, ci run of 2026-12-23 08:29
+   * - ``chain_noise`` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise
+     - reported (stretch)
+     - 1450 uV rms
+     - 1479 uV rms
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - noise\_chain, ci run of 2026-12-23 08:29
+   * - ``core_trim_range`` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner
+     - at least 170 mV
+     - 192.4 mV
+     - 182.8 mV
+     - ss\_cold
+     - extracted core alone
+     - core\_range, ci run of 2026-12-23 08:29
+
+.. end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand
+
+Noise figures are estimates from .noise, because ngspice devices are silent in
+a transient and the search is a clocked circuit.
+
+Supply current
+--------------
+
+.. figure:: datasheet_current.png
+
+   Supply current of each block at tt in receive, port quiet, after
+   calibration. The blocks are simulated in a deck of their own with the cells
+   of the wake run (extracted core with other blocks schematic), each on its
+   own supply. The power-on detector's current is the por bench's and the
+   logic's is its leakage from the typical Liberty. The title names the run.
+
+The drawn core (detector pair, loads and trim DAC) draws about half of the
+total. The bias block's bar excludes IBIAS, which is shown apart (the 100 nA
+source plus its 100 Mohm).
+
+Sensitivity
+-----------
+
+.. figure:: datasheet_sensitivity.png
+
+   Detected step at SIG and bit error rate against available input power at
+   tt. The line is the real-number model with the search logic (2,000 bits a
+   point, THR = 4, noise on), and the markers are transistor runs with the
+   extracted core: the model bench's comparison transient at -45 dBm and the
+   wake and wake50 benches' first one. Dashed lines mark N LSBs. The title
+   names the runs.
+
+A one is detected once the step at SIG exceeds the threshold of N LSBs, so the
+sensitivity follows N. The table gives the input power at which the model's
+noiseless step equals each threshold. At N = 4 the model's bit error rate
+falls from about one half (every one missed) to no error in 2,000 bits within
+about one sweep step (2.5 dB) above that power, where the step clears both the
+threshold and the noise at SIG.
+
+.. begin of the sensitivity table generated by scripts/datasheet_plots.py from the model bench's parameters, not to be edited by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - threshold at SIG (mV)
+     - input power for a step of N LSB (dBm)
+   * - 1
+     - 6.1
+     - -53.7
+   * - 2
+     - 12.1
+     - -50.7
+   * - 3
+     - 18.2
+     - -49.0
+   * - 4
+     - 24.3
+     - -47.7
+   * - 5
+     - 30.4
+     - -46.8
+   * - 6
+     - 36.4
+     - -46.0
+   * - 7
+     - 42.5
+     - -45.3
+
+Model at tt with the parameters of signoff sim at tt, 2026-12-23 13:26, LSB 6.07 mV (``lsb_sig``), no noise in the step.
+
+.. end of the sensitivity table generated by scripts/datasheet_plots.py from the model bench's parameters, not to be edited by hand
+
+The gap between the model line and the model bench's transistor marker at
+-45 dBm is the ``model_agreement`` row. With the extracted core, the wake
+bench's step at -45 dBm (48.9 mV at tt) is about twice the N = 4 threshold, and
+wake50's at -50 dBm (21.3 mV) is below it.
+
+Calibration
+-----------
+
+Calibration starts on every rising edge of EN and needs the RF port quiet. The
+sequence below is counted in cycles of the 1 MHz clock from EN rising.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 54
+
+   * - phase
+     - cycles
+     - time (us)
+     - action
+   * - reset release
+     - 2
+     - 0 to 2
+     - EN is synchronised into the logic's reset
+   * - start
+     - 1
+     - 2 to 3
+     - gate-resistor bypass and IDAC precharge asserted at its end
+   * - WAIT
+     - 24
+     - 3 to 27
+     - bypass and precharge held for 16 cycles in all, then 8 cycles for the
+       release kick and REF to settle
+   * - sign decision
+     - 16
+     - 27 to 43
+     - magnitude 0, sign from a majority of 5 comparator votes in the last 5
+       cycles
+   * - magnitude trials
+     - 5 x 16
+     - 43 to 123
+     - bits 4 to 0, each kept or cleared by 5 votes, with the half unit on
+       the side opposite the sign so that the search rounds
+   * - settle
+     - 16
+     - 123 to 139
+     - final code (search result plus N, saturated at 31) applied, half unit
+       off
+   * - CAL_DONE
+     - \-
+     - 139
+     - CAL_DONE rises, DATA is enabled and the clock stops at the pin
+
+Each vote reads the comparator through a two-stage synchroniser, so the first
+vote samples 10 us after the DAC moved. The times hold to within one clock
+period, depending on the phase of EN against CLK. The simulated ``cal_time``
+is 139 us at every corner (wake bench, extracted core with other blocks
+schematic).
+
+.. figure:: datasheet_calibration.png
+
+   SIG, REF, the signed trim code on TRIM[5:0] and CAL_DONE over the first
+   160 us after EN rising, wake bench at tt with THR = 4 (extracted core with
+   other blocks schematic). The start-up swing of SIG and REF from the rail
+   runs off the scale. The title names the run.
+
+Threshold error
+---------------
+
+The threshold error is the trip point of DATA, as the drop of SIG from its
+quiet level, minus N times the LSB measured in the same run, worst of N = 1, 4
+and 7. The trim bench runs three calibrations and trip-point ramps in one
+ngspice run a mismatch sample.
+
+.. figure:: datasheet_threshold_error.png
+
+   Threshold error of each mismatch sample at each corner, with the 4 mV limit
+   of the specification (trim bench, extracted core with other blocks
+   schematic). The title names the run.
+
+The trim bench is noiseless, so these figures contain no noise at the
+decision.
+
+Search logic
+------------
+
+``wurx_ctrl`` goes through the stock OpenROAD flow on sky130_fd_sc_hd
+(``make flow``), timed at the slow and fast Liberty corners with a 5 % derate
+on a 1 MHz clock. Its setup and hold slack, the routing violations, the derate
+applied and the area are the ``flow_`` rows and ``logic_area`` in the table
+above (routed logic). The RTL passes a reset test in Icarus with no unknown
+output (``logic_reset``).
+
+Drawn core
+----------
+
+.. figure:: wurx_core_layout.png
+
+   ``wurx_core`` as drawn: detector pair, loads, trim DAC and dummies
+   (layout). It is 22,454 um2 and passes DRC and LVS in the ci run of
+   2026-12-23 08:29.
+
+Known limits
+------------
+
+The open items of the sign-off at the time of the run shown are listed here
+with their figures.
+
+- The SIG step at -45 dBm is 48.9 mV at tt with the extracted core, against
+  67.6 mV with the schematic core. The 15 fF of drawn wiring on the RF gate
+  most likely detunes the Q-30 tank by about one bandwidth, and the off-chip
+  network has not been retuned for it.
+- The -50 dBm stretch row is missed at tt with 2 bit errors, because the SIG
+  step of 21.3 mV is below the threshold of N = 4 (about 24.7 mV). THR = 3
+  puts the threshold (about 18.5 mV) below that step, but no transistor run
+  has been made at THR = 3.
+- The chain's noise at SIG is 1.40 to 1.48 mV rms from 10 Hz to 1 MHz over the
+  three corners (``chain_noise``, estimate from .noise), above the 0.95 mV
+  that the threshold budget leaves after rounding. The gate resistors' kT/C on
+  1 pF (about 1.0 mV) and the pair's flicker noise (about 0.7 mV) dominate.
+  The trim bench is noiseless, so ``threshold_error`` does not contain it.
+- The gain stage and comparator take 1.0 to 1.2 us to respond to 1 mV at
+  SIG, above the 1 us aim. Decode at 10 us a bit is not affected.
+- The DAC precharge is released 4.2 array time constants (7.8 us) before the
+  first MSB vote, not 6. The unit current is then within 0.06 % of final
+  (aim 0.2 %).
+- The replica-side DAC step reaches 63 % in 2.19 us at tt on the extracted
+  core, against an aim of 1.9 us.
+- In the run shown, the model rows (``missed_bits``, ``false_ones``,
+  ``model_agreement``), the logic bench around the model and the flow rows
+  have no figure and print as open. A later ``signoff sim`` of the model bench
+  at tt (2026-12-23 13:26, the run of the sensitivity plot) gave no missed bit
+  in 20,000 and no false one in 20,000 quiet slots, but a model step of
+  46.0 mV against 56.8 mV from its transistor run, an error of 18.9 % against
+  the 15 % limit.

@@ -1,0 +1,147 @@
+`timescale 1ns/1ps
+
+module wurx_model (
+  input  real        rf_amplitude,
+  input  logic [4:0] sig_on,
+  input  logic [4:0] ref_on,
+  input  logic       half_sig,
+  input  logic       half_ref,
+  output logic       comp,
+  output real        sig,
+  output real        reference
+);
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real CHARGE = 1.602176634e-19;
+  localparam real PI = 3.141592653589793;
+  localparam realtime STEP = 50ns;
+
+  // typical values, each replaced by a +name=value plusarg from the block runs
+  real temp = 27.0;
+  real bias_current = 0.5e-6;
+  real slope = 1.3;
+  real load = 1.4e6;
+  real gate_gain = 5.0;
+  real tau_sig = 1.0e-6;
+  real tau_replica = 1.0e-6;
+  real tau_filter = 0.3e-6;
+  real sig_quiet = 1.1;
+  real ref_quiet = 1.1;
+  real lsb_sig = 6.0e-3;
+  real lsb_ref = 6.0e-3;
+  real half_ratio = 0.5;
+  real gain = -10.0;
+  real tau_gain = 0.3e-6;
+  real gain_offset = 0.0;
+  real comp_trip = 0.0;
+  real delay_rise = 0.5e-6;
+  real delay_fall = 0.5e-6;
+  real noise_rms = 1.0e-3;
+  real noise_corner = 100e3;
+  integer seed = 1;
+
+  // the testbench may add a pair offset (V at SIG) and mute the noise
+  real pair_offset = 0.0;
+  bit  noise_on = 1'b1;
+
+  real thermal_voltage, rise, drop, sig_target, replica_target;
+  real sig_clean, replica, output_level, noise;
+  real decay_sig, decay_replica, decay_filter, decay_gain, decay_noise;
+  logic comp_now = 1'b0;
+
+  function automatic real bessel_i0(input real x);
+    real term, sum;
+    term = 1.0;
+    sum = 1.0;
+    for (int k = 1; k < 60; k++) begin
+      term = term * (x / (2.0 * k)) * (x / (2.0 * k));
+      sum += term;
+      if (term < 1e-15 * sum) break;
+    end
+    return sum;
+  endfunction
+
+  function automatic real units(input logic [4:0] bits, input logic half);
+    real count;
+    count = half ? half_ratio : 0.0;
+    for (int i = 0; i < 5; i++) if (bits[i]) count += real'(1 << i);
+    return count;
+  endfunction
+
+  function automatic real gaussian();
+    return real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+  endfunction
+
+  task automatic take(input string name, inout real value);
+    real given;
+    if ($value$plusargs({name, "=%f"}, given)) value = given;
+  endtask
+
+  initial begin
+    take("temp", temp);
+    take("bias_current", bias_current);
+    take("slope", slope);
+    take("load", load);
+    take("gate_gain", gate_gain);
+    take("tau_sig", tau_sig);
+    take("tau_replica", tau_replica);
+    take("tau_filter", tau_filter);
+    take("sig_quiet", sig_quiet);
+    take("ref_quiet", ref_quiet);
+    take("lsb_sig", lsb_sig);
+    take("lsb_ref", lsb_ref);
+    take("half_ratio", half_ratio);
+    take("gain", gain);
+    take("tau_gain", tau_gain);
+    take("gain_offset", gain_offset);
+    take("comp_trip", comp_trip);
+    take("delay_rise", delay_rise);
+    take("delay_fall", delay_fall);
+    take("noise_rms", noise_rms);
+    take("noise_corner", noise_corner);
+    void'($value$plusargs("seed=%d", seed));
+
+    thermal_voltage = BOLTZMANN * (temp + 273.15) / CHARGE;
+    decay_sig = $exp(-STEP / 1s / tau_sig);
+    decay_replica = $exp(-STEP / 1s / tau_replica);
+    decay_filter = $exp(-STEP / 1s / tau_filter);
+    decay_gain = $exp(-STEP / 1s / tau_gain);
+    decay_noise = $exp(-2.0 * PI * noise_corner * STEP / 1s);
+
+    sig_clean = sig_quiet + pair_offset;
+    replica = ref_quiet;
+    reference = ref_quiet;
+    noise = 0.0;
+    sig = sig_clean;
+    output_level = gain * (sig - reference) + gain_offset;
+    comp = 1'b0;
+  end
+
+  // detector: mean drain current rise for gate amplitude A
+  always @* begin
+    rise = bias_current * (bessel_i0(gate_gain * rf_amplitude / (slope * thermal_voltage)) - 1.0);
+    sig_target = sig_quiet + pair_offset - load * rise - lsb_sig * units(sig_on, half_sig);
+    replica_target = ref_quiet - lsb_ref * units(ref_on, half_ref);
+  end
+
+  always #(STEP) begin
+    // signal pole, replica pole and replica filter
+    sig_clean = sig_target + (sig_clean - sig_target) * decay_sig;
+    replica = replica_target + (replica - replica_target) * decay_replica;
+    reference = replica + (reference - replica) * decay_filter;
+
+    // one noise source at SIG, first order with the .noise rms and median frequency
+    noise = noise * decay_noise + noise_rms * $sqrt(1.0 - decay_noise * decay_noise) * gaussian();
+    sig = sig_clean + (noise_on ? noise : 0.0);
+
+    // gain stage pole, then comparator trip and delay
+    output_level = gain * (sig - reference) + gain_offset
+                 + (output_level - gain * (sig - reference) - gain_offset) * decay_gain;
+    comp_now = output_level > comp_trip;
+  end
+
+  always @(comp_now)
+    if (comp_now) comp <= #(delay_rise * 1s) 1'b1;
+    else          comp <= #(delay_fall * 1s) 1'b0;
+
+endmodule

@@ -1,0 +1,110 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from datasheet_plots import (BLOCK_SUPPLIES, PlotError, block_currents, code_levels, parameters,  # noqa: E402
+                             printed, signed_code, threshold_power)
+from tables import code_bits, write_table  # noqa: E402
+from wurx.measure import MeasurementError  # noqa: E402
+
+POWERS = np.array([-50.0, -45.0, -40.0])
+
+
+# sensitivity against the threshold
+def test_threshold_power_known_answer():
+    # a step that grows 10 dB every 5 dB of input, read between the points
+    steps = np.array([1.0, 10 ** 0.5, 10.0])
+    assert threshold_power(POWERS, steps, 10 ** 0.25) == pytest.approx(-47.5)
+    assert threshold_power(POWERS, steps, 10 ** 0.75) == pytest.approx(-42.5)
+    assert threshold_power(POWERS, steps, 10.0) == pytest.approx(-40.0)
+
+
+def test_threshold_power_outside_sweep():
+    assert threshold_power(POWERS, np.array([1.0, 2.0, 4.0]), 8.0) is None
+    assert threshold_power(POWERS, np.array([1.0, 2.0, 4.0]), 0.5) is None
+
+
+def test_threshold_power_falling_step_fails():
+    with pytest.raises(PlotError):
+        threshold_power(POWERS, np.array([4.0, 2.0, 1.0]), 2.0)
+
+
+# trim code on the pins
+@pytest.mark.parametrize("code", [-21, -1, 0, 4, 31])
+def test_signed_code_known_answer(code):
+    levels = code_bits(code)
+    wave = {f"v(trim{bit})": np.full(3, 1.8 * level) for bit, level in zip(range(5, -1, -1), levels)}
+    assert list(signed_code(wave, 1.8)) == [code] * 3
+
+
+@pytest.mark.parametrize("code, side, other", [(5, "r", "s"), (-5, "s", "r")])
+def test_code_levels_steer_magnitude(code, side, other):
+    levels = code_levels(code)
+    assert [levels[f"{side}{bit}_l"] for bit in range(4, -1, -1)] == [0, 0, 1, 0, 1]
+    assert [levels[f"{other}{bit}_l"] for bit in range(4, -1, -1)] == [0] * 5
+    assert [levels[f"d{bit}_l"] for bit in range(4, -1, -1)] == [1, 1, 0, 1, 0]
+    assert levels["t5_l"] == (1 if code > 0 else 0)
+    assert (levels["hs_l"], levels["hr_l"], levels["hd_l"]) == (0, 0, 1)
+
+
+# block currents
+def current_table(path, drift=0.0):
+    time = np.linspace(0, 200e-6, 2001)
+    columns = {"time": time}
+    for index, source in enumerate(BLOCK_SUPPLIES.values()):
+        amps = (index + 1) * 100e-9 + drift * time / 200e-6
+        columns[f"i({source})"] = amps if source == "vmeas_ibias" else -amps
+    write_table(path, columns)
+
+
+def test_block_currents_known_answer(tmp_path):
+    current_table(tmp_path / "currents.txt")
+    currents = block_currents(tmp_path / "currents.txt")
+    assert currents["wurx_core"] == pytest.approx(100.0)
+    assert currents["IBIAS (bench)"] == pytest.approx(700.0)
+    # the bias supply carries IBIAS, which is shown apart
+    assert currents["wurx_bias"] == pytest.approx(300.0 - 700.0)
+
+
+def test_block_currents_still_moving_fails(tmp_path):
+    current_table(tmp_path / "currents.txt", drift=200e-9)
+    with pytest.raises(PlotError, match="still moves"):
+        block_currents(tmp_path / "currents.txt")
+
+
+def test_block_currents_truncated_fails(tmp_path):
+    current_table(tmp_path / "currents.txt")
+    lines = (tmp_path / "currents.txt").read_text().splitlines()
+    (tmp_path / "currents.txt").write_text("\n".join(lines[:1500]) + "\n")
+    with pytest.raises(MeasurementError):
+        block_currents(tmp_path / "currents.txt")
+
+
+# inputs
+def test_parameters_known_answer(tmp_path):
+    (tmp_path / "model_parameters.txt").write_text("temp = 27\nlsb_sig = 0.00617\n")
+    assert parameters(tmp_path / "model_parameters.txt") == {"temp": 27.0, "lsb_sig": 0.00617}
+
+
+@pytest.mark.parametrize("text", ["temp = 27\nlsb_sig = 6.1e-3x\n", "temp = 27\nlsb_sig 0.006\n", "temp = 27\n"])
+def test_parameters_garbled_fail(tmp_path, text):
+    (tmp_path / "model_parameters.txt").write_text(text)
+    with pytest.raises(PlotError):
+        parameters(tmp_path / "model_parameters.txt")
+
+
+def test_printed_missing_file_fails(tmp_path):
+    with pytest.raises(PlotError, match="no such file"):
+        printed(tmp_path / "post.log", ["sig_step_mv"])
+
+
+def test_printed_missing_figure_fails(tmp_path):
+    (tmp_path / "post.log").write_text("cal_time_us = 139\n")
+    with pytest.raises(PlotError, match="sig_step_mv"):
+        printed(tmp_path / "post.log", ["sig_step_mv"])

@@ -1,0 +1,114 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wurx import MeasurementError, model  # noqa: E402
+
+
+def exponential_sweep(slope, current, temp=27.0):
+    gate = 0.5 + np.linspace(-0.04, 0.04, 81)
+    return gate, current * np.exp((gate - 0.5) / (slope * model.thermal_voltage(temp)))
+
+
+def test_detector_law_known_answer():
+    gate, drain = exponential_sweep(1.4, 0.5e-6)
+    slope, current = model.detector_law(gate, drain, 0.5, 0.02, 27.0)
+    assert slope == pytest.approx(1.4, rel=1e-6)
+    assert current == pytest.approx(0.5e-6, rel=1e-6)
+
+
+def test_detector_law_temperature_matters():
+    gate, drain = exponential_sweep(1.4, 0.5e-6, temp=70.0)
+    slope, _ = model.detector_law(gate, drain, 0.5, 0.02, 27.0)
+    assert slope == pytest.approx(1.4 * (70 + 273.15) / (27 + 273.15), rel=1e-6)
+
+
+def test_detector_law_rejects_falling_current_and_short_sweeps():
+    gate, drain = exponential_sweep(1.4, 0.5e-6)
+    with pytest.raises(MeasurementError):
+        model.detector_law(gate, drain[::-1], 0.5, 0.02, 27.0)
+    with pytest.raises(MeasurementError):
+        model.detector_law(gate, drain, 0.5, 0.0005, 27.0)
+    with pytest.raises(MeasurementError):
+        model.detector_law(gate[:5], drain[:5], 0.5, 0.02, 27.0)
+
+
+def test_corner_frequency_one_pole():
+    frequency = np.logspace(3, 8, 101)
+    magnitude = 2e6 / np.sqrt(1 + (frequency / 150e3) ** 2)
+    assert model.corner_frequency(frequency, magnitude) == pytest.approx(150e3, rel=0.01)
+
+
+def test_corner_frequency_needs_a_corner():
+    frequency = np.logspace(3, 4, 11)
+    with pytest.raises(MeasurementError):
+        model.corner_frequency(frequency, np.ones_like(frequency))
+    with pytest.raises(MeasurementError):
+        model.corner_frequency(frequency[::-1], np.ones_like(frequency))
+
+
+def test_noise_band_one_pole():
+    frequency = np.logspace(1, 9, 1601)
+    corner, level = 30e3, 4e-6
+    density = level / np.sqrt(1 + (frequency / corner) ** 2)
+    rms, median = model.noise_band(frequency, density)
+    assert rms == pytest.approx(level * math.sqrt(math.pi / 2 * corner), rel=0.01)
+    assert median == pytest.approx(corner, rel=0.02)
+
+
+def test_noise_band_rejects_garbage():
+    with pytest.raises(MeasurementError):
+        model.noise_band([1.0, 2.0], [1.0, float("nan")])
+    with pytest.raises(MeasurementError):
+        model.noise_band([1.0, 2.0], [0.0, 0.0])
+
+
+def test_amplitude_at_uneven_samples():
+    rng = np.random.default_rng(1)
+    time = np.sort(rng.uniform(0, 100e-9, 20000))
+    time[0], time[-1] = 0.0, 100e-9
+    value = 0.5 + 0.022 * np.sin(2 * math.pi * 868e6 * time + 0.3) + 0.004 * np.sin(2 * math.pi * 1736e6 * time)
+    assert model.amplitude_at(time, value, 868e6, 10e-9, 90e-9) == pytest.approx(0.022, rel=0.01)
+
+
+def test_amplitude_needs_cycles():
+    time = np.linspace(0, 5e-9, 1000)
+    with pytest.raises(MeasurementError):
+        model.amplitude_at(time, np.sin(2 * math.pi * 868e6 * time), 868e6, 0, 5e-9)
+
+
+def test_figures_parse_and_fail():
+    text = "Doing analysis\nsig_quiet = 1.05\nref_quiet = 1.04E+00\n"
+    assert model.figures(text, ["sig_quiet", "ref_quiet"]) == {"sig_quiet": 1.05, "ref_quiet": 1.04}
+    with pytest.raises(MeasurementError):
+        model.figures(text, ["sig_quiet", "gate_quiet"])
+    with pytest.raises(MeasurementError):
+        model.figures("sig_quiet = abc\n", ["sig_quiet"])
+    with pytest.raises(MeasurementError):
+        model.figures("sig_quiet = 1\nsig_quiet = 2\n", ["sig_quiet"])
+    with pytest.raises(MeasurementError):
+        model.figures("sig_quiet = \n", ["sig_quiet"])
+
+
+def test_model_step_known_answer(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import model_bench
+
+    parameters = {"bias_current": 0.5e-6, "slope": 1.5, "load": 1.2e6, "gate_gain": 6.0, "tau_sig": 1.0e-6,
+                  "temp": 27.0}
+    program = model_bench.compile_model(tmp_path)
+    output = model_bench.run_model(program, parameters, rf_dbm=-45, bits=0, slots=0)
+    step = model.figures(output, ["model_step_mv"])["model_step_mv"] * 1e-3
+
+    from scipy.special import i0
+    amplitude = 6.0 * model_bench.open_amplitude(-45)
+    settled = 1.2e6 * 0.5e-6 * (i0(amplitude / (1.5 * model.thermal_voltage(27.0))) - 1)
+    start, stop, on = 5.7e-6, 6.2e-6, 0.21e-6
+    fraction = 1 - 1e-6 * (math.exp(-(start - on) / 1e-6) - math.exp(-(stop - on) / 1e-6)) / (stop - start)
+    assert step == pytest.approx(settled * fraction, rel=0.02)
+    assert settled > 0.03

@@ -1,0 +1,114 @@
+import math
+import re
+
+import numpy as np
+
+from .measure import MeasurementError, _window
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def figures(text, names):
+    """The "name = number" lines of a log, each of the given names exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasurementError(f"{name}: not a number, {field!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name}: non-finite value {field!r}")
+        if name in found:
+            raise MeasurementError(f"{name} printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def detector_law(gate, current, gate_quiet, span, temp):
+    """Slope factor n and bias current I0 of a detector from a DC sweep of its gate.
+
+    ln I_D is fitted as a line in the gate voltage over gate_quiet +- span, the swing
+    that the carrier gives the gate, so I_D = I0 exp((Vg - Vq) / (n U_T)) holds there.
+    """
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if gate.shape != current.shape or gate.ndim != 1 or not np.all(np.isfinite(gate)) or not np.all(np.isfinite(current)):
+        raise MeasurementError("gate and current must be finite and of one length")
+    if np.any(np.diff(gate) <= 0):
+        raise MeasurementError("gate points do not rise")
+    if np.any(current <= 0):
+        raise MeasurementError("drain current is not positive")
+    if span <= 0:
+        raise MeasurementError(f"span {span:g} is not positive")
+    inside = np.abs(gate - gate_quiet) <= span
+    if np.count_nonzero(gate[inside] < gate_quiet) < 2 or np.count_nonzero(gate[inside] > gate_quiet) < 2:
+        raise MeasurementError(f"fewer than two points on a side within {span * 1e3:.1f} mV of {gate_quiet:.4f} V")
+    rate, offset = np.polyfit(gate[inside] - gate_quiet, np.log(current[inside]), 1)
+    if rate <= 0:
+        raise MeasurementError("drain current does not rise with the gate")
+    return 1.0 / (rate * thermal_voltage(temp)), float(np.interp(gate_quiet, gate, current))
+
+
+def corner_frequency(frequency, magnitude):
+    """First frequency at which the magnitude falls 3 dB below its value at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.size < 2 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise and match the magnitude")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise MeasurementError("magnitude must be positive")
+    level = magnitude[0] / math.sqrt(2.0)
+    below = np.flatnonzero(magnitude < level)
+    if below.size == 0:
+        raise MeasurementError(f"no 3 dB corner below {frequency[-1]:g} Hz")
+    index = below[0]
+    if index == 0:
+        raise MeasurementError("magnitude starts below its own corner")
+    x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    y0, y1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
+    return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def noise_band(frequency, density):
+    """rms of a noise density over its band, and the frequency that splits its power in half."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise and match the density")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasurementError("density must be finite and not negative")
+    power = density ** 2
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+    if cumulative[-1] <= 0:
+        raise MeasurementError("no noise power")
+    median = float(np.interp(cumulative[-1] / 2, cumulative, frequency))
+    return math.sqrt(cumulative[-1]), median
+
+
+def amplitude_at(time, value, frequency, start, stop):
+    """Amplitude of one frequency in a sampled waveform over a window (lock-in on a fine grid)."""
+    window_time, window_value = _window(time, value, start, stop)
+    cycles = (stop - start) * frequency
+    if cycles < 10:
+        raise MeasurementError(f"{cycles:.1f} cycles in the window, at least 10 needed")
+    whole = math.floor(cycles) / frequency
+    grid = np.linspace(start, start + whole, int(math.floor(cycles)) * 64 + 1)
+    sampled = np.interp(grid, window_time, window_value)
+    phase = 2 * math.pi * frequency * grid
+    inphase = np.trapezoid(sampled * np.cos(phase), grid)
+    quadrature = np.trapezoid(sampled * np.sin(phase), grid)
+    return 2 * math.hypot(inphase, quadrature) / whole
