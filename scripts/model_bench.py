@@ -313,48 +313,25 @@ wrdata {folder}/model_step.txt v(sig) v(rfg)
 """
 
 
-def read_columns(path, count):
-    """Rows of a wrdata table of real vectors without names: the scale, then count values."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasurementError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or not fields[0][0] in "+-.0123456789":
-            continue
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise measure.MeasurementError(f"{path}:{number}: not a number in {line!r}") from None
-        rows.append(row)
-    if len(rows) < 2:
-        raise measure.MeasurementError(f"{path}: {len(rows)} rows")
-    table = np.array(rows)
-    if table.shape[1] != count + 1:
-        raise measure.MeasurementError(f"{path}: {table.shape[1]} columns, expected {count + 1}")
-    return table
-
-
 def block_parameters(block, folder, temp):
     if block["noise_check"] < 0.5:
         raise measure.MeasurementError(f"poly resistors make no noise in .noise (ratio {block['noise_check']:.3f})")
     load = (block["sig_quiet"] - block["sig_loaded"]) / 10e-9
     # drain current of the held detector: its string's share of the pair's supply plus the holding current
-    law = read_columns(folder / "model_law.txt", 3)
-    quiet = np.flatnonzero(np.abs(law[:, 0]) < 1e-15)
+    law = measure.read_wrdata(folder / "model_law.txt", ["law_gate", "law_hold", "law_supply"])
+    quiet = np.flatnonzero(np.abs(law["i-sweep"]) < 1e-15)
     if quiet.size != 1:
         raise measure.MeasurementError("the gate sweep has no point at zero tuning current")
-    gate, hold, supply = law[:, 1], law[:, 2], law[:, 3]
+    gate, hold, supply = law["law_gate"], law["law_hold"], law["law_supply"]
     string = (supply[quiet[0]] - hold[quiet[0]]) / 2
     span = block["gate_ratio"] * open_amplitude(RF_DBM)
     slope, bias_current = model.detector_law(gate, string + hold, gate[quiet[0]], span, temp)
 
-    sig_table = read_columns(folder / "model_sig.txt", 3)
-    replica_table = read_columns(folder / "model_replica.txt", 2)
-    noise_table = read_columns(folder / "model_noise.txt", 1)
-    frequency = sig_table[:, 0]
-    noise_rms, noise_corner = model.noise_band(noise_table[:, 0], noise_table[:, 1])
+    sig = measure.read_wrdata(folder / "model_sig.txt", ["zsig", "chain_mag", "chain_real"])
+    replica = measure.read_wrdata(folder / "model_replica.txt", ["zrep", "filter"])
+    noise = measure.read_wrdata(folder / "model_noise.txt", ["density"])
+    frequency = sig["frequency"]
+    noise_rms, noise_corner = model.noise_band(noise["frequency"], noise["density"])
 
     lsb_sig = (block["sig_quiet"] - block["sig_dac"]) / 31
     lsb_ref = (block["ref_quiet"] - block["ref_dac"]) / 31
@@ -364,17 +341,17 @@ def block_parameters(block, folder, temp):
         "slope": slope,
         "load": load,
         "gate_gain": block["gate_ratio"],
-        "tau_sig": 1 / (2 * math.pi * model.corner_frequency(frequency, sig_table[:, 1])),
-        "tau_replica": 1 / (2 * math.pi * model.corner_frequency(replica_table[:, 0], replica_table[:, 1])),
-        "tau_filter": 1 / (2 * math.pi * model.corner_frequency(replica_table[:, 0], replica_table[:, 2])),
+        "tau_sig": 1 / (2 * math.pi * model.corner_frequency(frequency, sig["zsig"])),
+        "tau_replica": 1 / (2 * math.pi * model.corner_frequency(replica["frequency"], replica["zrep"])),
+        "tau_filter": 1 / (2 * math.pi * model.corner_frequency(replica["frequency"], replica["filter"])),
         "sig_quiet": block["sig_quiet"],
         "ref_quiet": block["ref_quiet"],
         "lsb_sig": lsb_sig,
         "lsb_ref": lsb_ref,
         "half_ratio": (block["sig_quiet"] - block["sig_half"]) / lsb_sig,
         "half_ratio_ref": (block["ref_quiet"] - block["ref_half"]) / lsb_ref,
-        "gain": sig_table[0, 3],
-        "tau_gain": 1 / (2 * math.pi * model.corner_frequency(frequency, sig_table[:, 2])),
+        "gain": sig["chain_real"][0],
+        "tau_gain": 1 / (2 * math.pi * model.corner_frequency(frequency, sig["chain_mag"])),
         "noise_rms": noise_rms,
         "noise_corner": noise_corner,
     }
