@@ -222,7 +222,9 @@ kit models carry no gate current (igcmod and igbmod are 0). A physical
 shift would settle as the step shrinks, and this one does not, so it most
 likely comes from the integration of the detector's charge under the
 carrier. Its cause was not found. With Gear integration at 12 ps the shift
-was 0.34 mV. Review D4 asks
+was 0.34 mV, and with ngspice's device bypass (``.option bypass=1``, 12 ps, 1.2 us)
+it was 1.35 mV against 0.24 mV, with a SIG drop of 32.5 against 26.0 mV, so
+the shift follows the solver's settings. Review D4 asks
 for under 2 % movement when the step is halved, and this run moved 8 %. The
 rise of the gate's mean (about 0.8 mV after 6 us at 12 ps) adds about
 12 mV at SIG (g_m R_L = 15.4), which is the gap between the model and the
@@ -259,6 +261,16 @@ from .noise (1.32 mV rms, median frequency 35 kHz at tt). The wake bench's
 SIG step (48.9 mV at tt) lies between the model and the comparison
 transient. It carries the calibrated code and reads the step 5 to 9.5 us
 into a bit at the solver's own step.
+
+The references (``wurx_iref``, ``wurx_bias``) only feed DC currents to the
+compared core, and the comparison transient now holds those currents at the
+values of an operating point of the same circuit with the references on
+transistors, read through meter sources in the same bench run. Over 1.2 us at
+tt the two forms gave the same SIG drop (25.988 and 25.986 mV) and the same
+rise of the gate's mean (0.235 mV), and the held form took 92 s against
+146 s; over the whole 6.2 us the transistor step moved from 56.791 to
+56.779 mV and the model bench from 16.4 to 9.7 minutes (``signoff sim``, tt,
+one run on a free core).
 
 Temperature hold
 ----------------
@@ -384,6 +396,24 @@ Benches
        set from the first circuit's times.
      - Time-out from the clean-clone sign-off: 1.5 times its slowest wake
        run, 93 minutes.
+   * - The clean-clone ``.ci/run`` with the model bench took 130 minutes,
+       over the 120 that CI allows.
+     - signoff starts runs in the order of the specification's rows, eight at
+       a time, so the wake runs at ss_cold and ff_hot (row cal_time) waited
+       behind the 24 trim samples and the range runs, about 27 minutes, and
+       the spec part ended at 97 minutes with the wake at ff_hot (72 min).
+       Each of the three faults gets two workers, so the model fault ran its
+       three corners in two rounds (1634 s for the faults). The order was
+       read from a copy of the configuration whose benches only slept for
+       their measured minutes; it matches the 97 minutes of that run.
+     - The trim bench drives the logic's reset from the bench in place of the
+       power-on detector, which is idle at a steady supply and is judged by
+       the por bench: at tt the first calibration gave the same code, the
+       same CAL_DONE time and SIG - REF within 10 nV, and a trim run took
+       5.8 in place of 8.3 minutes. The model's comparison transient holds
+       the references at their operating-point currents (see Model): the
+       model bench took 9.7 in place of 16.4 minutes (both ``signoff sim``,
+       tt, one run on a free core).
    * - With the whole chain added to the noise deck, the comparator-only
        figure moved between 100 and 1180 uV rms from run to run.
      - Its trip point is found to 0.2 uV at a node with a gain near 1000, so

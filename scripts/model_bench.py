@@ -276,12 +276,13 @@ end
 """
 
 
-def transient_deck(header, netlist, supply, folder):
-    return f"""wurx model: detector step at {RF_DBM:g} dBm for comparison, fixed largest step
-.include {header}
-.include {netlist}
+# reference outputs that the compared core draws from, and their meter sources
+REFERENCE_OUTPUTS = [("idet", "vm_idet"), ("idac", "vm_idac"), ("igain", "vm_igain")]
 
-vvdd vdd 0 {supply}
+
+def compared_circuit(supply, references):
+    """Carrier, port network, core with its input network and the gain stage as load, code 0."""
+    return f"""vvdd vdd 0 {supply}
 {BENCH_BIAS}
 
 * carrier from {CARRIER_ON * 1e6:g} us, open-circuit amplitude from available power
@@ -290,16 +291,47 @@ brf rfsource 0 v = {open_amplitude(RF_DBM):.6g}*v(envelope)*sin({2 * math.pi * C
 {port_network("rfsource")}
 {RFIN_LOAD}
 
-* core with its input network, references and the gain stage as load, code 0
-ven en 0 {supply}
-venb enb 0 0
+{references}
 vlow low 0 0
 vhigh high 0 {supply}
-xiref vdd 0 en enb low idet idac wurx_iref
-xbias vdd 0 ibias en enb igain icomp wurx_bias
 xinput 0 rfin idet low rfg repg sig repd ref wurx_input
 xcore vdd 0 rfg repg sig repd idet idac low low low low low low low low low low high high high high high low low high wurx_core
-xgain vdd 0 sig ref igain gainp gainn wurx_gain
+xgain vdd 0 sig ref igain gainp gainn wurx_gain"""
+
+
+def reference_deck(header, netlist, supply):
+    references = f"""* references on transistors, outputs through meters
+ven en 0 {supply}
+venb enb 0 0
+xiref vdd 0 en enb low idet_ref idac_ref wurx_iref
+xbias vdd 0 ibias en enb igain_ref icomp wurx_bias
+vm_idet idet_ref idet 0
+vm_idac idac_ref idac 0
+vm_igain igain_ref igain 0"""
+    readout = "\n".join(f'let {node} = i({meter})\necho "{node} = $&{node}"' for node, meter in REFERENCE_OUTPUTS)
+    return f"""wurx model: reference currents into the compared core, operating point
+.include {header}
+.include {netlist}
+
+{compared_circuit(supply, references)}
+
+.control
+set num_threads=1
+op
+{readout}
+.endc
+.end
+"""
+
+
+def transient_deck(header, netlist, supply, folder, currents):
+    sources = "\n".join(f"i{node} vdd {node} dc {currents[node]:.10g}" for node, _ in REFERENCE_OUTPUTS)
+    references = "* references held at their currents from the operating point\n" + sources
+    return f"""wurx model: detector step at {RF_DBM:g} dBm for comparison, fixed largest step
+.include {header}
+.include {netlist}
+
+{compared_circuit(supply, references)}
 
 .control
 set num_threads=1
@@ -414,7 +446,12 @@ def main():
     result = model.figures(output, MODEL_NAMES)
 
     # transistor step for comparison only
-    run_ngspice(folder, "model_step", transient_deck(header, netlist, supply, folder))
+    run_ngspice(folder, "model_references", reference_deck(header, netlist, supply))
+    currents = model.figures((folder / "model_references.log").read_text(), [node for node, _ in REFERENCE_OUTPUTS])
+    for node, current in currents.items():
+        if not 1e-9 < current < 1e-6:
+            raise measure.MeasurementError(f"reference current into {node} is {current:.3g} A")
+    run_ngspice(folder, "model_step", transient_deck(header, netlist, supply, folder, currents))
     wave = measure.read_wrdata(folder / "model_step.txt", TRANSIENT_NAMES)
     time = wave["time"]
     measure.require_span(time, 0.0, LOADED_WINDOW[1] - 1e-9)

@@ -20,6 +20,15 @@ NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref
          "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
 
 
+# the power-on detector, idle at a steady supply, gives way to a bench reset (por bench judges it)
+POWER_ON = "xpor VDD VSS por_i wurx_por"
+RESET_UNTIL = 2e-6
+
+
+def bench_reset(supply):
+    return f"vpor por_i VSS {pwl([(0, supply), (RESET_UNTIL, supply), (RESET_UNTIL + 0.1e-6, 0)])}"
+
+
 def stimulus(supply):
     enable, ramp, thr = [(0, 0)], [(0, 0)], {bit: [(0, 0)] for bit in range(3)}
     for index, threshold in enumerate(THRESHOLDS):
@@ -36,7 +45,9 @@ def stimulus(supply):
 
 def deck(header, netlist, supply, folder):
     top = (ROOT / "spice/wurx_top.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "wurx_top.spice").write_text(top)
+    if top.count(POWER_ON) != 1:
+        raise measure.MeasurementError("wurx_top has no single power-on detector line to replace")
+    (folder / "wurx_top.spice").write_text(top.replace(POWER_ON, bench_reset(supply)))
     enable, ramp, thr = stimulus(supply)
     stop = len(THRESHOLDS) * CYCLE
     return f"""wurx trim: calibration and trip point, port quiet

@@ -181,3 +181,17 @@ def test_wake_late_calibration_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_leakage, "main", lambda: 0.001)
     with pytest.raises(MeasurementError):
         wake_post.figures(wake_waveform(tmp_path / "wake.txt", cal_at=230e-6), SUPPLY)
+
+
+def test_trim_deck_resets_from_the_bench(tmp_path):
+    text = trim_bench.deck("header.spice", "netlist.spice", SUPPLY, tmp_path)
+    top = (tmp_path / "wurx_top.spice").read_text()
+    assert "wurx_por" not in top
+    assert top.count("vpor por_i VSS pwl(0u 1.8 2u 1.8 2.1u 0)") == 1
+    assert f".include {tmp_path}/wurx_top.spice" in text
+
+
+def test_trim_deck_without_power_on_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim_bench, "POWER_ON", "xpor VDD VSS por_x wurx_por")
+    with pytest.raises(MeasurementError):
+        trim_bench.deck("header.spice", "netlist.spice", SUPPLY, tmp_path)

@@ -112,3 +112,19 @@ def test_model_step_known_answer(tmp_path):
     fraction = 1 - 1e-6 * (math.exp(-(start - on) / 1e-6) - math.exp(-(stop - on) / 1e-6)) / (stop - start)
     assert step == pytest.approx(settled * fraction, rel=0.02)
     assert settled > 0.03
+
+
+def test_compared_core_holds_its_references():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import model_bench
+
+    meters = model_bench.reference_deck("h.spice", "n.spice", 1.8)
+    assert "wurx_iref" in meters and "wurx_bias" in meters
+    assert 'echo "idac = $&idac"' in meters
+    currents = {"idet": 9.7e-8, "idac": 6.8e-8, "igain": 1.03e-7}
+    held = model_bench.transient_deck("h.spice", "n.spice", 1.8, Path("f"), currents)
+    assert "wurx_iref" not in held and "wurx_bias" not in held
+    assert "iidac vdd idac dc 6.8e-08" in held
+    # both decks drive the same compared core
+    core = [line for line in meters.splitlines() if line.startswith(("xinput", "xcore", "xgain"))]
+    assert core and all(line in held for line in core)
