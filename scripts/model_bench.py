@@ -24,6 +24,8 @@ CARRIER_ON = 0.21e-6
 QUIET_WINDOW = (0.05e-6, 0.2e-6)
 LOADED_WINDOW = (5.7e-6, 6.2e-6)
 LARGEST_STEP = 12e-12
+NEWTON_RELTOL = 1e-5
+NEWTON_VNTOL = 1e-8
 
 # comparator step around its trip, in volts at SIG times the gain
 OVERDRIVE_AT_SIG = 20e-3
@@ -332,6 +334,9 @@ def transient_deck(header, netlist, supply, folder, currents):
 .include {netlist}
 
 {compared_circuit(supply, references)}
+
+* newton tolerances tighter than the header's, else the rf gate's mean drifts
+.option reltol={NEWTON_RELTOL:g} vntol={NEWTON_VNTOL:g}
 
 .control
 set num_threads=1
