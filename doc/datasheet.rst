@@ -10,7 +10,7 @@ Every figure below names the view it was simulated in and the run that made
 it. The views are the real-number model, the schematic, the extracted core with
 the other blocks as schematics (the whole macro in ngspice), the extracted core
 alone, the RTL in Icarus, and the routed search logic. Figures quoted in the
-text without another name come from the ci run of 2026-12-23 08:29.
+text without another name come from the ci run of 93c8a85, 2026-12-23 21:19.
 
 Function
 --------
@@ -153,189 +153,189 @@ Known limits. Stretch rows are printed and gate nothing.
      - 2.471 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 2026-12-23 08:29
+     - wake, ci run of 93c8a85, 2026-12-23 21:19
    * - ``threshold_error`` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core)
      - at most 4 mV
-     - 0.2502 to 3.064 mV
-     - 3.064 mV
-     - tt sample 5
+     - 0.1588 to 3.145 mV
+     - 3.165 mV
+     - ss\_cold sample 5
      - extracted core with other blocks schematic
-     - trim, ci run of 2026-12-23 08:29
+     - trim, ci run of 93c8a85, 2026-12-23 21:19
    * - ``trim_range_pos`` trim DAC reach above its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 188 mV
      - 185 mV
      - ss\_cold
      - extracted core with other blocks schematic
-     - range, ci run of 2026-12-23 08:29
+     - range, ci run of 93c8a85, 2026-12-23 21:19
    * - ``trim_range_neg`` trim DAC reach below its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 188.2 mV
      - 185.1 mV
      - ss\_cold
      - extracted core with other blocks schematic
-     - range, ci run of 2026-12-23 08:29
+     - range, ci run of 93c8a85, 2026-12-23 21:19
    * - ``cal_time`` enable rising to calibration-done rising, whole circuit on transistors, every corner
      - at most 150 us
      - 139 us
      - 139 us
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 2026-12-23 08:29
+     - wake, ci run of 93c8a85, 2026-12-23 21:19
    * - ``decode_typical`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 2026-12-23 08:29
+     - wake, ci run of 93c8a85, 2026-12-23 21:19
    * - ``decode`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 2026-12-23 08:29
+     - wake, ci run of 93c8a85, 2026-12-23 21:19
    * - ``missed_bits`` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner
      - at most 0.000999
-     -
-     - open
-     -
+     - 0
+     - 0
+     - tt
      - model
-     - model, ci run of 2026-12-23 08:29
+     - model, ci run of 93c8a85, 2026-12-23 21:19
    * - ``false_ones`` ones decoded while the port is quiet, over a long window (model), every corner
      - at most 0 bits
-     -
-     - open
-     -
+     - 0 bits
+     - 0 bits
+     - tt
      - model
-     - model, ci run of 2026-12-23 08:29
+     - model, ci run of 93c8a85, 2026-12-23 21:19
    * - ``model_agreement`` model's detected step at -45 dBm against the transistors at the same corner
      - at most 15 %
-     -
-     - open
-     -
+     - 8.974 %
+     - 9.636 %
+     - ss\_cold
      - model
-     - model, ci run of 2026-12-23 08:29
+     - model, ci run of 93c8a85, 2026-12-23 21:19
    * - ``iref_startup`` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner
      - at most 20 us
      - 11.95 us
      - 14.63 us
      - ss\_cold
      - extracted core with other blocks schematic
-     - startup, ci run of 2026-12-23 08:29
+     - startup, ci run of 93c8a85, 2026-12-23 21:19
    * - ``logic_bench`` self-checking bench of the search logic around the model
      - at most 0
-     -
-     - open
-     -
+     - 0
+     - 0
+     - tt
      - RTL
-     - logic\_tb, ci run of 2026-12-23 08:29
+     - logic\_tb, ci run of 93c8a85, 2026-12-23 21:19
    * - ``logic_reset`` outputs that are X or Z after reset in Icarus
      - at most 0
      - 0
      - 0
      - tt
      - RTL
-     - logic\_reset, ci run of 2026-12-23 08:29
+     - logic\_reset, ci run of 93c8a85, 2026-12-23 21:19
    * - ``flow_setup_slow``
      - at least 0 ns
-     -
-     - open
-     -
+     - 7.585 ns
+     - 7.585 ns
+     - tt
      - routed logic
-     - flow, ci run of 2026-12-23 08:29
+     - flow, ci run of 93c8a85, 2026-12-23 21:19
    * - ``flow_hold_slow``
      - at least 0 ns
-     -
-     - open
-     -
+     - 0.3176 ns
+     - 0.3176 ns
+     - tt
      - routed logic
-     - flow, ci run of 2026-12-23 08:29
+     - flow, ci run of 93c8a85, 2026-12-23 21:19
    * - ``flow_setup_fast``
      - at least 0 ns
-     -
-     - open
-     -
+     - 9.145 ns
+     - 9.145 ns
+     - tt
      - routed logic
-     - flow, ci run of 2026-12-23 08:29
+     - flow, ci run of 93c8a85, 2026-12-23 21:19
    * - ``flow_hold_fast``
      - at least 0 ns
-     -
-     - open
-     -
+     - 0.145 ns
+     - 0.145 ns
+     - tt
      - routed logic
-     - flow, ci run of 2026-12-23 08:29
+     - flow, ci run of 93c8a85, 2026-12-23 21:19
    * - ``flow_violations`` detailed-route DRC violations, antenna violations and unrouted nets, summed
      - at most 0
-     -
-     - open
-     -
+     - 0
+     - 0
+     - tt
      - routed logic
-     - flow, ci run of 2026-12-23 08:29
+     - flow, ci run of 93c8a85, 2026-12-23 21:19
    * - ``flow_derate`` on-chip-variation derate applied to the slack figures above
      - at least 5 %
-     -
-     - open
-     -
+     - 5 %
+     - 5 %
+     - tt
      - routed logic
-     - flow, ci run of 2026-12-23 08:29
+     - flow, ci run of 93c8a85, 2026-12-23 21:19
    * - ``decode_50dbm`` 8-bit pattern at -50 dBm decoded without error, typical
      - at most 0 bits (stretch)
      - 2 bits
      - 2 bits
      - tt
      - extracted core with other blocks schematic
-     - wake50, ci run of 2026-12-23 08:29
+     - wake50, ci run of 93c8a85, 2026-12-23 21:19
    * - ``idd_rx_stretch``
      - at most 2.5 uA (stretch)
      - 2.471 uA
      - 2.471 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 2026-12-23 08:29
+     - wake, ci run of 93c8a85, 2026-12-23 21:19
    * - ``untrimmed_offset`` detector-pair offset at the detector output with the trim DAC at its centre, reported only
      - reported (stretch)
-     - -26.36 to 53.3 mV
-     - 53.3 mV
-     - tt sample 2
+     - -47.16 to 33.14 mV
+     - -47.16 mV
+     - tt sample 6
      - extracted core with other blocks schematic
-     - trim, ci run of 2026-12-23 08:29
+     - trim, ci run of 93c8a85, 2026-12-23 21:19
    * - ``comparator_noise`` gain stage and comparator noise referred to the detector output, an estimate from .noise
      - reported (stretch)
      - 108.5 uV rms
      - 125.6 uV rms
      - ff\_hot
      - schematic
-     - noise, ci run of 2026-12-23 08:29
+     - noise, ci run of 93c8a85, 2026-12-23 21:19
    * - ``logic_area`` core area of the search logic after the stock flow
      - reported (stretch)
-     -
-     - not measured
-     -
+     - 3620 um2
+     - 3620 um2
+     - tt
      - routed logic
-     - flow, ci run of 2026-12-23 08:29
+     - flow, ci run of 93c8a85, 2026-12-23 21:19
    * - ``por_trip_shift`` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner
      - at most 0.5 LSB
      - 1.358e-05 LSB
      - 1.695e-05 LSB
      - ff\_hot
      - extracted core with other blocks schematic
-     - por, ci run of 2026-12-23 08:29
+     - por, ci run of 93c8a85, 2026-12-23 21:19
    * - ``chain_noise`` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise
      - reported (stretch)
      - 1450 uV rms
      - 1479 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of 2026-12-23 08:29
+     - noise\_chain, ci run of 93c8a85, 2026-12-23 21:19
    * - ``core_trim_range`` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner
      - at least 170 mV
      - 192.4 mV
      - 182.8 mV
      - ss\_cold
      - extracted core alone
-     - core\_range, ci run of 2026-12-23 08:29
+     - core\_range, ci run of 93c8a85, 2026-12-23 21:19
 
 .. end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand
 
@@ -406,13 +406,13 @@ threshold and the noise at SIG.
      - 42.5
      - -45.3
 
-Model at tt with the parameters of ci run of 63edb2f, 2026-12-23 14:30, LSB 6.07 mV (``lsb_sig``), no noise in the step.
+Model at tt with the parameters of ci run of 93c8a85, 2026-12-23 21:19, LSB 6.07 mV (``lsb_sig``), no noise in the step.
 
 .. end of the sensitivity table generated by scripts/datasheet_plots.py from the model bench's parameters, not to be edited by hand
 
 The gap between the model line and the model bench's transistor marker at
--45 dBm is the ``model_agreement`` row. With the extracted core, the wake
-bench's step at -45 dBm (48.9 mV at tt) is about twice the N = 4 threshold, and
+-45 dBm is the ``model_agreement`` row (model 9 % above the transistors at
+tt). With the extracted core, the wake bench's step at -45 dBm (48.9 mV at tt) is about twice the N = 4 threshold, and
 wake50's at -50 dBm (21.3 mV) is below it.
 
 Calibration
@@ -509,7 +509,7 @@ Drawn core
 
    ``wurx_core`` as drawn: detector pair, loads, trim DAC and dummies
    (layout). It is 22,454 um2 and passes DRC and LVS in the ci run of
-   2026-12-23 08:29.
+   93c8a85, 2026-12-23 21:19.
 
 Known limits
 ------------
@@ -537,10 +537,9 @@ with their figures.
   (aim 0.2 %).
 - The replica-side DAC step reaches 63 % in 2.19 us at tt on the extracted
   core, against an aim of 1.9 us.
-- In the run shown, the model rows (``missed_bits``, ``false_ones``,
-  ``model_agreement``), the logic bench around the model and the flow rows
-  have no figure and print as open. A later ``signoff sim`` of the model bench
-  at tt (2026-12-23 13:26, the run of the sensitivity plot) gave no missed bit
-  in 20,000 and no false one in 20,000 quiet slots, but a model step of
-  46.0 mV against 56.8 mV from its transistor run, an error of 18.9 % against
-  the 15 % limit.
+- The wake and wake50 benches run at the sign-off header's Newton
+  tolerances (reltol 1e-4, vntol 1 uV). At those tolerances the model
+  bench's comparison transient read a step 34 % higher than at reltol 1e-5
+  and vntol 10 nV, through a drift of the RF gate's mean. The wake decks have
+  not been rerun at the tighter tolerances, so their SIG steps and decode
+  margins may be high.

@@ -211,25 +211,35 @@ more than ten minutes against 35 s without it. The law sweep now uses 10 nA
 steps, and the comparator's trip point for the noise run is found by 14
 bisection steps on ``op``. The deck then takes 87 s.
 
-The comparison transient does not settle with its time step. The same deck
-(core extracted, input network, references and the gain stage, -45 dBm, no
-HSPICE mode), run for 1.2 us at largest steps of 24, 12, 6 and 3 ps, gave a
-SIG drop after 1 us of carrier of 23.8, 26.0, 28.2 and 29.8 mV. The RF
-gate's amplitude settled (22.05, 22.44, 22.55 and 22.59 mV, against 22.54 mV
-from AC), but the gate's mean rose above the bias node by 0.01, 0.20, 0.48
-and 0.70 mV. That node has no DC path but the 2 Mohm gate resistor, and the
-kit models carry no gate current (igcmod and igbmod are 0). A physical
-shift would settle as the step shrinks, and this one does not, so it most
-likely comes from the integration of the detector's charge under the
-carrier. Its cause was not found. With Gear integration at 12 ps the shift
-was 0.34 mV, and with ngspice's device bypass (``.option bypass=1``, 12 ps, 1.2 us)
-it was 1.35 mV against 0.24 mV, with a SIG drop of 32.5 against 26.0 mV, so
-the shift follows the solver's settings. Review D4 asks
-for under 2 % movement when the step is halved, and this run moved 8 %. The
-rise of the gate's mean (about 0.8 mV after 6 us at 12 ps) adds about
-12 mV at SIG (g_m R_L = 15.4), which is the gap between the model and the
-transistor step. The model bench at the three corners (``signoff sim``, 12 ps,
-extracted core) gave:
+The comparison transient did not settle with its time step at the header's
+tolerances (reltol 1e-4, vntol 1 uV). The same deck (core extracted, input
+network, references and the gain stage, -45 dBm, no HSPICE mode), run for
+1.2 us at largest steps of 24, 12, 6 and 3 ps, gave a SIG drop after 1 us of
+carrier of 23.8, 26.0, 28.2 and 29.8 mV. The RF gate's amplitude settled
+(22.05, 22.44, 22.55 and 22.59 mV, against 22.54 mV from AC), but the gate's
+mean rose above the bias node by 0.01, 0.20, 0.48 and 0.70 mV. That node has
+no DC path but the 2 Mohm gate resistor, and the kit models carry no gate
+current (igcmod and igbmod are 0). With Gear integration at 12 ps the shift
+was 0.34 mV, and with ngspice's device bypass (``.option bypass=1``, 12 ps,
+1.2 us) 1.35 mV against 0.24 mV, with a SIG drop of 32.5 against 26.0 mV.
+Two attempts on the model's law (above) left 18.9 % at tt and 21.9 % at
+ss_cold, the gap being this rise of the gate's mean (about 0.8 mV after 6 us,
+times g_m R_L = 15.4).
+
+The third attempt found the cause: Newton's tolerances. Each time step
+converges to within reltol times the node voltage plus vntol, about 50 uV at
+the gate, and a one-sided residual at a node held only by 2 Mohm adds up over
+the steps, so it grows as the step shrinks. Over 0.7 us at tt (12 ps, references
+held) the header's tolerances gave a SIG drop of 15.15 mV and a gate rise of
++0.144 mV; reltol 1e-5 with vntol 10 nV gave 14.50 mV and -0.034 mV, and
+reltol 1e-6 with vntol 1 nV 14.52 mV and -0.054 mV. At reltol 1e-5 and
+vntol 10 nV, halving the step to 6 ps moved the SIG drop by 0.9 % (14.64 mV),
+and over the whole 6.2 us the bench's step from 42.25 mV at 12 ps to 43.00 mV
+at 6 ps (1.8 %, tt, references held, one run outside CI), inside the 2 % of
+review D4. The comparison transient now sets these two
+tolerances for itself (tighter than the header's, so no limit is eased); it
+costs about 23 % more time. The model bench at the three corners
+(``signoff sim``, 12 ps, extracted core, runs of 2026-12-23 21:00) gave:
 
 .. list-table::
    :header-rows: 1
@@ -241,26 +251,32 @@ extracted core) gave:
      - gate amplitude, transient against AC
    * - tt
      - 46.0 mV
-     - 56.8 mV
-     - 18.9 %
-     - 22.38 against 22.54 mV
+     - 42.3 mV
+     - 9.0 %
+     - 22.42 against 22.54 mV
    * - ss_cold
      - 45.2 mV
-     - 57.8 mV
-     - 21.9 %
-     - 21.35 against 21.52 mV
+     - 41.2 mV
+     - 9.6 %
+     - 21.39 against 21.53 mV
    * - ff_hot
      - 43.6 mV
-     - 43.7 mV
-     - 0.4 %
-     - 23.23 against 23.34 mV
+     - 40.7 mV
+     - 7.0 %
+     - 23.24 against 23.34 mV
+
+The model now reads 7 to 10 % high. The earlier runs at the header's
+tolerances gave transistor steps of 56.8, 57.8 and 43.7 mV. The wake and
+wake50 decks still run at the header's tolerances, and have not been rerun at
+the tighter ones (each is about an hour a corner); their SIG steps may carry
+the same drift, and this stands open in ``signoff/pending``.
 
 The same runs gave no missed bit in 20,000 bits at -45 dBm and no false one
 in 20,000 quiet bit slots at any corner, with the noise source at SIG set
 from .noise (1.32 mV rms, median frequency 35 kHz at tt). The wake bench's
-SIG step (48.9 mV at tt) lies between the model and the comparison
-transient. It carries the calibrated code and reads the step 5 to 9.5 us
-into a bit at the solver's own step.
+SIG step (48.9 mV at tt) is above both. It carries the calibrated code and
+reads the step 5 to 9.5 us into a bit at the solver's own step and the
+header's tolerances.
 
 The references (``wurx_iref``, ``wurx_bias``) only feed DC currents to the
 compared core, and the comparison transient now holds those currents at the
@@ -270,7 +286,9 @@ tt the two forms gave the same SIG drop (25.988 and 25.986 mV) and the same
 rise of the gate's mean (0.235 mV), and the held form took 92 s against
 146 s; over the whole 6.2 us the transistor step moved from 56.791 to
 56.779 mV and the model bench from 16.4 to 9.7 minutes (``signoff sim``, tt,
-one run on a free core).
+one run on a free core, both at the header's tolerances). With the tighter
+tolerances the bench took 10.3 minutes at tt, with the three corners and one
+other run sharing the cores.
 
 Temperature hold
 ----------------
@@ -413,7 +431,15 @@ Benches
        5.8 in place of 8.3 minutes. The model's comparison transient holds
        the references at their operating-point currents (see Model): the
        model bench took 9.7 in place of 16.4 minutes (both ``signoff sim``,
-       tt, one run on a free core).
+       tt, one run on a free core). The clean-clone ``.ci/run`` of 93c8a85
+       then took 118 minutes: the wake runs at ss_cold and ff_hot started
+       18 minutes in, but the spec part still took 98 minutes, now ended by
+       wake50 (row decode_50dbm, started 24 minutes in, 73.6 minutes), and
+       the faults took 1207 s. The margin to 120 minutes is small; the wake
+       runs, 63 to 74 minutes each with the cores shared against about 44
+       alone, set it. Without the power-on detector's devices the trim
+       bench's mismatch samples are new draws: worst threshold error 3.16 mV
+       (ss_cold, sample 5) against 3.06 mV before.
    * - With the whole chain added to the noise deck, the comparator-only
        figure moved between 100 and 1180 uV rms from run to run.
      - Its trip point is found to 0.2 uV at a node with a gain near 1000, so

@@ -178,9 +178,11 @@ below with its fix and the run that covers it. Runs named here are benches of
    * - C8
      - The plan's bench times were 6x to 10x short.
      - CI time
-     - Budgets from measured runs: wake 53 to 62 minutes a corner, trim
-       about 8 minutes a sample, with the whole sign-off on 8 cores (82
-       minutes for ``.ci/run``).
+     - Budgets from measured runs: wake 63 to 74 minutes a run, trim
+       about 6 minutes a sample (the power-on detector left out), model
+       about 10 minutes a corner; ``.ci/run`` took 118 minutes on a clean
+       clone of 93c8a85, against the 120 that CI allows (design notes,
+       Benches).
      - CI log prints each configuration's time
    * - D1
      - The array's gate capacitance on IDAC charged from zero past the MSB
@@ -213,14 +215,18 @@ below with its fix and the run that covers it. Runs named here are benches of
      - The model's comparison transient is step-size bound.
      - model agreement
      - Largest step 12 ps over 6 us of carrier; the gate amplitude is
-       printed beside the AC figure and agrees within 0.8 %. Halving the
-       step still moves the SIG drop by 8 %, through a drift of the RF
-       gate's mean (open, see the design notes, Model).
-     - model at every corner (model_agreement open)
+       printed beside the AC figure and agrees within 0.7 %. At the header's
+       Newton tolerances the RF gate's mean drifted and halving the step
+       moved the SIG drop by 8 %; the transient now runs at reltol 1e-5 and
+       vntol 10 nV, where halving the step moved it by 0.9 % over 0.7 us
+       and by 1.8 % over the whole 6.2 us (tt, see the design notes,
+       Model). The wake decks still run at the header's tolerances (open in ``signoff/pending``).
+     - model at every corner
    * - D5
      - The wake bench's time-out had no measured margin.
      - CI time
-     - minutes = 93, 1.5 times the slowest wake run (tt, 61.7 min) of the
-       whole parallel sign-off on a clean clone; the power-on bench has 25,
-       1.5 times its slowest corner (ff_hot, 16.4 min) in the same run.
+     - minutes = 110, 1.5 times the slowest wake run (wake50, 73.6 min) of
+       the whole parallel sign-off on a clean clone of 93c8a85; the
+       power-on bench has 28, 1.5 times its slowest corner (ff_hot,
+       18.6 min) in the same run. That run itself had 93 and 25.
      - CI log prints each configuration's time

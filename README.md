@@ -51,33 +51,33 @@ on the wrong side of its limit.
 
 | parameter | limit | typical (tt) | worst | corner of the worst | view | run |
 |---|---|---|---|---|---|---|
-| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.471 uA | 2.471 uA | tt | extracted core with other blocks schematic | wake, ci run of 2026-12-23 08:29 |
-| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.2502 to 3.064 mV | 3.064 mV | tt sample 5 | extracted core with other blocks schematic | trim, ci run of 2026-12-23 08:29 |
-| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 188 mV | 185 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 2026-12-23 08:29 |
-| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 188.2 mV | 185.1 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 2026-12-23 08:29 |
-| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of 2026-12-23 08:29 |
-| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 2026-12-23 08:29 |
-| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 2026-12-23 08:29 |
-| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 |  | open |  | model | model, ci run of 2026-12-23 08:29 |
-| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits |  | open |  | model | model, ci run of 2026-12-23 08:29 |
-| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % |  | open |  | model | model, ci run of 2026-12-23 08:29 |
-| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 2026-12-23 08:29 |
-| `logic_bench` self-checking bench of the search logic around the model | at most 0 |  | open |  | RTL | logic_tb, ci run of 2026-12-23 08:29 |
-| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 2026-12-23 08:29 |
-| `flow_setup_slow` | at least 0 ns |  | open |  | routed logic | flow, ci run of 2026-12-23 08:29 |
-| `flow_hold_slow` | at least 0 ns |  | open |  | routed logic | flow, ci run of 2026-12-23 08:29 |
-| `flow_setup_fast` | at least 0 ns |  | open |  | routed logic | flow, ci run of 2026-12-23 08:29 |
-| `flow_hold_fast` | at least 0 ns |  | open |  | routed logic | flow, ci run of 2026-12-23 08:29 |
-| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 |  | open |  | routed logic | flow, ci run of 2026-12-23 08:29 |
-| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % |  | open |  | routed logic | flow, ci run of 2026-12-23 08:29 |
-| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 2026-12-23 08:29 |
-| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.471 uA | 2.471 uA | tt | extracted core with other blocks schematic | wake, ci run of 2026-12-23 08:29 |
-| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -26.36 to 53.3 mV | 53.3 mV | tt sample 2 | extracted core with other blocks schematic | trim, ci run of 2026-12-23 08:29 |
-| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 2026-12-23 08:29 |
-| `logic_area` core area of the search logic after the stock flow | reported (stretch) |  | not measured |  | routed logic | flow, ci run of 2026-12-23 08:29 |
-| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 1.358e-05 LSB | 1.695e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 2026-12-23 08:29 |
-| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 1450 uV rms | 1479 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 2026-12-23 08:29 |
-| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 192.4 mV | 182.8 mV | ss_cold | extracted core alone | core_range, ci run of 2026-12-23 08:29 |
+| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.471 uA | 2.471 uA | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
+| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.1588 to 3.145 mV | 3.165 mV | ss_cold sample 5 | extracted core with other blocks schematic | trim, ci run of 93c8a85, 2026-12-23 21:19 |
+| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 188 mV | 185 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 93c8a85, 2026-12-23 21:19 |
+| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 188.2 mV | 185.1 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 93c8a85, 2026-12-23 21:19 |
+| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
+| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
+| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
+| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 93c8a85, 2026-12-23 21:19 |
+| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 93c8a85, 2026-12-23 21:19 |
+| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 8.974 % | 9.636 % | ss_cold | model | model, ci run of 93c8a85, 2026-12-23 21:19 |
+| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 93c8a85, 2026-12-23 21:19 |
+| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 93c8a85, 2026-12-23 21:19 |
+| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 93c8a85, 2026-12-23 21:19 |
+| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
+| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
+| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
+| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
+| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
+| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
+| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 93c8a85, 2026-12-23 21:19 |
+| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.471 uA | 2.471 uA | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
+| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -47.16 to 33.14 mV | -47.16 mV | tt sample 6 | extracted core with other blocks schematic | trim, ci run of 93c8a85, 2026-12-23 21:19 |
+| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 93c8a85, 2026-12-23 21:19 |
+| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
+| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 1.358e-05 LSB | 1.695e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 93c8a85, 2026-12-23 21:19 |
+| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 1450 uV rms | 1479 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 93c8a85, 2026-12-23 21:19 |
+| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 192.4 mV | 182.8 mV | ss_cold | extracted core alone | core_range, ci run of 93c8a85, 2026-12-23 21:19 |
 
 <!-- end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand -->
 
@@ -99,7 +99,7 @@ samples, tt, schematic core), and `make temperature-hold` a threshold error
 of at most 2.14 mV with the code held from 7 C to 47 C (8 samples, tt,
 extracted core). The crossings are in the design notes.
 
-The worst threshold error (3.06 mV) leaves 0.94 mV to the limit in this
+The worst threshold error (3.16 mV) leaves 0.84 mV to the limit in this
 noiseless bench. The noise of the whole chain at SIG, 1.45 mV rms at tt as
 estimated from .noise, is larger than that margin and is not yet in any
 figure of the search; it is the open item with the most weight (see the
@@ -108,23 +108,29 @@ design notes, Threshold budget).
 The real-number model (`model/wurx_model.sv`) takes its parameters from
 block runs at each corner (the model bench, `scripts/model_bench.py`) and runs
 with the search logic in Icarus. In `signoff sim` runs of that bench at the
-three corners before the last CI run it missed no bit in 20,000 at -45 dBm
-and decoded no one in 20,000 quiet slots. Its detected step of 46.0 mV at tt
-is 18.9 % below a 12 ps transistor transient of the extracted core with its
-input network (21.9 % at ss_cold, 0.4 % at ff_hot), so model_agreement is
-open; the design notes (Model) hold the two attempts and the time-step drift
-of the RF gate that makes up the gap. The search logic's bench (logic_tb)
-runs wurx_ctrl around the model over 286 cases, and the stock OpenROAD flow on
-sky130_fd_sc_hd (`make flow`) gave setup slack of 7.59 ns (slow) and 9.14 ns
+three corners (2026-12-23 21:00) it missed no bit in 20,000 at -45 dBm and
+decoded no one in 20,000 quiet slots. Its detected step of 46.0 mV at tt is
+9.0 % above a 12 ps transistor transient of the extracted core with its input
+network (9.6 % at ss_cold, 7.0 % at ff_hot), within the 15 % of
+model_agreement. That transient sets Newton's tolerances tighter than the
+header's (reltol 1e-5, vntol 10 nV): at the header's, the RF gate's mean
+drifted and the transistor step read 34 % high (design notes, Model). The
+search logic's bench (logic_tb) runs wurx_ctrl around the model over 286
+cases, and the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`) gave setup slack of 7.59 ns (slow) and 9.14 ns
 (fast), hold slack of 0.32 and 0.15 ns with a 5 % derate, no routing
 violation and 3,620 um2 of cells, in a `signoff sim` run of the flow bench.
 
 The wake runs (calibration, then the pattern 01000010 at -45 dBm with THR =
-4) took 61.7 min at tt, 53.0 min at ss_cold and 54.0 min at ff_hot, and
-wake50 53.7 min, with the whole sign-off sharing the 8 cores; the wake
-benches' time-out is 93 minutes, 1.5 times the slowest. The whole `.ci/run`
-took 82 minutes (`signoff run signoff/wurx.toml` 4885 s,
-`signoff/wurx_core.toml` 8 s). The search logic runs in d_cosim, so ngspice
+4) took 62.7 min at tt, 68.0 min at ss_cold and 69.8 min at ff_hot, and
+wake50 73.6 min, with the whole sign-off sharing the 8 cores; the wake
+benches' time-out is now 110 minutes, 1.5 times the slowest (the run itself
+had 93). The whole `.ci/run` took 7102 s, 118 minutes (`signoff run
+signoff/wurx.toml` 7079 s: spec 5872 s, faults 1207 s;
+`signoff/wurx_core.toml` 12 s), close to the 120 minutes that CI allows.
+signoff starts runs in the order of the specification's rows, so wake50
+(row decode_50dbm) starts about 24 minutes in and ends the spec part, and
+each of the three faults gets two of the eight workers, so the model fault
+runs its three corners in two rounds (design notes, Benches). The search logic runs in d_cosim, so ngspice
 tightens its truncation tolerance (trtol 1 in place of 7) and the carrier
 costs about 33,500 time points a microsecond; the looser tolerance loses up
 to 20 % of the detected step (see the design notes). One wake deck run
