@@ -99,7 +99,8 @@ samples, tt, schematic core), and `make temperature-hold` a threshold error
 of at most 2.14 mV with the code held from 7 C to 47 C (8 samples, tt,
 extracted core). The crossings are in the design notes.
 
-The worst threshold error (3.16 mV) leaves 0.84 mV to the limit in this
+The worst threshold error (3.16 mV, trim, ci run of 93c8a85, extracted core
+with other blocks schematic) leaves 0.84 mV to the limit in this
 noiseless bench. The noise of the whole chain at SIG, 1.45 mV rms at tt as
 estimated from .noise, is larger than that margin and is not yet in any
 figure of the search; it is the open item with the most weight (see the
@@ -124,7 +125,8 @@ The wake runs (calibration, then the pattern 01000010 at -45 dBm with THR =
 4) took 62.7 min at tt, 68.0 min at ss_cold and 69.8 min at ff_hot, and
 wake50 73.6 min, with the whole sign-off sharing the 8 cores; the wake
 benches' time-out is now 110 minutes, 1.5 times the slowest (the run itself
-had 93). The whole `.ci/run` took 7102 s, 118 minutes (`signoff run
+had 93). The whole `.ci/run` on a clean clone of 93c8a85 took 7102 s, 118
+minutes (`signoff run
 signoff/wurx.toml` 7079 s: spec 5872 s, faults 1207 s;
 `signoff/wurx_core.toml` 12 s), close to the 120 minutes that CI allows.
 signoff starts runs in the order of the specification's rows, so wake50
