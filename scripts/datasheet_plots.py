@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
-import model_bench  # noqa: E402
+import model_blocks  # noqa: E402
 from wurx import measure, model  # noqa: E402
 from wurx.decks import QUIET_PORT, RFIN_LOAD, run_ngspice  # noqa: E402
 
@@ -104,16 +104,16 @@ def save(figure, path):
 
 def sweep(folder, values):
     """Detected step and bit errors of the model over the input power."""
-    program = model_bench.compile_model(folder)
+    program = model_blocks.compile_model(folder)
     plusargs = {name: value for name, value in values.items() if name != "half_ratio_ref"}
     names = ["model_step_mv", "bits", "bit_errors", "missed_ones", "extra_ones"]
     results = []
     for power in SWEEP_DBM:
-        output = model_bench.run_model(
-            program, plusargs, rf_dbm=f"{power:g}", bits=SWEEP_BITS, slots=0, seed=model_bench.SEED,
-            carrier_on_ns=model_bench.CARRIER_ON * 1e9,
-            quiet_from_ns=model_bench.QUIET_WINDOW[0] * 1e9, quiet_to_ns=model_bench.QUIET_WINDOW[1] * 1e9,
-            window_from_ns=model_bench.LOADED_WINDOW[0] * 1e9, window_to_ns=model_bench.LOADED_WINDOW[1] * 1e9)
+        output = model_blocks.run_model(
+            program, plusargs, rf_dbm=f"{power:g}", bits=SWEEP_BITS, slots=0, seed=model_blocks.SEED,
+            carrier_on_ns=model_blocks.CARRIER_ON * 1e9,
+            quiet_from_ns=model_blocks.QUIET_WINDOW[0] * 1e9, quiet_to_ns=model_blocks.QUIET_WINDOW[1] * 1e9,
+            window_from_ns=model_blocks.LOADED_WINDOW[0] * 1e9, window_to_ns=model_blocks.LOADED_WINDOW[1] * 1e9)
         results.append(model.figures(output, names))
     return results
 
@@ -127,8 +127,9 @@ def sensitivity_plot(signoff, model_folder, model_run, run, work, out):
     wake = signoff / "wurx/spec/wake/tt"
     wake50 = signoff / "wurx/spec/wake50/tt"
     points = [
-        (model_bench.RF_DBM, printed(model_folder / "command.log", ["transistor_step_mv"])["transistor_step_mv"],
-         "s", "model bench, transistor run"),
+        (model_blocks.RF_DBM,
+         printed(signoff / "wurx/spec/agreement/tt/command.log", ["transistor_step_mv"])["transistor_step_mv"],
+         "s", "agreement bench, transistor run"),
         (deck_parameter(wake / "run.sp", "rf_dbm"), printed(wake / "post.log", ["sig_step_mv"])["sig_step_mv"],
          "o", "wake, whole circuit"),
         (deck_parameter(wake50 / "run.sp", "rf_dbm"), printed(wake50 / "post.log", ["sig_step_mv"])["sig_step_mv"],

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wurx import measure  # noqa: E402
 import logic_leakage  # noqa: E402
 
-PATTERN = "01000010"
+PATTERN = "01100000"
 FIRST_BIT = 250e-6
 BIT = 10e-6
 IDLE_WINDOW = (220e-6, 240e-6)

@@ -166,7 +166,7 @@ def test_wake_known_answer(tmp_path, monkeypatch):
 
 def test_wake_flipped_bit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_leakage, "main", lambda: 0.001)
-    flipped = "01000011"
+    flipped = "01100001"
     result = wake_post.figures(wake_waveform(tmp_path / "wake.txt", pattern=flipped), SUPPLY)
     assert result["bit_errors"] == 1
 

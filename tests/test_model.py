@@ -97,16 +97,16 @@ def test_figures_parse_and_fail():
 
 def test_model_step_known_answer(tmp_path):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-    import model_bench
+    import model_blocks
 
     parameters = {"bias_current": 0.5e-6, "slope": 1.5, "load": 1.2e6, "gate_gain": 6.0, "tau_sig": 1.0e-6,
                   "temp": 27.0}
-    program = model_bench.compile_model(tmp_path)
-    output = model_bench.run_model(program, parameters, rf_dbm=-45, bits=0, slots=0)
+    program = model_blocks.compile_model(tmp_path)
+    output = model_blocks.run_model(program, parameters, rf_dbm=-45, bits=0, slots=0)
     step = model.figures(output, ["model_step_mv"])["model_step_mv"] * 1e-3
 
     from scipy.special import i0
-    amplitude = 6.0 * model_bench.open_amplitude(-45)
+    amplitude = 6.0 * model_blocks.open_amplitude(-45)
     settled = 1.2e6 * 0.5e-6 * (i0(amplitude / (1.5 * model.thermal_voltage(27.0))) - 1)
     start, stop, on = 5.7e-6, 6.2e-6, 0.21e-6
     fraction = 1 - 1e-6 * (math.exp(-(start - on) / 1e-6) - math.exp(-(stop - on) / 1e-6)) / (stop - start)
@@ -116,13 +116,13 @@ def test_model_step_known_answer(tmp_path):
 
 def test_compared_core_holds_its_references():
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-    import model_bench
+    import agreement_bench
 
-    meters = model_bench.reference_deck("h.spice", "n.spice", 1.8)
+    meters = agreement_bench.reference_deck("h.spice", "n.spice", 1.8)
     assert "wurx_iref" in meters and "wurx_bias" in meters
     assert 'echo "idac = $&idac"' in meters
     currents = {"idet": 9.7e-8, "idac": 6.8e-8, "igain": 1.03e-7}
-    held = model_bench.transient_deck("h.spice", "n.spice", 1.8, Path("f"), currents)
+    held = agreement_bench.transient_deck("h.spice", "n.spice", 1.8, Path("f"), currents)
     assert "wurx_iref" not in held and "wurx_bias" not in held
     assert "iidac vdd idac dc 6.8e-08" in held
     # both decks drive the same compared core

@@ -1,0 +1,375 @@
+"""Block runs at the corner that set the real-number model's parameters, and the model's own runs."""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wurx import measure, model  # noqa: E402
+from wurx.decks import BENCH_BIAS, RFIN_LOAD, port_network, run_ngspice  # noqa: E402
+
+RF_DBM = -45.0
+CARRIER = 868e6
+SEED = 1
+
+# step windows of the model and of the transistor transient: carrier from 0.21 us, step over its last half microsecond
+CARRIER_ON = 0.21e-6
+QUIET_WINDOW = (0.05e-6, 0.2e-6)
+LOADED_WINDOW = (5.7e-6, 6.2e-6)
+
+# comparator step around its trip, in volts at SIG times the gain
+OVERDRIVE_AT_SIG = 20e-3
+
+BLOCK_NAMES = [
+    "sig_quiet", "ref_quiet", "gate_quiet",
+    "sig_loaded", "sig_dac", "ref_dac", "sig_half", "ref_half", "gate_ratio", "noise_check",
+]
+COMPARATOR_NAMES = ["gain_offset", "comp_trip", "output_mode", "delay_rise", "delay_fall"]
+MODEL_NAMES = ["model_step_mv", "cal_time_us", "trim_code", "bits", "bit_errors", "missed_ones", "extra_ones",
+               "quiet_slots", "false_ones"]
+
+
+def open_amplitude(dbm):
+    """Open-circuit amplitude of a 50 ohm source of this available power."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def controls(supply):
+    return f"""ven en 0 {supply}
+vbyp byp 0 0
+vs s 0 0
+vr r 0 0
+vd d 0 {supply}
+vhs hs 0 0
+vhr hr 0 0
+vhd hd 0 {supply}
+xana vdd 0 rfin ibias en byp s s s s s r r r r r d d d d d hs hr hd comp wurx_analog
+xload comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__inv_1"""
+
+
+# each case turns one group of dac switches on, its dump group off, and reads one node
+DAC_CASES = [("sig_dac", "vs", "vd", "sig"), ("ref_dac", "vr", "vd", "ref"),
+             ("sig_half", "vhs", "vhd", "sig"), ("ref_half", "vhr", "vhd", "ref")]
+
+
+def dac_points(supply):
+    lines = []
+    for name, switch, dump, node in DAC_CASES:
+        lines += [f"alter {dump} dc = 0", f"alter {switch} dc = {supply}", "op",
+                  f"let {name} = v(xana.{node})", f'echo "{name} = $&{name}"',
+                  f"alter {switch} dc = 0", f"alter {dump} dc = {supply}"]
+    return "\n".join(lines)
+
+
+def block_deck(header, netlist, supply, temp, folder):
+    return f"""wurx model: detector, network, gain stage and noise at the corner
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/wurx_analog.spice
+
+vvdd vdd 0 {supply}
+{BENCH_BIAS}
+vrf rfsource 0 dc 0 ac 1
+{port_network("rfsource")}
+{RFIN_LOAD}
+{controls(supply)}
+
+* bench test currents at sig and at the replica drain
+isig xana.sig 0 dc 0 ac 0
+irep xana.repd 0 dc 0 ac 0
+
+* detector law: a second pair with its own supply, sig held at its quiet level
+vcore law_vdd 0 {supply}
+venb_law law_enb 0 0
+rrf_law law_rfin 0 50
+xiref_law vdd 0 en law_enb law_pre law_idet law_idac wurx_iref
+vpre_law law_pre 0 0
+xinput_law 0 law_rfin law_idet law_pre law_rfg law_repg law_sig law_repd law_ref wurx_input
+* dac units without current and dumping, so the pair's supply carries only the two strings
+vidac_law law_idac 0 0
+vdump_law law_dump 0 {supply}
+xcore_law law_vdd 0 law_rfg law_repg law_sig law_repd law_idet law_idac {" ".join(["law_pre"] * 10 + ["law_dump"] * 5 + ["law_pre"] * 3)} wurx_core
+vhold law_sig 0 {supply / 2}
+itune vdd law_idet dc 0
+
+* poly noise check
+vcheck checksrc 0 0 ac 1
+xrcheck checksrc check 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let half = {supply}/2
+set vhalf = $&half
+
+op
+let sig_quiet = v(xana.sig)
+let ref_quiet = v(xana.ref)
+let gate_quiet = v(xana.rfg)
+echo "sig_quiet = $&sig_quiet"
+echo "ref_quiet = $&ref_quiet"
+echo "gate_quiet = $&gate_quiet"
+
+* gate law
+alter vhold dc = $&sig_quiet
+dc itune -60n 120n 10n
+let law_gate = v(law_rfg)
+let law_hold = -i(vhold)
+let law_supply = -i(vcore)
+wrdata {folder}/model_law.txt law_gate law_hold law_supply
+
+* load at sig, 10 nA
+dc isig 0 10n 10n
+let loaded = v(xana.sig)
+let sig_loaded = loaded[1]
+echo "sig_loaded = $&sig_loaded"
+
+* dac reach, all five units on each side, then the half unit
+{dac_points(supply)}
+
+* network gate gain at the carrier
+ac lin 1 {CARRIER:.6g} {CARRIER:.6g}
+let gate_ratio = mag(v(xana.rfg))
+echo "gate_ratio = $&gate_ratio"
+
+* sig and replica responses
+alter @vrf[acmag] = 0
+alter @isig[acmag] = 1
+ac dec 20 1k 100meg
+let zsig = mag(v(xana.sig))
+let chain = (v(xana.gainn)-v(xana.gainp))/(v(xana.sig)-v(xana.ref))
+let chain_mag = mag(chain)
+let chain_real = real(chain)
+wrdata {folder}/model_sig.txt zsig chain_mag chain_real
+alter @isig[acmag] = 0
+alter @irep[acmag] = 1
+ac dec 20 1k 100meg
+let zrep = mag(v(xana.repd))
+let filter = mag(v(xana.ref)/v(xana.repd))
+wrdata {folder}/model_replica.txt zrep filter
+alter @irep[acmag] = 0
+
+* noise at the trip point, referred to sig through the comparator's first stage
+* trip point by bisection on op, because every dc point here converges through gmin stepping
+* the bounds live in control variables, since each op makes a new plot
+set low = -60n
+set high = 60n
+set bracket = 0
+alter isig dc = $low
+op
+let state = v(xana.xcomp.inv1)
+if state > $vhalf
+  alter isig dc = $high
+  op
+  let state = v(xana.xcomp.inv1)
+  if state < $vhalf
+    set bracket = 1
+  end
+end
+if $bracket > 0
+  repeat 14
+    let middle = ($low+$high)/2
+    set middle = $&middle
+    alter isig dc = $middle
+    op
+    let state = v(xana.xcomp.inv1)
+    if state > $vhalf
+      set low = $middle
+    else
+      set high = $middle
+    end
+  end
+end
+let itrip = ($low+$high)/2
+if $bracket < 1
+  let itrip = 1
+end
+if itrip < 0.5
+  alter isig dc = $&itrip
+  alter @isig[acmag] = 1
+  ac dec 20 10 1meg
+  let hsig = mag(v(xana.xcomp.stage1)/v(xana.sig))
+  set acplot = $curplot
+  noise v(xana.xcomp.stage1) isig dec 20 10 1meg
+  setplot previous
+  let density = onoise_spectrum/{{$acplot}}.hsig
+  wrdata {folder}/model_noise.txt density
+end
+
+noise v(check) vcheck dec 10 10 1k
+setplot previous
+let poly_ratio = onoise_spectrum[0]/sqrt(4*1.380649e-23*({temp}+273.15)*1e6)
+echo "noise_check = $&poly_ratio"
+.endc
+.end
+"""
+
+
+def comparator_deck(header, netlist, supply, folder, level, overdrive):
+    return f"""wurx model: gain-stage offset, comparator trip and delay
+.include {header}
+.include {netlist}
+
+vvdd vdd 0 {supply}
+{BENCH_BIAS}
+ven en 0 {supply}
+venb enb 0 0
+xbias vdd 0 ibias en enb igain icomp wurx_bias
+
+* gain stage with both inputs at the quiet detector level
+vinp inp 0 {level:.6g}
+vinn inn 0 {level:.6g}
+xgain vdd 0 inp inn igain gainp gainn wurx_gain
+
+* comparator alone, driven around the gain stage's output mode through 10 kohm
+vmode mode 0 0.9
+vdiff drive mode dc 0 pulse(0 0 5u 10n 10n 10u 40u)
+rdrive drive cinp 10k
+rmode mode cinn 10k
+xcomp vdd 0 cinp cinn icomp cout wurx_comp
+xand cout vdd 0 0 vdd vdd data sky130_fd_sc_hd__and2_1
+
+.control
+set num_threads=1
+let half = {supply}/2
+set vhalf = $&half
+
+op
+let offset = v(gainn)-v(gainp)
+let mode = (v(gainn)+v(gainp))/2
+echo "gain_offset = $&offset"
+echo "output_mode = $&mode"
+alter vmode dc = $&mode
+
+dc vdiff -0.3 0.3 1m
+let trip = 1
+meas dc trip when v(cout)=$vhalf rise=1
+if trip < 0.5
+  echo "comp_trip = $&trip"
+  let low = trip-{overdrive:.6g}
+  let high = trip+{overdrive:.6g}
+  alter @vdiff[pulse] = [ $&low $&high 5u 10n 10n 10u 40u ]
+  tran 5n 30u 0 5n
+  let rise = -1
+  let fall = -1
+  meas tran rise when v(cout)=$vhalf rise=1 from=5u
+  meas tran fall when v(cout)=$vhalf fall=1 from=15u
+  if rise > 5u
+    let delay_rise = rise-5.005u
+    echo "delay_rise = $&delay_rise"
+  end
+  if fall > 15u
+    let delay_fall = fall-15.015u
+    echo "delay_fall = $&delay_fall"
+  end
+end
+.endc
+.end
+"""
+
+
+def block_parameters(block, folder, temp):
+    if block["noise_check"] < 0.5:
+        raise measure.MeasurementError(f"poly resistors make no noise in .noise (ratio {block['noise_check']:.3f})")
+    load = (block["sig_quiet"] - block["sig_loaded"]) / 10e-9
+    # drain current of the held detector: its string's share of the pair's supply plus the holding current
+    law = measure.read_wrdata(folder / "model_law.txt", ["law_gate", "law_hold", "law_supply"])
+    quiet = np.flatnonzero(np.abs(law["i-sweep"]) < 1e-15)
+    if quiet.size != 1:
+        raise measure.MeasurementError("the gate sweep has no point at zero tuning current")
+    gate, hold, supply = law["law_gate"], law["law_hold"], law["law_supply"]
+    string = (supply[quiet[0]] - hold[quiet[0]]) / 2
+    span = block["gate_ratio"] * open_amplitude(RF_DBM)
+    slope, bias_current = model.detector_law(gate, string + hold, gate[quiet[0]], span, temp)
+
+    sig = measure.read_wrdata(folder / "model_sig.txt", ["zsig", "chain_mag", "chain_real"])
+    replica = measure.read_wrdata(folder / "model_replica.txt", ["zrep", "filter"])
+    noise = measure.read_wrdata(folder / "model_noise.txt", ["density"])
+    frequency = sig["frequency"]
+    noise_rms, noise_corner = model.noise_band(noise["frequency"], noise["density"])
+
+    lsb_sig = (block["sig_quiet"] - block["sig_dac"]) / 31
+    lsb_ref = (block["ref_quiet"] - block["ref_dac"]) / 31
+    return {
+        "temp": temp,
+        "bias_current": bias_current,
+        "slope": slope,
+        "load": load,
+        "gate_gain": block["gate_ratio"],
+        "tau_sig": 1 / (2 * math.pi * model.corner_frequency(frequency, sig["zsig"])),
+        "tau_replica": 1 / (2 * math.pi * model.corner_frequency(replica["frequency"], replica["zrep"])),
+        "tau_filter": 1 / (2 * math.pi * model.corner_frequency(replica["frequency"], replica["filter"])),
+        "sig_quiet": block["sig_quiet"],
+        "ref_quiet": block["ref_quiet"],
+        "lsb_sig": lsb_sig,
+        "lsb_ref": lsb_ref,
+        "half_ratio": (block["sig_quiet"] - block["sig_half"]) / lsb_sig,
+        "half_ratio_ref": (block["ref_quiet"] - block["ref_half"]) / lsb_ref,
+        "gain": sig["chain_real"][0],
+        "tau_gain": 1 / (2 * math.pi * model.corner_frequency(frequency, sig["chain_mag"])),
+        "noise_rms": noise_rms,
+        "noise_corner": noise_corner,
+    }
+
+
+def compile_model(folder):
+    target = folder / "wurx_model.vvp"
+    sources = [ROOT / "model/wurx_model_tb.sv", ROOT / "model/wurx_model.sv", ROOT / "rtl/wurx_ctrl.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(target)] + [str(path) for path in sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return target
+
+
+def run_model(program, parameters, **options):
+    arguments = [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    arguments += [f"+{name}={value}" for name, value in options.items()]
+    done = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"model run failed:\n{done.stdout}{done.stderr}")
+    return done.stdout
+
+
+def environment():
+    """Header, netlist, run folder, supply and temperature of this corner, from signoff."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if key not in os.environ:
+            raise measure.MeasurementError(f"{key} is not set")
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]).resolve(),
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def corner_parameters(header, netlist, supply, temp, folder):
+    """The model's parameters from block runs at this corner, also written to model_parameters.txt."""
+    run_ngspice(folder, "model_blocks", block_deck(header, netlist, supply, temp, folder))
+    block = model.figures((folder / "model_blocks.log").read_text(), BLOCK_NAMES)
+    parameters = block_parameters(block, folder, temp)
+
+    overdrive = abs(parameters["gain"]) * OVERDRIVE_AT_SIG
+    run_ngspice(folder, "model_comparator", comparator_deck(header, netlist, supply, folder, block["sig_quiet"], overdrive))
+    comparator = model.figures((folder / "model_comparator.log").read_text(), COMPARATOR_NAMES)
+    for name in ("gain_offset", "comp_trip", "delay_rise", "delay_fall"):
+        parameters[name] = comparator[name]
+
+    lines = [f"{name} = {value:.9g}" for name, value in parameters.items()]
+    (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+    return parameters
+
+
+def run_corner_model(folder, parameters, bits, slots):
+    """The model with the search logic: step, calibration, then a pattern and quiet slots."""
+    program = compile_model(folder)
+    plusargs = {name: value for name, value in parameters.items() if name != "half_ratio_ref"}
+    output = run_model(program, plusargs, rf_dbm=RF_DBM, bits=bits, slots=slots, seed=SEED,
+                       carrier_on_ns=CARRIER_ON * 1e9, window_from_ns=LOADED_WINDOW[0] * 1e9,
+                       window_to_ns=LOADED_WINDOW[1] * 1e9, quiet_from_ns=QUIET_WINDOW[0] * 1e9,
+                       quiet_to_ns=QUIET_WINDOW[1] * 1e9)
+    (folder / "model_run.log").write_text(output)
+    return model.figures(output, MODEL_NAMES)
