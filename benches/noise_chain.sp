@@ -6,6 +6,7 @@ wurx noise chain: detector pair, gate network, gain stage and comparator referre
 .include ../spice/wurx_gain.spice
 .include ../spice/wurx_comp.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include port_network.inc
 .csparam vsupply={vdd}
 
 vdd vdd 0 {vdd}
@@ -21,10 +22,7 @@ xpgain ibgain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 xpcomp ibcomp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * quiet port behind the off-chip network
-rsource 0 rfn1 50
-cseries rfn1 rfin 0.145p
-lshunt rfin rfcoil 85n
-rcoil rfcoil 0 15.5
+xport 0 rfin wurx_port
 cpad rfin 0 200f
 
 * threshold n = 4 on the replica side, as after a calibration with zero offset

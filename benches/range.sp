@@ -9,6 +9,7 @@ wurx range: trim dac reach and lsb at the detector output
 .include ../spice/wurx_comp.spice
 .include ../spice/wurx_analog.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include port_network.inc
 .csparam supply={vdd}
 
 vvdd vdd 0 {vdd}
@@ -18,10 +19,7 @@ iibias ibias 0 100n
 ribias ibias 0 100meg
 
 * quiet rf port behind the off-chip network
-rsrc 0 rfn1 50
-cser rfn1 rfin 0.145p
-lshunt rfin rfl 85n
-rcoil rfl 0 15.5
+xport 0 rfin wurx_port
 cpad rfin 0 200f
 
 * enable, 100 ns edge

@@ -9,15 +9,13 @@ iibias ibias 0 100n
 ribias ibias 0 100meg
 
 * ook source, open-circuit amplitude from available power
-* rf only inside the one bits: 01000010 from 250 us, 10 us a bit
-* two ones only, because every carrier microsecond costs minutes of simulation
-venv envelope 0 pwl(0 0 260u 0 260.02u 1 270u 1 270.02u 0 310u 0 310.02u 1 320u 1 320.02u 0)
+* rf only inside the one bits: 01100000 from 250 us, 10 us a bit
+* a run of two ones, then zeros for the recovery; every carrier microsecond costs minutes of simulation
+venv envelope 0 pwl(0 0 260u 0 260.02u 1 280u 1 280.02u 0)
 brf rfsource 0 v = {rf_amplitude}*v(envelope)*sin(6.283185307*868e6*time)
-rsource rfsource rfn1 50
-* off-chip network, coil q of 30
-cseries rfn1 rfin 0.145p
-lshunt rfin rfcoil 85n
-rcoil rfcoil 0 15.5
+* port and off-chip network
+.include port_network.inc
+xport rfsource rfin wurx_port
 
 * clock, enable, threshold 4
 vclk clksource 0 pulse(0 {vdd} 0 5n 5n 495n 1u)

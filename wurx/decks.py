@@ -1,13 +1,16 @@
 import subprocess
 from pathlib import Path
 
+PORT_NETWORK = Path(__file__).resolve().parent.parent / "benches" / "port_network.inc"
 
-def port_network(source):
-    """The 50 ohm port and the off-chip network (coil q of 30) from a source node to rfin."""
-    return f"""rsource {source} rfn1 50
-cseries rfn1 rfin 0.145p
-lshunt rfin rfcoil 85n
-rcoil rfcoil 0 15.5"""
+
+def port_network(source, **values):
+    """The 50 ohm port and the off-chip network from a source node to rfin, from the benches' one copy.
+
+    values (capacitance, inductance in F and H) override the parts for a sweep."""
+    overrides = "".join(f" {name}={value:.6g}" for name, value in values.items())
+    return f""".include {PORT_NETWORK}
+xport {source} rfin wurx_port{overrides}"""
 
 
 # the off-chip network with the port quiet, as every whole-chain bench sees it
