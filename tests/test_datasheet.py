@@ -8,15 +8,29 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from datasheet import DatasheetError, main, read_values, worst  # noqa: E402
+import os  # noqa: E402
+
+from datasheet import DatasheetError, bench_times, main, read_values, times_table, worst  # noqa: E402
 
 CASES = ROOT / "tests/cases/datasheet"
 VALUES = "output/chip/spec/values.csv"
 
 
+RUNS = {"output/chip/spec/slow/tt": ("run.sp", "run.log", 600.0),
+        "output/chip/spec/quick/tt/1": ("deck.sp", "command.log", 60.0)}
+
+
+def stamp(project, start=1.0e9):
+    """Run folders whose first and last files lie 10 and 1 minutes apart."""
+    for folder, (first, last, seconds) in RUNS.items():
+        os.utime(project / folder / first, (start, start))
+        os.utime(project / folder / last, (start + seconds, start + seconds))
+
+
 @pytest.fixture
 def project(tmp_path):
     shutil.copytree(CASES, tmp_path / "chip")
+    stamp(tmp_path / "chip")
     return tmp_path / "chip"
 
 
@@ -31,7 +45,35 @@ def test_readme_table_known_answer(project):
     text = (project / "README.md").read_text()
     assert expected in text
     assert "| old |" not in text
-    assert text.endswith("Text after the table.\n")
+    assert "Text after the table.\n" in text
+    assert "| slow | 1 | 10.0 | 10.0 |\n| quick | 1 | 1.0 | 1.0 |\n" in text
+    assert "| old times |" not in text
+    assert text.endswith("Text after the times.\n")
+
+
+# bench times
+def test_bench_times_known_answer(project):
+    times = bench_times([project / "output/chip/spec"])
+    assert times["slow"] == [pytest.approx(10.0)]
+    assert times["quick"] == [pytest.approx(1.0)]
+
+
+@pytest.mark.parametrize("times", [{"a": [1.0, 7.5], "b": [3.0]}, {"b": [3.0], "a": [7.5, 1.0]}])
+def test_times_table_longest_first(times):
+    lines = times_table(times, "run")
+    assert lines[-2:] == ["| a | 2 | 1.0 | 7.5 |", "| b | 1 | 3.0 | 3.0 |"]
+
+
+def test_bench_times_missing_folder_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        bench_times([tmp_path / "none"])
+
+
+def test_bench_times_without_logs_fails(tmp_path):
+    (tmp_path / "spec/bench/tt").mkdir(parents=True)
+    (tmp_path / "spec/bench/tt/run.sp").write_text("deck\n")
+    with pytest.raises(DatasheetError):
+        bench_times([tmp_path / "spec"])
 
 
 def test_datasheet_table_known_answer(project):

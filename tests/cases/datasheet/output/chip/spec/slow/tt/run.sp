@@ -1,0 +1,1 @@
+wurx slow bench
