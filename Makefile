@@ -100,6 +100,10 @@ datasheet: $(python_packages)
 	$(PYTHON) scripts/datasheet.py $(SIGNOFF_DIR) --run "$(RUN)"
 	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_DIR) --run "$(RUN)"
 
+# block areas into the datasheet: the drawn core from its layout, the rest estimated
+area: layout build/rtl/wurx_ctrl_synth.v
+	$(PYTHON) scripts/area.py --datasheet doc/datasheet.rst
+
 # stock openroad flow on the search logic, about two minutes on two threads
 flow:
 	$(PYTHON) scripts/flow.py
@@ -107,3 +111,18 @@ flow:
 build/rtl/wurx_ctrl_synth.v: scripts/synth_ctrl.tcl $(rtl_sources)
 	mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl > build/rtl/synth.log
+
+# off-chip network sweep at tt on the extracted rfin load, outside ci; the chosen parts go into benches/port_network.inc
+.PHONY: match-tune
+match-tune: layout $(python_packages)
+	signoff sim sweeps/wurx.toml match_tune --corner tt --out build/match_tune
+
+# agreement circuit's step against newton tolerance, largest step and the wake's settings, seven runs at a time, about half an hour
+convergence: layout $(python_packages)
+	signoff sim sweeps/wurx.toml convergence --corner tt --out build/convergence
+
+# the wake pattern at -20 dBm, about an hour on one core
+strong-input: layout $(python_packages)
+	signoff sim sweeps/wurx.toml strong --corner tt --out build/strong
+
+.PHONY: convergence strong-input area

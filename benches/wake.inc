@@ -38,8 +38,12 @@ xld_t2 trim2 0 0 vdd vdd t2_l sky130_fd_sc_hd__inv_1
 xld_t1 trim1 0 0 vdd vdd t1_l sky130_fd_sc_hd__inv_1
 xld_t0 trim0 0 0 vdd vdd t0_l sky130_fd_sc_hd__inv_1
 
+* newton tolerance 1e-5, else the rf gate's mean drifts and the step reads high
+* truncation tolerance near the header's with trtol 20, over the bridges' forced 1
+.option reltol=1e-5
 .control
 set num_threads=1
+set xtrtol=20
 set wr_singlescale
 set wr_vecnames
 save v(data) v(cal_done) v(en) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

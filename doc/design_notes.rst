@@ -115,6 +115,25 @@ Blocks
        the hold-off, 1.2 to 2.2 ms. It draws 23 to 48 nA. Its 109 resistor
        pieces and 109 emitters make it the largest block, and they slow
        every whole-chain bench.
+   * - The power-on detector was the largest block by far (about 0.3 mm2
+       drawn) and made every whole-circuit carrier microsecond about 30 %
+       dearer.
+     - A divider of 207 mm of res_high_po and 100 emitters held the level
+       with the supply on all the time, and 7.7 pF of MIM the hold-off.
+     - A level cell of three emitters (one small, two large) and 4.1 Mohm,
+       fed through a PMOS that the released output turns off; a comparator
+       of long pairs; a 2 pF hold-off charged at about 1 nA and latched once
+       past the inverter threshold; a peak-hold PMOS on 0.2 pF that clears
+       the latch when VDD falls about an LVT threshold below its peak. The
+       por bench at ss_cold (schematic, extracted core) gave a release at
+       1.487 V, a hold-off of 1.73 ms, 5.9 nA after release and a trip
+       shift of 4e-6 LSB, in 10.8 minutes against 19 to 24 before. Mismatch
+       of the new level has not been run. The area estimate is 22,100 um2,
+       13 % of the macro's (``make area``). The wake deck to the first
+       carrier (260 us) and 4 us into it took 96.6 s and 574 s at tt with
+       the header's former settings, 119 s a carrier microsecond against
+       176 s with the former detector (both with 7 to 8 runs on the 8
+       cores).
 
 Trim DAC and drawn core
 -----------------------
@@ -371,6 +390,161 @@ The first run of the startup bench at ss, 0 C, 1.98 V gave 127 us: the
 current of the reference's own case left the 1 % band at 132 us, when the
 bench's array case switched EN off on the same 10 ohm supply. The array
 case now has its own supply, and the crossing gives 14.3 us.
+
+Convergence
+-----------
+
+``make convergence`` runs the agreement circuit (extracted core with its
+input network and the retuned off-chip parts, references held at their
+operating-point currents, -45 dBm from 0.21 us) at tt and reads the SIG step
+over 5.7 to 6.2 us against the quiet level. The gate rise is the RF gate's
+mean above IDET, and the IDET column IDET's own movement, both over whole
+carrier cycles. The reference is reltol 1e-6 with a largest step of 6 ps.
+The rows from ``wake_tol5_trtol7`` on were run by the same function on the
+same run folder after the first ten (schematic blocks, extracted core;
+cpu seconds on a shared machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 9 11 11 11 11 11
+
+   * - run (reltol, trtol, largest step)
+     - SIG step (mV)
+     - error
+     - gate rise (mV)
+     - IDET move (mV)
+     - gate ampl. (mV)
+     - points a carrier us
+     - cpu s
+   * - 1e-6, 7, 6 ps (reference)
+     - 52.476
+     - 0
+     - -0.0012
+     - -0.0080
+     - 24.813
+     - 168,609
+     - 1011
+   * - 1e-6, 7, 12 ps
+     - 52.620
+     - +0.27 %
+     - -0.0011
+     - -0.0080
+     - 24.840
+     - 95,481
+     - 622
+   * - 1e-6, 7, 20 ps
+     - 52.767
+     - +0.55 %
+     - -0.0010
+     - -0.0078
+     - 24.864
+     - 81,488
+     - 578
+   * - 1e-6, 7, 30 ps
+     - 52.767
+     - +0.55 %
+     - -0.0010
+     - -0.0078
+     - 24.864
+     - 81,481
+     - 570
+   * - 1e-5, 7, 12 ps (the agreement bench)
+     - 52.698
+     - +0.42 %
+     - +0.0001
+     - -0.0058
+     - 24.845
+     - 83,334
+     - 525
+   * - 1e-4, 7, 12 ps
+     - 57.346
+     - +9.28 %
+     - +0.1014
+     - +0.1694
+     - 24.847
+     - 83,334
+     - 490
+   * - 1e-4, 1, 200 ns (the former wake settings)
+     - 57.053
+     - +8.72 %
+     - +0.0686
+     - +0.1127
+     - 25.037
+     - 33,562
+     - 249
+   * - 1e-4, 3, 200 ns
+     - 54.663
+     - +4.17 %
+     - +0.0667
+     - +0.1104
+     - 24.384
+     - 22,783
+     - 175
+   * - 1e-4, 7, 200 ns
+     - 48.937
+     - -6.74 %
+     - +0.0555
+     - +0.0913
+     - 22.993
+     - 16,300
+     - 126
+   * - 3e-5, 1, 200 ns
+     - 55.151
+     - +5.10 %
+     - +0.0289
+     - +0.0440
+     - 25.071
+     - 50,843
+     - 344
+   * - 1e-5, 7, 200 ns
+     - 53.806
+     - +2.54 %
+     - +0.0037
+     - +0.0003
+     - 24.994
+     - 38,191
+     - 256
+   * - 1e-5, 10, 200 ns
+     - 53.426
+     - +1.81 %
+     - -0.0001
+     - -0.0061
+     - 24.922
+     - 33,562
+     - 216
+   * - 1e-5, 15, 200 ns
+     - 53.023
+     - +1.04 %
+     - -0.0006
+     - -0.0070
+     - 24.804
+     - 29,185
+     - 214
+   * - 1e-5, 20, 200 ns (the wake settings)
+     - 52.620
+     - +0.27 %
+     - -0.0005
+     - -0.0068
+     - 24.683
+     - 26,440
+     - 200
+
+The time step alone moves the step by under 0.6 % between 6 and 30 ps. At
+reltol 1e-4 the RF gate's mean rises 0.27 mV (0.10 mV above IDET and
+0.17 mV of IDET itself) and the step reads 9 % high, with the gate
+resistors at 0.25 Mohm as with 2 Mohm: the gate's DC path ends on IDET's
+430 kohm, so a lower gate resistance alone does not converge. At reltol 1e-5
+the rise is gone. ngspice's truncation tolerance scales with reltol too, and
+the adc_bridge forces trtol to 1, which is why reltol 1e-5 alone cost the
+whole circuit about 2.2 times the time a carrier microsecond. With ``set
+xtrtol`` at 20 the truncation tolerance is that of reltol 2e-4 at trtol 1,
+and the step reads 0.27 % above the reference with 21 % fewer points than
+the former settings. wake and wake50 run at reltol 1e-5 and xtrtol 20. In
+the whole circuit at tt the wake deck took 100 s to the first carrier
+(260 us) and 569 s to 4 us into it, 117 s a carrier microsecond, against
+119 s at the former settings with the same power-on detector (7 to 8 runs
+on the 8 cores); the agreement circuit's 21 % fewer points did not show in
+the whole circuit's time (its points were not counted).
 
 Benches
 -------

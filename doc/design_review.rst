@@ -230,3 +230,69 @@ below with its fix and the run that covers it. Runs named here are benches of
        power-on bench has 28, 1.5 times its slowest corner (ff_hot,
        18.6 min) in the same run. That run itself had 93 and 25.
      - CI log prints each configuration's time
+   * - E1
+     - The wake decks ran at the header's reltol 1e-4, where the agreement
+       circuit reads the step 9 % above a converged reference.
+     - main figure unproven
+     - wake and wake50 at reltol 1e-5 with ``set xtrtol`` 20: 0.27 % above
+       the reference (reltol 1e-6, 6 ps) with 21 % fewer points than the
+       former settings (design notes, Convergence). The wake run at tt
+       (``signoff sim``, schematic blocks, extracted core) reads 52.84 mV,
+       1.9 % below the agreement bench's 53.88 mV at tt.
+     - ``make convergence`` (tt); wake at every corner
+   * - E2
+     - The wake pattern held two isolated ones, so no run of ones and no
+       recovery after one was judged.
+     - weak test of the main function
+     - Pattern 01100000 (two ones, 20 us of carrier as before), read by
+       ``wake_post.py``; its tests use 01100001 as a wrong read.
+     - wake and wake50
+   * - E3
+     - The clean-clone CI took 118 of the 120 minutes.
+     - blocks every later landing
+     - Lock rows with the whole-circuit rows first; ``agreement`` split from
+       ``model``, so the model fault reruns only ``model``; the lean
+       power-on detector (E6); the wake settings of E1. CI_TIME
+     - CI log and README bench times of the closing run
+   * - E4
+     - The tank peaked at 858.8 MHz at tt, with 6.34 times the source
+       voltage on the gate at 868 MHz and S11 of -4.9 dB.
+     - costs sensitivity
+     - Series 0.185 pF and shunt 76.4 nH (Q 30) from ``make match-tune`` on
+       the extracted RFIN load with the 0.25 Mohm gate resistors: 7.06
+       times the source voltage, S11 -12.1 dB at tt (schematic blocks,
+       extracted core). MATCH_ROWS
+     - match at every corner (own rows); wake and wake50
+   * - E6
+     - The power-on detector was some 13 times the drawn core and about 30 %
+       of every whole-circuit run's cost.
+     - area and CI time
+     - A three-emitter level cell switched off once released, a latched
+       2 pF hold-off and a supply-drop sensor (design notes, Blocks):
+       22,100 um2 estimated, 13 % of the macro's estimate, against roughly
+       0.3 mm2; 5.9 nA after release at ss_cold. The wake deck costs 119 s
+       a carrier microsecond at tt against 176 s before (header's former
+       settings, shared cores).
+     - por at every corner; area table in the datasheet
+   * - E7
+     - At -20 dBm SIG fell to 0 V in a one and the RF gate's mean, pushed up
+       by 20 mV, leaked back through 2.4 Mohm, so each one was followed by a
+       false one.
+     - breaks decode near the transmitter
+     - Gate resistors of 0.25 Mohm, a gate time constant near 0.7 us with
+       IDET's 430 kohm. STRONG_RESULT
+     - ``make strong-input`` (tt)
+   * - F3
+     - A lower gate resistance alone cannot make the header's tolerance
+       converge: the gate's DC path ends on IDET's 430 kohm.
+     - E1's bound fails at any gate resistance
+     - Confirmed: at reltol 1e-4 with 0.25 Mohm IDET itself moves 0.17 mV and
+       the step reads 9 % high. The fix is the Newton tolerance (1e-5), with
+       the truncation tolerance restored through ``set xtrtol``.
+     - ``make convergence``
+   * - F4
+     - The step also depends on the time step.
+     - E1 as written breaks the CI time
+     - The bound is one-sided; between 6 and 30 ps the step moves by under
+       0.6 % at reltol 1e-6, and the wake settings read 0.27 % high.
+     - ``make convergence``

@@ -18,10 +18,10 @@ QUIET = (15e-6, 5e-6)
 CLOCK_LEAD = 50e-6
 LONGEST_RAMP = 1e-3
 IDD_WINDOW = (100e-6, 200e-6)
-NAMES = ["v(vdd)", "v(en)", "v(cal_done)", "v(xdut.por_i)", "v(xdut.xpor.low)", "v(xdut.xpor.top)",
+NAMES = ["v(vdd)", "v(en)", "v(cal_done)", "v(xdut.por_i)", "v(xdut.xpor.below)",
          "v(xdut.xana.sig)", "v(xdut.xana.ref)",
          "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
-ALONE = ["v(vdd)", "v(por)", "i(vpor)", "v(xpor.low)", "v(xpor.top)"]
+ALONE = ["v(vdd)", "v(por)", "i(vpor)", "v(xpor.below)"]
 LEVEL_RAMP = 20e-3
 
 
@@ -126,12 +126,17 @@ def release_alone(path, supply):
     return released, current
 
 
+def level_crossing(time, vdd, below):
+    """Time at which the level comparator's output falls through half the supply, once VDD is past 0.8 V."""
+    awake = measure.crossing(time, vdd, 0.8, "rising", time[0])
+    return measure.crossing(time, below - vdd / 2, 0.0, "falling", awake)
+
+
 def level_alone(path):
     """Supply at which the level comparator switches on a ramp slow enough to be static."""
     wave = measure.read_wrdata(path, ALONE)
     time, vdd = wave["time"], wave["v(vdd)"]
-    awake = measure.crossing(time, vdd, 0.8, "rising", time[0])
-    level = measure.crossing(time, wave["v(xpor.low)"] - wave["v(xpor.top)"] / 2, 0.0, "falling", awake)
+    level = level_crossing(time, vdd, wave["v(xpor.below)"])
     return float(np.interp(level, time, vdd))
 
 
@@ -160,8 +165,7 @@ def ramp_figures(path, supply, times):
     vdd = wave["v(vdd)"]
 
     # level crossing, then the release of the logic
-    awake = measure.crossing(time, vdd, 0.8, "rising", time[0])
-    level = measure.crossing(time, wave["v(xdut.xpor.low)"] - wave["v(xdut.xpor.top)"] / 2, 0.0, "falling", awake)
+    level = level_crossing(time, vdd, wave["v(xdut.xpor.below)"])
     released = measure.crossing(time, wave["v(xdut.por_i)"] - vdd / 2, 0.0, "falling", level)
     if released > times["first_low"]:
         raise measure.MeasurementError(f"reset released at {released * 1e6:.1f} us, after EN fell")

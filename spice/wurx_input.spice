@@ -1,14 +1,10 @@
 .subckt wurx_input VSS RFIN IDET BYP RFG REPG SIG REPD REF
 
-* gate resistors, 2 Mohm each, over 100x the tank's parallel resistance
-xgrf1 IDET grf1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xgrf2 grf1 grf2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xgrf3 grf2 grf3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xgrf4 grf3 RFG VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xgrep1 IDET grep1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xgrep2 grep1 grep2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xgrep3 grep2 grep3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xgrep4 grep3 REPG VSS sky130_fd_pr__res_high_po w=0.35 l=500
+* gate resistors, 0.25 Mohm each
+* a strong burst leaks off in about 0.7 us with idet's 430 kohm
+* still 20 times the coil's 12.5 kohm parallel loss
+xgrf RFG IDET VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xgrep REPG IDET VSS sky130_fd_pr__res_high_po w=0.35 l=250
 
 * rf coupling, 1 pF, so the off-chip shunt coil can ground the pin
 xcrf RFIN RFG sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -88,3 +88,15 @@ def test_drawn_area_of_a_known_box(tmp_path):
     assert area.drawn_area(gds, python) == pytest.approx(30.0 * 10.0, rel=1e-9)
     with pytest.raises(MeasurementError):
         area.drawn_area(tmp_path / "missing.gds", python)
+
+
+def test_rst_table_totals_and_shares():
+    rows = [("small", 100.0, "drawn"), ("large", 300.0, "estimate")]
+    lines = area.rst_table(rows, 4.0)
+    assert "   * - macro total" in lines
+    total = lines.index("   * - macro total")
+    assert lines[total + 1:total + 3] == ["     - 400", "     - 100.0 %"]
+    small = lines.index("   * - small")
+    assert lines[small + 2] == "     - 25.0 %"
+    large = lines.index("   * - large")
+    assert lines[large + 2] == "     - 75.0 %"

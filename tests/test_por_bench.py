@@ -36,8 +36,7 @@ def ramp_waveform(path, ramp, quiet, codes, release_at=None, calibrates=True, st
     for low in lows:
         enable[(time >= low) & (time < low + por_bench.EN_LOW)] = 0.0
     por = np.where(time < release, vdd, 0.0)
-    top = np.full_like(time, 0.7)
-    low_node = np.where(time < level_at, 0.7, 0.0)
+    below = np.where(time < level_at, vdd, 0.0)
 
     starts = [release] + [low + por_bench.EN_LOW for low in lows]
     ends = lows + [times["stop"]]
@@ -52,7 +51,7 @@ def ramp_waveform(path, ramp, quiet, codes, release_at=None, calibrates=True, st
             bits[bit, done] = SUPPLY * value
 
     columns = {"time": time, "v(vdd)": vdd, "v(en)": enable, "v(cal_done)": calibrated, "v(xdut.por_i)": por,
-               "v(xdut.xpor.low)": low_node, "v(xdut.xpor.top)": top, "v(xdut.xana.sig)": np.full_like(time, 1.0),
+               "v(xdut.xpor.below)": below, "v(xdut.xana.sig)": np.full_like(time, 1.0),
                "v(xdut.xana.ref)": ref}
     for bit in range(6):
         columns[f"v(trim{5 - bit})"] = bits[bit]
@@ -135,10 +134,9 @@ def test_alone_release_and_current(tmp_path):
     vdd = np.clip(time / 1e-3, 0, 1) * SUPPLY
     por = np.where(time < 2.1e-3, vdd, 0.0)
     current = np.where(time < 2.1e-3, 200e-9, 30e-9)
-    top = np.full_like(time, 0.6)
-    low = np.where(vdd < LEVEL, 0.6, 0.0)
+    below = np.where(vdd < LEVEL, vdd, 0.0)
     write_table(tmp_path / "alone.txt", {"time": time, "v(vdd)": vdd, "v(por)": por, "i(vpor)": current,
-                                         "v(xpor.low)": low, "v(xpor.top)": top})
+                                         "v(xpor.below)": below})
     released, idd = por_bench.release_alone(tmp_path / "alone.txt", SUPPLY)
     assert released == pytest.approx(2.1e-3, abs=2e-6)
     assert idd == pytest.approx(30e-9, rel=1e-3)
@@ -148,3 +146,29 @@ def test_alone_release_and_current(tmp_path):
 def test_alone_level_missing_fails(tmp_path):
     with pytest.raises(MeasurementError):
         por_bench.level_alone(tmp_path / "none.txt")
+
+
+def alone_level_table(path, below):
+    time = np.arange(0, 20e-3, 2e-6)
+    vdd = np.clip(time / 20e-3, 0, 1) * SUPPLY
+    write_table(path, {"time": time, "v(vdd)": vdd, "v(por)": vdd, "i(vpor)": np.full_like(time, 1e-9),
+                       "v(xpor.below)": below(vdd)})
+    return path
+
+
+def test_alone_level_ignores_comparator_before_awake(tmp_path):
+    def below(vdd):
+        return np.where((vdd < 0.5) | ((vdd >= 0.7) & (vdd < LEVEL)), vdd, 0.0)
+    assert por_bench.level_alone(alone_level_table(tmp_path / "alone.txt", below)) == pytest.approx(LEVEL, abs=0.003)
+
+
+def test_alone_level_of_an_earlier_flip(tmp_path):
+    early = alone_level_table(tmp_path / "early.txt", lambda vdd: np.where(vdd < 1.2, vdd, 0.0))
+    late = alone_level_table(tmp_path / "late.txt", lambda vdd: np.where(vdd < 1.6, vdd, 0.0))
+    assert por_bench.level_alone(early) == pytest.approx(1.2, abs=0.003)
+    assert por_bench.level_alone(late) == pytest.approx(1.6, abs=0.003)
+
+
+def test_comparator_never_switching_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        por_bench.level_alone(alone_level_table(tmp_path / "alone.txt", lambda vdd: vdd))
