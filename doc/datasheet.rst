@@ -116,12 +116,15 @@ Operating conditions
      - 10 us to 1 ms from 0 V to VDD, EN may already be high
 
 The power-on detector releases the logic's reset once VDD passes a level
-derived from Vbe, then holds it for a further hold-off from a PTAT current on a
-MIM capacitor. The por bench gave a release at 1.51 to 1.53 V, a hold-off of
-1.24 to 2.24 ms (0.24 ms longer than the 1 ms ramp at ff_hot) and a current of
-23 to 48 nA over the three corners (extracted core with other blocks
-schematic). A calibration that starts at the power-on release with EN already
-high ends on the same code as one started by an EN edge in the same run, which
+of Vbe plus a multiple of delta-Vbe, then holds it for a hold-off of a small
+current on a 2 pF MIM capacitor, latched once it ends; the level's divider is
+then switched off, and a drop of VDD of about an LVT threshold below its
+recent peak clears the latch. The por bench gave a release at 1.487 to
+1.524 V, a hold-off of 1.33 to 1.74 ms (0.33 ms longer than the 1 ms ramp at
+ff_hot) and a current of 0.8 to 5.9 nA once released, over the three corners
+(ci run of 78114d5, extracted core with other blocks schematic). A
+calibration that starts at the power-on release with EN already high ends on
+the same code as one started by an EN edge in the same run, which
 the ``por_trip_shift`` row below holds to 0.5 LSB after both ramps.
 
 Electrical characteristics
@@ -148,195 +151,216 @@ Known limits. Stretch rows are printed and gate nothing.
      - corner of the worst
      - view
      - run
-   * - ``idd_rx`` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors)
-     - at most 4 uA
-     - 2.471 uA
-     - 2.471 uA
-     - tt
-     - extracted core with other blocks schematic
-     - wake, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``threshold_error`` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core)
-     - at most 4 mV
-     - 0.1588 to 3.145 mV
-     - 3.165 mV
-     - ss\_cold sample 5
-     - extracted core with other blocks schematic
-     - trim, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``trim_range_pos`` trim DAC reach above its centre at the detector output, every corner (extracted core)
-     - at least 170 mV
-     - 188 mV
-     - 185 mV
-     - ss\_cold
-     - extracted core with other blocks schematic
-     - range, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``trim_range_neg`` trim DAC reach below its centre at the detector output, every corner (extracted core)
-     - at least 170 mV
-     - 188.2 mV
-     - 185.1 mV
-     - ss\_cold
-     - extracted core with other blocks schematic
-     - range, ci run of 93c8a85, 2026-12-23 21:19
    * - ``cal_time`` enable rising to calibration-done rising, whole circuit on transistors, every corner
      - at most 150 us
      - 139 us
      - 139 us
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``decode_typical`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical
-     - at most 0 bits
-     - 0 bits
-     - 0 bits
-     - tt
-     - extracted core with other blocks schematic
-     - wake, ci run of 93c8a85, 2026-12-23 21:19
+     - wake, ci run of 78114d5, 2026-12-24 07:19
    * - ``decode`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``missed_bits`` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner
-     - at most 0.000999
-     - 0
-     - 0
-     - tt
-     - model
-     - model, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``false_ones`` ones decoded while the port is quiet, over a long window (model), every corner
+     - wake, ci run of 78114d5, 2026-12-24 07:19
+   * - ``decode_typical`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
-     - model
-     - model, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``model_agreement`` model's detected step at -45 dBm against the transistors at the same corner
-     - at most 15 %
-     - 8.974 %
-     - 9.636 %
-     - ss\_cold
-     - model
-     - model, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``iref_startup`` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner
-     - at most 20 us
-     - 11.95 us
-     - 14.63 us
-     - ss\_cold
      - extracted core with other blocks schematic
-     - startup, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``logic_bench`` self-checking bench of the search logic around the model
-     - at most 0
-     - 0
-     - 0
+     - wake, ci run of 78114d5, 2026-12-24 07:19
+   * - ``idd_rx`` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors)
+     - at most 4 uA
+     - 2.438 uA
+     - 2.438 uA
      - tt
-     - RTL
-     - logic\_tb, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``logic_reset`` outputs that are X or Z after reset in Icarus
-     - at most 0
-     - 0
-     - 0
-     - tt
-     - RTL
-     - logic\_reset, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``flow_setup_slow``
-     - at least 0 ns
-     - 7.585 ns
-     - 7.585 ns
-     - tt
-     - routed logic
-     - flow, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``flow_hold_slow``
-     - at least 0 ns
-     - 0.3176 ns
-     - 0.3176 ns
-     - tt
-     - routed logic
-     - flow, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``flow_setup_fast``
-     - at least 0 ns
-     - 9.145 ns
-     - 9.145 ns
-     - tt
-     - routed logic
-     - flow, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``flow_hold_fast``
-     - at least 0 ns
-     - 0.145 ns
-     - 0.145 ns
-     - tt
-     - routed logic
-     - flow, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``flow_violations`` detailed-route DRC violations, antenna violations and unrouted nets, summed
-     - at most 0
-     - 0
-     - 0
-     - tt
-     - routed logic
-     - flow, ci run of 93c8a85, 2026-12-23 21:19
-   * - ``flow_derate`` on-chip-variation derate applied to the slack figures above
-     - at least 5 %
-     - 5 %
-     - 5 %
-     - tt
-     - routed logic
-     - flow, ci run of 93c8a85, 2026-12-23 21:19
+     - extracted core with other blocks schematic
+     - wake, ci run of 78114d5, 2026-12-24 07:19
    * - ``decode_50dbm`` 8-bit pattern at -50 dBm decoded without error, typical
      - at most 0 bits (stretch)
      - 2 bits
      - 2 bits
      - tt
      - extracted core with other blocks schematic
-     - wake50, ci run of 93c8a85, 2026-12-23 21:19
+     - wake50, ci run of 78114d5, 2026-12-24 07:19
    * - ``idd_rx_stretch``
      - at most 2.5 uA (stretch)
-     - 2.471 uA
-     - 2.471 uA
+     - 2.438 uA
+     - 2.438 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 93c8a85, 2026-12-23 21:19
+     - wake, ci run of 78114d5, 2026-12-24 07:19
+   * - ``model_agreement`` model's detected step at -45 dBm against the transistors at the same corner
+     - at most 15 %
+     - 6.448 %
+     - 6.563 %
+     - ss\_cold
+     - model against the extracted core with its input network
+     - agreement, ci run of 78114d5, 2026-12-24 07:19
+   * - ``missed_bits`` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner
+     - at most 0.000999
+     - 0
+     - 0
+     - tt
+     - model
+     - model, ci run of 78114d5, 2026-12-24 07:19
+   * - ``false_ones`` ones decoded while the port is quiet, over a long window (model), every corner
+     - at most 0 bits
+     - 0 bits
+     - 0 bits
+     - tt
+     - model
+     - model, ci run of 78114d5, 2026-12-24 07:19
+   * - ``threshold_error`` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core)
+     - at most 4 mV
+     - 0.82 to 2.958 mV
+     - 2.958 mV
+     - tt sample 1
+     - extracted core with other blocks schematic
+     - trim, ci run of 78114d5, 2026-12-24 07:19
+   * - ``trim_range_pos`` trim DAC reach above its centre at the detector output, every corner (extracted core)
+     - at least 170 mV
+     - 188 mV
+     - 185.1 mV
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - range, ci run of 78114d5, 2026-12-24 07:19
+   * - ``trim_range_neg`` trim DAC reach below its centre at the detector output, every corner (extracted core)
+     - at least 170 mV
+     - 188.2 mV
+     - 185.1 mV
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - range, ci run of 78114d5, 2026-12-24 07:19
+   * - ``iref_startup`` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner
+     - at most 20 us
+     - 11.95 us
+     - 14.63 us
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - startup, ci run of 78114d5, 2026-12-24 07:19
+   * - ``logic_bench`` self-checking bench of the search logic around the model
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - RTL
+     - logic\_tb, ci run of 78114d5, 2026-12-24 07:19
+   * - ``logic_reset`` outputs that are X or Z after reset in Icarus
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - RTL
+     - logic\_reset, ci run of 78114d5, 2026-12-24 07:19
+   * - ``flow_setup_slow``
+     - at least 0 ns
+     - 7.585 ns
+     - 7.585 ns
+     - tt
+     - routed logic
+     - flow, ci run of 78114d5, 2026-12-24 07:19
+   * - ``flow_hold_slow``
+     - at least 0 ns
+     - 0.3176 ns
+     - 0.3176 ns
+     - tt
+     - routed logic
+     - flow, ci run of 78114d5, 2026-12-24 07:19
+   * - ``flow_setup_fast``
+     - at least 0 ns
+     - 9.145 ns
+     - 9.145 ns
+     - tt
+     - routed logic
+     - flow, ci run of 78114d5, 2026-12-24 07:19
+   * - ``flow_hold_fast``
+     - at least 0 ns
+     - 0.145 ns
+     - 0.145 ns
+     - tt
+     - routed logic
+     - flow, ci run of 78114d5, 2026-12-24 07:19
+   * - ``flow_violations`` detailed-route DRC violations, antenna violations and unrouted nets, summed
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - routed logic
+     - flow, ci run of 78114d5, 2026-12-24 07:19
+   * - ``flow_derate`` on-chip-variation derate applied to the slack figures above
+     - at least 5 %
+     - 5 %
+     - 5 %
+     - tt
+     - routed logic
+     - flow, ci run of 78114d5, 2026-12-24 07:19
    * - ``untrimmed_offset`` detector-pair offset at the detector output with the trim DAC at its centre, reported only
      - reported (stretch)
-     - -47.16 to 33.14 mV
-     - -47.16 mV
+     - -21.54 to 65.48 mV
+     - 65.48 mV
      - tt sample 6
      - extracted core with other blocks schematic
-     - trim, ci run of 93c8a85, 2026-12-23 21:19
+     - trim, ci run of 78114d5, 2026-12-24 07:19
    * - ``comparator_noise`` gain stage and comparator noise referred to the detector output, an estimate from .noise
      - reported (stretch)
      - 108.5 uV rms
      - 125.6 uV rms
      - ff\_hot
      - schematic
-     - noise, ci run of 93c8a85, 2026-12-23 21:19
+     - noise, ci run of 78114d5, 2026-12-24 07:19
    * - ``logic_area`` core area of the search logic after the stock flow
      - reported (stretch)
      - 3620 um2
      - 3620 um2
      - tt
      - routed logic
-     - flow, ci run of 93c8a85, 2026-12-23 21:19
+     - flow, ci run of 78114d5, 2026-12-24 07:19
    * - ``por_trip_shift`` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner
      - at most 0.5 LSB
-     - 1.358e-05 LSB
-     - 1.695e-05 LSB
+     - 4.098e-06 LSB
+     - 1.519e-05 LSB
      - ff\_hot
      - extracted core with other blocks schematic
-     - por, ci run of 93c8a85, 2026-12-23 21:19
+     - por, ci run of 78114d5, 2026-12-24 07:19
    * - ``chain_noise`` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise
      - reported (stretch)
-     - 1450 uV rms
-     - 1479 uV rms
+     - 1086 uV rms
+     - 1121 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of 93c8a85, 2026-12-23 21:19
+     - noise\_chain, ci run of 78114d5, 2026-12-24 07:19
+   * - ``match_peak`` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC
+     - at least -0.5 % and at most 0.5 %
+     - 0.01322 %
+     - 0.01322 %
+     - tt
+     - extracted core with other blocks schematic
+     - match, ci run of 78114d5, 2026-12-24 07:19
+   * - ``match_gain`` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner
+     - reported (stretch)
+     - 7.064
+     - 7.088
+     - ss\_cold
+     - extracted core with other blocks schematic
+     - match, ci run of 78114d5, 2026-12-24 07:19
+   * - ``match_s11`` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner
+     - reported (stretch)
+     - -12.14 dB
+     - -12.14 dB
+     - tt
+     - extracted core with other blocks schematic
+     - match, ci run of 78114d5, 2026-12-24 07:19
    * - ``core_trim_range`` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner
      - at least 170 mV
      - 192.4 mV
      - 182.8 mV
      - ss\_cold
      - extracted core alone
-     - core\_range, ci run of 93c8a85, 2026-12-23 21:19
+     - core\_range, ci run of 78114d5, 2026-12-24 07:19
 
 .. end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand
 
@@ -393,7 +417,7 @@ Sensitivity
    Detected step at SIG and bit error rate against available input power at
    tt. The line is the real-number model with the search logic (2,000 bits a
    point, THR = 4, noise on), and the markers are transistor runs with the
-   extracted core: the model bench's comparison transient at -45 dBm and the
+   extracted core: the agreement bench's comparison transient at -45 dBm and the
    wake and wake50 benches' first one. Dashed lines mark N LSBs. The title
    names the runs.
 
@@ -414,34 +438,39 @@ threshold and the noise at SIG.
      - input power for a step of N LSB (dBm)
    * - 1
      - 6.1
-     - -53.7
+     - -54.7
    * - 2
      - 12.1
-     - -50.7
+     - -51.7
    * - 3
      - 18.2
-     - -49.0
+     - -49.9
    * - 4
      - 24.3
-     - -47.7
+     - -48.7
    * - 5
      - 30.4
-     - -46.8
+     - -47.7
    * - 6
      - 36.4
-     - -46.0
+     - -46.9
    * - 7
      - 42.5
-     - -45.3
+     - -46.3
 
-Model at tt with the parameters of ci run of 93c8a85, 2026-12-23 21:19, LSB 6.07 mV (``lsb_sig``), no noise in the step.
+Model at tt with the parameters of ci run of 78114d5, 2026-12-24 07:19, LSB 6.07 mV (``lsb_sig``), no noise in the step.
 
 .. end of the sensitivity table generated by scripts/datasheet_plots.py from the model bench's parameters, not to be edited by hand
 
-The gap between the model line and the model bench's transistor marker at
--45 dBm is the ``model_agreement`` row (model 9 % above the transistors at
-tt). With the extracted core, the wake bench's step at -45 dBm (48.9 mV at tt) is about twice the N = 4 threshold, and
-wake50's at -50 dBm (21.3 mV) is below it.
+The gap between the model line and the agreement bench's transistor marker
+at -45 dBm is the ``model_agreement`` row (model 6.4 % above the transistors
+at tt). With the extracted core, the wake bench's step at -45 dBm (52.8 mV at
+tt, ci run of 78114d5) is about twice the N = 4 threshold, and wake50's at
+-50 dBm (16.5 mV) is below it. The largest input run, -20 dBm at tt
+(``make strong-input``, extracted core with other blocks schematic), decodes
+the pattern without error; DATA falls 4.5 us after the burst, 0.47 us before
+the next bit's centre, so that is the largest power decoded without error
+that has been run.
 
 Calibration
 -----------
@@ -612,20 +641,20 @@ The open items of the sign-off at the time of the run shown are listed here
 with their figures.
 
 - The -50 dBm stretch row is missed at tt with 2 bit errors, because the SIG
-  step of 21.3 mV is below the threshold of N = 4 (about 24.7 mV). THR = 3
-  puts the threshold (about 18.5 mV) below that step, but no transistor run
-  has been made at THR = 3.
-- The chain's noise at SIG is 1.40 to 1.48 mV rms from 10 Hz to 1 MHz over the
+  step of 16.5 mV is below the threshold of N = 4 (about 24.3 mV). THR = 2
+  puts the threshold (about 12.1 mV) below that step, but no transistor run
+  has been made at THR = 2.
+- The chain's noise at SIG is 1.04 to 1.12 mV rms from 10 Hz to 1 MHz over the
   three corners (``chain_noise``, estimate from .noise), above the 0.95 mV
-  that the threshold budget leaves after rounding. The gate resistors' kT/C on
-  1 pF (about 1.0 mV) and the pair's flicker noise (about 0.7 mV) dominate.
+  that the threshold budget leaves after rounding (1.40 to 1.48 mV with the
+  former 2 Mohm gate resistors).
   The trim bench is noiseless, so ``threshold_error`` does not contain it.
 - The gain stage and comparator take 1.0 to 1.2 us to respond to 1 mV at
   SIG, above the 1 us aim. Decode at 10 us a bit is not affected.
 - The DAC precharge is released 4.2 array time constants (7.8 us) before the
   first MSB vote, not 6. The unit current is then within 0.06 % of final
   (aim 0.2 %).
-- The replica-side DAC step reaches 63 % in 2.19 us at tt on the extracted
+- The replica-side DAC step reaches 63 % in 2.15 us at tt on the extracted
   core, against an aim of 1.9 us.
 - The power-on detector is estimated at 22,100 um2, 13 % of the macro's
   estimate (Area), against an aim of about 10 %.

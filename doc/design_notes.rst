@@ -23,7 +23,8 @@ Detector and input network
        biased and accumulates on a node held only by 2 Mohm.
      - reltol 1e-4 for every simulation (``[spice] options``). The gate drift
        fell to 36 uV and the step to 50 to 57 mV, in line with a gate driven
-       by an ideal source (58 mV).
+       by an ideal source (58 mV). That still read 9 % high; the wake decks
+       now run at reltol 1e-5 with ``set xtrtol`` 20 (see Convergence).
    * - The gate bias could not settle within WAIT with a 10 pF coupling
        capacitor.
      - The bias diode carries 0.1 uA, so 12 pF of gate-side capacitance takes
@@ -57,6 +58,23 @@ Detector and input network
        about 24 mV (first circuit; 21.3 mV with the extracted core).
      - Open. The stretch row is printed as missed and listed in the pending
        list; sensitivity against N goes in the datasheet.
+   * - The tank peaked at 858.8 MHz at tt with the extracted core, 6.34
+       times the source voltage on the gate at 868 MHz and S11 of -4.9 dB.
+     - The off-chip parts were chosen for the schematic core; the drawn
+       wiring adds about 15 fF on the RF gate.
+     - ``make match-tune`` sweeps both parts on the extracted RFIN load for
+       the largest gate voltage at 868 MHz: 0.185 pF and 76.4 nH, 7.06
+       times the source voltage and S11 of -12.1 dB at tt. One copy of the
+       network (``benches/port_network.inc``) serves every bench.
+   * - At -20 dBm each one was followed by a false one (tt, header's
+       tolerance, 2 Mohm gate resistors).
+     - The strongly driven detector pushed the RF gate's mean about 20 mV
+       up, which leaked back through 2.4 Mohm, so SIG stayed low 7 to 8 us
+       into the next bit.
+     - Gate resistors of 0.25 Mohm. ``make strong-input`` decodes 01100000
+       at -20 dBm without error: the gate's mean is 2.9 mV up 0.5 us after
+       the burst, and DATA falls 4.53 us after it, 0.47 us before the next
+       bit's centre; SIG's own pole from 0 V now sets the recovery.
 
 Blocks
 ------
@@ -184,9 +202,9 @@ Trim DAC and drawn core
        on the RF gate, next to the 200 fF pad and about 40 fF of gate; with a
        tank Q of 30 that shifts the resonance by about one bandwidth, and the
        step goes as the square of the gate amplitude.
-     - Open. The off-chip network is to be retuned for the drawn input
-       capacitance (shunt coil), and the datasheet is to state that
-       capacitance.
+     - The off-chip network was retuned on the extracted RFIN load (see
+       Detector and input network): the wake step at tt is 52.8 mV in the ci
+       run of 78114d5, at the converged wake settings.
 
 Threshold budget
 ----------------
@@ -284,18 +302,18 @@ costs about 23 % more time. The model bench at the three corners
      - 7.0 %
      - 23.24 against 23.34 mV
 
-The model now reads 7 to 10 % high. The earlier runs at the header's
-tolerances gave transistor steps of 56.8, 57.8 and 43.7 mV. The wake and
-wake50 decks still run at the header's tolerances, and have not been rerun at
-the tighter ones (each is about an hour a corner); their SIG steps may carry
-the same drift, and this stands open in ``signoff/pending``.
+The model then read 7 to 10 % high. The earlier runs at the header's
+tolerances gave transistor steps of 56.8, 57.8 and 43.7 mV. With the
+retuned network and 0.25 Mohm gate resistors the agreement bench gives 5.5
+to 6.6 % (ci run of 78114d5), and the wake decks now run at converged
+settings (see Convergence).
 
 The same runs gave no missed bit in 20,000 bits at -45 dBm and no false one
 in 20,000 quiet bit slots at any corner, with the noise source at SIG set
 from .noise (1.32 mV rms, median frequency 35 kHz at tt). The wake bench's
-SIG step (48.9 mV at tt) is above both. It carries the calibrated code and
-reads the step 5 to 9.5 us into a bit at the solver's own step and the
-header's tolerances.
+SIG step (52.8 mV at tt, ci run of 78114d5) is above both. It carries the
+calibrated code and reads the step 5 to 9.5 us into a bit at the wake
+settings of Convergence.
 
 The references (``wurx_iref``, ``wurx_bias``) only feed DC currents to the
 compared core, and the comparison transient now holds those currents at the

@@ -252,7 +252,9 @@ below with its fix and the run that covers it. Runs named here are benches of
      - blocks every later landing
      - Lock rows with the whole-circuit rows first; ``agreement`` split from
        ``model``, so the model fault reruns only ``model``; the lean
-       power-on detector (E6); the wake settings of E1. CI_TIME
+       power-on detector (E6); the wake settings of E1. The clean-clone
+       ``.ci/run`` of 78114d5 took 3465 s (58 min) on 8 cores, the wake
+       runs about 39 min each.
      - CI log and README bench times of the closing run
    * - E4
      - The tank peaked at 858.8 MHz at tt, with 6.34 times the source
@@ -261,7 +263,9 @@ below with its fix and the run that covers it. Runs named here are benches of
      - Series 0.185 pF and shunt 76.4 nH (Q 30) from ``make match-tune`` on
        the extracted RFIN load with the 0.25 Mohm gate resistors: 7.06
        times the source voltage, S11 -12.1 dB at tt (schematic blocks,
-       extracted core). MATCH_ROWS
+       extracted core). The match bench of the ci run of 78114d5 gives 7.01
+       to 7.09, a peak 0.15 % below to 0.17 % above 868 MHz and S11 of
+       -11.7 to -12.1 dB over the three corners.
      - match at every corner (own rows); wake and wake50
    * - E6
      - The power-on detector was some 13 times the drawn core and about 30 %
@@ -280,7 +284,11 @@ below with its fix and the run that covers it. Runs named here are benches of
        false one.
      - breaks decode near the transmitter
      - Gate resistors of 0.25 Mohm, a gate time constant near 0.7 us with
-       IDET's 430 kohm. STRONG_RESULT
+       IDET's 430 kohm. ``make strong-input`` at tt (schematic blocks,
+       extracted core, wake settings) decodes 01100000 without error: SIG
+       reaches 0 V in the ones, the RF gate's mean is 2.9 mV above its quiet
+       level 0.5 us after the burst and 0.2 mV after 5 us, and DATA falls
+       4.53 us after the burst, 0.47 us before the next bit's centre.
      - ``make strong-input`` (tt)
    * - F3
      - A lower gate resistance alone cannot make the header's tolerance

@@ -51,99 +51,121 @@ on the wrong side of its limit.
 
 | parameter | limit | typical (tt) | worst | corner of the worst | view | run |
 |---|---|---|---|---|---|---|
-| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.471 uA | 2.471 uA | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
-| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.1588 to 3.145 mV | 3.165 mV | ss_cold sample 5 | extracted core with other blocks schematic | trim, ci run of 93c8a85, 2026-12-23 21:19 |
-| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 188 mV | 185 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 93c8a85, 2026-12-23 21:19 |
-| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 188.2 mV | 185.1 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 93c8a85, 2026-12-23 21:19 |
-| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
-| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
-| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
-| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 93c8a85, 2026-12-23 21:19 |
-| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 93c8a85, 2026-12-23 21:19 |
-| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 8.974 % | 9.636 % | ss_cold | model | model, ci run of 93c8a85, 2026-12-23 21:19 |
-| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 93c8a85, 2026-12-23 21:19 |
-| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 93c8a85, 2026-12-23 21:19 |
-| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 93c8a85, 2026-12-23 21:19 |
-| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
-| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
-| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
-| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
-| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
-| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
-| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 93c8a85, 2026-12-23 21:19 |
-| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.471 uA | 2.471 uA | tt | extracted core with other blocks schematic | wake, ci run of 93c8a85, 2026-12-23 21:19 |
-| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -47.16 to 33.14 mV | -47.16 mV | tt sample 6 | extracted core with other blocks schematic | trim, ci run of 93c8a85, 2026-12-23 21:19 |
-| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 93c8a85, 2026-12-23 21:19 |
-| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of 93c8a85, 2026-12-23 21:19 |
-| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 1.358e-05 LSB | 1.695e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 93c8a85, 2026-12-23 21:19 |
-| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 1450 uV rms | 1479 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 93c8a85, 2026-12-23 21:19 |
-| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 192.4 mV | 182.8 mV | ss_cold | extracted core alone | core_range, ci run of 93c8a85, 2026-12-23 21:19 |
+| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
+| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
+| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
+| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.438 uA | 2.438 uA | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
+| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 78114d5, 2026-12-24 07:19 |
+| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.438 uA | 2.438 uA | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
+| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.448 % | 6.563 % | ss_cold | model against the extracted core with its input network | agreement, ci run of 78114d5, 2026-12-24 07:19 |
+| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 78114d5, 2026-12-24 07:19 |
+| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 78114d5, 2026-12-24 07:19 |
+| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.82 to 2.958 mV | 2.958 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of 78114d5, 2026-12-24 07:19 |
+| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 188 mV | 185.1 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 78114d5, 2026-12-24 07:19 |
+| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 188.2 mV | 185.1 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 78114d5, 2026-12-24 07:19 |
+| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 78114d5, 2026-12-24 07:19 |
+| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 78114d5, 2026-12-24 07:19 |
+| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 78114d5, 2026-12-24 07:19 |
+| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
+| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
+| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
+| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
+| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
+| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
+| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -21.54 to 65.48 mV | 65.48 mV | tt sample 6 | extracted core with other blocks schematic | trim, ci run of 78114d5, 2026-12-24 07:19 |
+| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 78114d5, 2026-12-24 07:19 |
+| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
+| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 4.098e-06 LSB | 1.519e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 78114d5, 2026-12-24 07:19 |
+| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 1086 uV rms | 1121 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 78114d5, 2026-12-24 07:19 |
+| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.01322 % | 0.01322 % | tt | extracted core with other blocks schematic | match, ci run of 78114d5, 2026-12-24 07:19 |
+| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 7.064 | 7.088 | ss_cold | extracted core with other blocks schematic | match, ci run of 78114d5, 2026-12-24 07:19 |
+| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.14 dB | -12.14 dB | tt | extracted core with other blocks schematic | match, ci run of 78114d5, 2026-12-24 07:19 |
+| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 192.4 mV | 182.8 mV | ss_cold | extracted core alone | core_range, ci run of 78114d5, 2026-12-24 07:19 |
 
 <!-- end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand -->
 
 <!-- begin of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
+
+Bench run times of the ci run of 78114d5, 2026-12-24 07:19, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
+
+| bench | runs | least, min | greatest, min |
+|---|---|---|---|
+| wake | 3 | 38.3 | 39.2 |
+| wake50 | 1 | 38.8 | 38.8 |
+| por | 3 | 8.8 | 12.9 |
+| agreement | 3 | 9.9 | 10.1 |
+| trim | 24 | 4.5 | 5.4 |
+| model | 3 | 2.7 | 3.2 |
+| flow | 1 | 1.8 | 1.8 |
+| startup | 3 | 0.8 | 0.9 |
+| noise_chain | 3 | 0.6 | 0.9 |
+| noise | 3 | 0.0 | 0.8 |
+| range | 3 | 0.5 | 0.6 |
+| match | 3 | 0.1 | 0.1 |
+| logic_tb | 1 | 0.1 | 0.1 |
+| core_range | 3 | 0.0 | 0.0 |
+| logic_reset | 1 | 0.0 | 0.0 |
 
 <!-- end of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
 
 `signoff run signoff/wurx_core.toml` found 0 DRC errors (KLayout deck and
 Magic) and an LVS match on a core of 22,454 um2.
 
-Other printed figures of the same run: the pattern 01000010 with a SIG step
-of 48.9 mV at tt, 47.9 mV at ss_cold and 47.6 mV at ff_hot, trim code 4, and
-a receive current of 2.21 uA at ss_cold and 2.89 uA at ff_hot, each with the
-logic's leakage of 0.5 nA from the typical Liberty (wake); the power-on detector releasing at 1.51 to
-1.53 V after a hold-off of 1.24 to 2.24 ms and drawing 23 to 48 nA, with POR
-and EN-edge calibrations both at code 4 (por); DATA never high before CAL_DONE and a
-quiet drift of 0.005 to 0.019 mV after it (wake); LSB 6.08 to 6.21 mV,
-half-unit ratio 0.500 to 0.501, tau_sig 0.34 to 1.22 us and tau_ref 2.09 to 2.33 us (range);
-IDAC within 0.010 to 0.060 % at the first MSB vote, 4.2 array time constants
-after the precharge ends (startup). Outside CI, `make dac-mismatch` gave an
-LSB-unit sigma of 0.98 % and a reference spread of -7.6 % to +4.8 % (30
-samples, tt, schematic core), and `make temperature-hold` a threshold error
-of at most 2.14 mV with the code held from 7 C to 47 C (8 samples, tt,
-extracted core). The crossings are in the design notes.
+Other printed figures of the same run (extracted core with other blocks
+schematic): the pattern 01100000 at -45 dBm decoded with a SIG step of
+52.8 mV at tt, 56.2 mV at ss_cold and 47.2 mV at ff_hot, trim code 4, and
+a receive current of 2.19 uA at ss_cold and 2.84 uA at ff_hot, each with
+the logic's leakage of 0.5 nA from the typical Liberty (wake); at -50 dBm a
+SIG step of 16.5 mV at tt, below the N = 4 threshold, and 2 bit errors
+(wake50); the power-on detector releasing at 1.487 to 1.524 V after a
+hold-off of 1.33 to 1.74 ms and drawing 0.8 to 5.9 nA once released, with
+power-on and EN-edge calibrations both at code 4 (por); the off-chip
+network giving 7.01 to 7.09 times the source voltage on the RF gate at
+868 MHz, a peak 0.15 % below to 0.17 % above 868 MHz and S11 of -11.7 to
+-12.1 dB (match); LSB 6.08 to 6.21 mV, half-unit ratio 0.500 to 0.501,
+tau_sig 0.32 to 1.17 us and tau_ref 2.04 to 2.29 us (range); IDAC within
+0.010 to 0.060 % at the first MSB vote (startup). Outside CI, `make
+dac-mismatch` gave an LSB-unit sigma of 0.98 % and a reference spread of
+-7.6 % to +4.8 % (30 samples, tt, schematic core), and `make
+temperature-hold` a threshold error of at most 2.14 mV with the code held
+from 7 C to 47 C (8 samples, tt, extracted core); both were run before the
+gate resistors changed to 0.25 Mohm and were not rerun. The crossings are
+in the design notes.
 
-The worst threshold error (3.16 mV, trim, ci run of 93c8a85, extracted core
-with other blocks schematic) leaves 0.84 mV to the limit in this
-noiseless bench. The noise of the whole chain at SIG, 1.45 mV rms at tt as
-estimated from .noise, is larger than that margin and is not yet in any
-figure of the search; it is the open item with the most weight (see the
-design notes, Threshold budget).
+The wake and wake50 decks run at reltol 1e-5 with ngspice's truncation
+tolerance restored by `set xtrtol` 20. On the agreement circuit at tt those
+settings read the detected step 0.27 % above a reference at reltol 1e-6 and
+a largest step of 6 ps, where the header's reltol 1e-4 read it 9 % high
+(`make convergence`, design notes, Convergence); the wake step at tt
+(52.8 mV) is 1.9 % below the agreement bench's 53.9 mV. At -20 dBm the
+pattern decodes without error at tt (`make strong-input`, one run outside
+CI), with DATA falling 4.5 us after the burst.
+
+The worst threshold error (2.96 mV, trim) leaves 1.04 mV to the limit in
+this noiseless bench. The chain's noise at SIG, 1.04 to 1.12 mV rms from
+10 Hz to 1 MHz as estimated from .noise (1.40 to 1.48 mV with the former
+2 Mohm gate resistors), is not yet in any figure of the search (design
+notes, Threshold budget).
 
 The real-number model (`model/wurx_model.sv`) takes its parameters from
-block runs at each corner (the model bench, `scripts/model_bench.py`) and runs
-with the search logic in Icarus. In `signoff sim` runs of that bench at the
-three corners (2026-12-23 21:00) it missed no bit in 20,000 at -45 dBm and
-decoded no one in 20,000 quiet slots. Its detected step of 46.0 mV at tt is
-9.0 % above a 12 ps transistor transient of the extracted core with its input
-network (9.6 % at ss_cold, 7.0 % at ff_hot), within the 15 % of
-model_agreement. That transient sets Newton's tolerances tighter than the
-header's (reltol 1e-5, vntol 10 nV): at the header's, the RF gate's mean
-drifted and the transistor step read 34 % high (design notes, Model). The
-search logic's bench (logic_tb) runs wurx_ctrl around the model over 286
-cases, and the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`) gave setup slack of 7.59 ns (slow) and 9.14 ns
-(fast), hold slack of 0.32 and 0.15 ns with a 5 % derate, no routing
-violation and 3,620 um2 of cells, in a `signoff sim` run of the flow bench.
+block runs at each corner (the model bench, `scripts/model_bench.py`) and
+runs with the search logic in Icarus: it missed no bit in 20,000 at -45 dBm
+and decoded no one in 20,000 quiet slots at each corner. Its step is 6.4 %
+above the agreement bench's 12 ps transistor transient of the extracted core
+with its input network at tt (6.6 % at ss_cold, 5.5 % at ff_hot), within the
+15 % of model_agreement. The search logic's bench (logic_tb) runs wurx_ctrl
+around the model, and the stock OpenROAD flow on sky130_fd_sc_hd (`make
+flow`) gave setup slack of 7.59 ns (slow) and 9.14 ns (fast), hold slack of
+0.32 and 0.15 ns with a 5 % derate, no routing violation and 3,620 um2 of
+cells.
 
-The wake runs (calibration, then the pattern 01000010 at -45 dBm with THR =
-4) took 62.7 min at tt, 68.0 min at ss_cold and 69.8 min at ff_hot, and
-wake50 73.6 min, with the whole sign-off sharing the 8 cores; the wake
-benches' time-out is now 110 minutes, 1.5 times the slowest (the run itself
-had 93). The whole `.ci/run` on a clean clone of 93c8a85 took 7102 s, 118
-minutes (`signoff run
-signoff/wurx.toml` 7079 s: spec 5872 s, faults 1207 s;
-`signoff/wurx_core.toml` 12 s), close to the 120 minutes that CI allows.
-signoff starts runs in the order of the specification's rows, so wake50
-(row decode_50dbm) starts about 24 minutes in and ends the spec part, and
-each of the three faults gets two of the eight workers, so the model fault
-runs its three corners in two rounds (design notes, Benches). The search logic runs in d_cosim, so ngspice
-tightens its truncation tolerance (trtol 1 in place of 7) and the carrier
-costs about 33,500 time points a microsecond; the looser tolerance loses up
-to 20 % of the detected step (see the design notes). One wake deck run
-alone on a nearly free core, before the last change of the replica filter,
-took about 130 s a carrier microsecond, against 84 s in the first circuit.
-The added devices are the power-on detector (63 MOSFETs, 109 emitters) and
-the drawn core's dummies.
+The whole `.ci/run` on a clean clone of 78114d5 with an empty HOME took
+3465 s, 58 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3439 s:
+spec 3170 s, faults 268 s; `signoff/wurx_core.toml` 9 s). The wake runs,
+about 39 minutes each with the cores shared, set it; they start first, since
+the lock lists the whole-circuit rows first. The bench times above are
+each run folder's first to last file. The model fault reruns only the model
+bench, and the agreement bench holds the 12 ps transient.
 
 ## Use
 
@@ -160,7 +182,11 @@ pending list.
 | run the tests | `make test` |
 | run the sign-off, both configurations | `make signoff` |
 | draw the core (build/layout/wurx_core.gds) | `make layout` |
-| run the main bench (wake, typical corner, about an hour) | `make wake` |
+| run the main bench (wake, typical corner, about 45 minutes) | `make wake` |
+| the wake pattern at -20 dBm, typical corner, about an hour | `make strong-input` |
+| step against Newton tolerance and time step, tt, about half an hour | `make convergence` |
+| off-chip network sweep on the extracted RFIN load, tt | `make match-tune` |
+| block areas into the datasheet | `make area` |
 | DC mismatch run of the trim DAC, 30 samples at tt | `make dac-mismatch` |
 | each block's shortest bench at the crossings | `make -j 4 crossings` |
 | trim code held over 20 C each way, 8 samples at tt | `make temperature-hold` |
