@@ -530,6 +530,14 @@ cpu seconds on a shared machine).
      - 24.922
      - 33,562
      - 216
+   * - 1e-5, 10, 200 ns, vntol 1 uV
+     - 53.426
+     - +1.81 %
+     - -0.0001
+     - -0.0061
+     - 24.922
+     - 33,562
+     - 218
    * - 1e-5, 15, 200 ns
      - 53.023
      - +1.04 %
@@ -557,7 +565,10 @@ the adc_bridge forces trtol to 1, which is why reltol 1e-5 alone cost the
 whole circuit about 2.2 times the time a carrier microsecond. With ``set
 xtrtol`` at 20 the truncation tolerance is that of reltol 2e-4 at trtol 1,
 and the step reads 0.27 % above the reference with 21 % fewer points than
-the former settings. wake and wake50 run at reltol 1e-5 and xtrtol 20. In
+the former settings. vntol is 10 nV in every reltol 1e-5 row but one; at
+trtol 10 the run at the header's 1 uV gave the same step to the microvolt,
+so wake and wake50 keep the header's vntol and run at reltol 1e-5 and
+xtrtol 20 (the trtol 20 row itself was run at 10 nV only). In
 the whole circuit at tt the wake deck took 100 s to the first carrier
 (260 us) and 569 s to 4 us into it, 117 s a carrier microsecond, against
 119 s at the former settings with the same power-on detector (7 to 8 runs

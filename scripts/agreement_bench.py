@@ -90,13 +90,19 @@ wrdata {folder}/{name}.txt {" ".join(TRANSIENT_NAMES)}
 """
 
 
-def transistor_step(folder, header, netlist, supply):
-    """SIG step and RF gate amplitude of the compared core, with references held at their operating point."""
-    run_ngspice(folder, "model_references", reference_deck(header, netlist, supply))
-    currents = model.figures((folder / "model_references.log").read_text(), [node for node, _ in REFERENCE_OUTPUTS])
+def reference_currents(folder, header, netlist, supply, name="model_references"):
+    """Operating-point currents of the references into the compared core, each between 1 nA and 1 uA."""
+    run_ngspice(folder, name, reference_deck(header, netlist, supply))
+    currents = model.figures((folder / f"{name}.log").read_text(), [node for node, _ in REFERENCE_OUTPUTS])
     for node, current in currents.items():
         if not 1e-9 < current < 1e-6:
             raise measure.MeasurementError(f"reference current into {node} is {current:.3g} A")
+    return currents
+
+
+def transistor_step(folder, header, netlist, supply):
+    """SIG step and RF gate amplitude of the compared core, with references held at their operating point."""
+    currents = reference_currents(folder, header, netlist, supply)
     run_ngspice(folder, "model_step", transient_deck(header, netlist, supply, folder, currents))
     wave = measure.read_wrdata(folder / "model_step.txt", TRANSIENT_NAMES)
     time = wave["time"]

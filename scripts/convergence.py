@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from agreement_bench import (LOADED_WINDOW, QUIET_WINDOW, REFERENCE_OUTPUTS, TRANSIENT_NAMES,  # noqa: E402
-                             reference_deck, transient_deck)
+from agreement_bench import (LOADED_WINDOW, QUIET_WINDOW, TRANSIENT_NAMES, reference_currents,  # noqa: E402
+                             transient_deck)
 from model_blocks import CARRIER, CARRIER_ON, environment  # noqa: E402
 from wurx import measure, model  # noqa: E402
 from wurx.decks import run_ngspice  # noqa: E402
@@ -33,6 +33,7 @@ RUNS = {
     "wake_tol3e5": ("reltol=3e-5 vntol=1e-7 trtol=1", 200e-9),
     "wake_tol5_trtol7": ("reltol=1e-5 vntol=1e-8 trtol=7", 200e-9),
     "wake_tol5_trtol10": ("reltol=1e-5 vntol=1e-8 trtol=10", 200e-9),
+    "wake_tol5_trtol10_vntol6": ("reltol=1e-5 vntol=1e-6 trtol=10", 200e-9),
     "wake_tol5_trtol15": ("reltol=1e-5 vntol=1e-8 trtol=15", 200e-9),
     "wake_tol5_trtol20": ("reltol=1e-5 vntol=1e-8 trtol=20", 200e-9),
 }
@@ -107,11 +108,7 @@ def main():
     names = arguments.runs if REFERENCE in arguments.runs else [REFERENCE] + arguments.runs
 
     header, netlist, folder, supply, _ = environment()
-    run_ngspice(folder, "convergence_references", reference_deck(header, netlist, supply))
-    currents = model.figures((folder / "convergence_references.log").read_text(), [node for node, _ in REFERENCE_OUTPUTS])
-    for node, current in currents.items():
-        if not 1e-9 < current < 1e-6:
-            raise measure.MeasurementError(f"reference current into {node} is {current:.3g} A")
+    currents = reference_currents(folder, header, netlist, supply, "convergence_references")
 
     # longest first, so the reference does not start last
     order = sorted(names, key=lambda name: RUNS[name][1])
