@@ -136,10 +136,11 @@ The wake and wake50 decks run at reltol 1e-5 with ngspice's truncation
 tolerance restored by `set xtrtol` 20. On the agreement circuit at tt those
 settings read the detected step 0.27 % above a reference at reltol 1e-6 and
 a largest step of 6 ps, where the header's reltol 1e-4 read it 9 % high
-(`make convergence`, design notes, Convergence); the wake step at tt
+(`make convergence`, extracted core with other blocks schematic, design notes,
+Convergence); the wake step at tt
 (52.8 mV) is 1.9 % below the agreement bench's 53.9 mV. At -20 dBm the
 pattern decodes without error at tt (`make strong-input`, one run outside
-CI), with DATA falling 4.5 us after the burst.
+CI, extracted core with other blocks schematic), with DATA falling 4.5 us after the burst.
 
 The worst threshold error (2.96 mV, trim) leaves 1.04 mV to the limit in
 this noiseless bench. The chain's noise at SIG, 1.04 to 1.12 mV rms from
