@@ -209,22 +209,42 @@ Trim DAC and drawn core
 Threshold budget
 ----------------
 
-Rounding leaves 3.05 mV (half of the 6.1 mV LSB). The remaining 0.95 mV
-covers the step errors near the null, the half unit's error, the settling
-left at each vote, the comparator's trip spread and the noise at the
-decision. The measured parts: LSB-unit sigma 0.98 % and half-unit ratio
-1.012 (sigma 0.015) from ``make dac-mismatch`` (schematic core), IDAC within
-0.06 % at the first MSB vote (startup, extracted array), and a trip spread
-of 0.68 to 0.94 mV between the falling and the rising ramp (trim, 24 runs of
-the sign-off, extracted core; the trip point is their mean). Noise is the
-term that does not fit: 1.40 to 1.48 mV rms at SIG for the whole chain over
-the three corners (noise_chain, schematic), of which the gain stage and
-comparator give about 0.1 mV. A vote averages five comparator samples 1 us
-apart, but the gate network's noise has a corner near 70 kHz and the pair's
-flicker noise lies below it, so the samples are correlated and the noise at
-a decision is close to the full figure. The trim bench is noiseless (ngspice
-devices are silent in transient), so its threshold error does not contain
-this term.
+The threshold error is judged as a tail, the 99.9th percentile over many
+calibrations, because a part whose offset sits a distance d from a rounding
+edge ends at half an LSB plus d (3.05 mV plus d) once noise flips the vote
+that decides between the two codes. Rounding alone stays within 3.09 mV
+(half-unit ratio 0.509 at tt). The rest of the 4 mV goes to three terms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - measured by
+     - figure
+   * - static errors (unit and half-unit mismatch, settling at the votes,
+       comparator trip spread)
+     - trim, 24 runs with mismatch, extracted core (ci run of 78114d5)
+     - worst 2.96 mV, noiseless
+   * - noise at the deciding vote (flicker faster than a calibration, white
+       noise of the gate networks and the pair)
+     - ``cal_error_p999``, 1,200 modelled calibrations
+     - 4.47 mV at tt (model bench, run of 2026-12-24 14:17)
+   * - drift of the trip point after CAL_DONE (flicker below 7.2 kHz)
+     - ``hold_error_p999``, the same calibrations held for 0.1 s
+     - 5.66 mV at tt (same run)
+
+Noise slower than a calibration (about 139 us, 7.2 kHz) is nulled with the
+offset at CAL_DONE but then moves the trip point; noise faster than that
+reaches the votes. The model splits its flicker sections there. Five votes
+1 us apart average little of a white noise whose corner is near 80 kHz
+(correlation time 2 us). Model runs outside CI at tt with the white power
+scaled by 0.55 and the flicker by 0.25 (the expected effect of a quarter of
+the gate resistance and four times the pair's gate area, from the per-device
+.noise split in the design review's E5 row) gave 3.79 to 3.88 mV at CAL_DONE
+and 4.28 mV over 0.1 s (4.65 mV over 1 s), 1,000 calibrations each. The hold
+term grows only with the logarithm of the window, so a shorter window alone
+does not close it. The noiseless trim bench does not contain the two noise
+terms.
 
 Model
 -----
@@ -308,9 +328,22 @@ retuned network and 0.25 Mohm gate resistors the agreement bench gives 5.5
 to 6.6 % (ci run of 78114d5), and the wake decks now run at converged
 settings (see Convergence).
 
-The same runs gave no missed bit in 20,000 bits at -45 dBm and no false one
-in 20,000 quiet bit slots at any corner, with the noise source at SIG set
-from .noise (1.32 mV rms, median frequency 35 kHz at tt). The wake bench's
+The model's noise at SIG is (W + A/f)/(1 + (f/fc)^2), fitted in log to the
+.noise density of the whole chain at the corner (10 Hz to 1 MHz). At tt the
+fit gives W = 6.18e-12 V2/Hz, A = 3.10e-8 V2 and fc = 79.5 kHz within 0.71 dB
+rms; it reads 21 % high at 10 Hz and 11 % low near 1 kHz. The white part is
+one first-order source at fc, and the flicker part is a sum of first-order
+sections three a decade from a hundredth of the receive window's inverse up to
+fc, each carrying A ln(10)/3, so that their sum is A/f. Sections below 1 kHz
+are advanced once a microsecond, exactly. Each judged calibration starts from
+a fresh offset and fresh noise states; without noise its trip error equals a
+Python rendering of the search rule (test).
+
+The model bench runs of 2026-12-23 gave no missed bit in 20,000 bits at
+-45 dBm and no false one in 20,000 quiet bit slots at any corner, with the
+former single first-order noise source (1.32 mV rms, median frequency 35 kHz
+at tt). With the fitted white and flicker noise the run of 2026-12-24 14:17
+at tt gave the same (0 of 20,000 each). The wake bench's
 SIG step (52.8 mV at tt, ci run of 78114d5) is above both. It carries the
 calibrated code and reads the step 5 to 9.5 us into a bit at the wake
 settings of Convergence.

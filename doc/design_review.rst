@@ -267,6 +267,19 @@ below with its fix and the run that covers it. Runs named here are benches of
        to 7.09, a peak 0.15 % below to 0.17 % above 868 MHz and S11 of
        -11.7 to -12.1 dB over the three corners.
      - match at every corner (own rows); wake and wake50
+   * - E5
+     - The chain's noise at SIG (1.04 to 1.12 mV rms from 10 Hz to 1 MHz)
+       reaches the calibration's votes, and the trim bench is noiseless.
+     - threshold error in silicon not shown
+     - Open. The model now carries the chain's noise and judges the search
+       with it (F1). A .noise run of the noise_chain deck at tt (schematic)
+       splits the 0.95 mV rms between 7 kHz and 1 MHz into the two gate
+       resistors (0.47 and 0.40 mV), the pair's flicker (0.53 mV), the
+       pair's shot noise (0.41 mV, fixed by the 0.7 V load drop on the
+       0.7 pF signal pole) and the bias diode (0.19 mV). A lower gate
+       resistance and a pair of four times the gate area are not yet in the
+       circuit.
+     - noise_chain at every corner; ``cal_error_p999`` in the model bench
    * - E6
      - The power-on detector was some 13 times the drawn core and about 30 %
        of every whole-circuit run's cost.
@@ -304,3 +317,24 @@ below with its fix and the run that covers it. Runs named here are benches of
      - The bound is one-sided; between 6 and 30 ps the step moves by under
        0.6 % at reltol 1e-6, and the wake settings read 0.27 % high.
      - ``make convergence``
+   * - F1
+     - The threshold error is a tail: noise that flips the deciding vote
+       moves a part near a rounding edge to 3.05 mV plus its distance.
+     - breaks threshold_error in silicon
+     - The model takes white and flicker noise fitted to .noise at SIG of the
+       same corner, (W + A/f)/(1 + (f/fc)^2), within 0.7 dB rms at tt, and
+       runs 1,200 calibrations a corner through the search logic with pair
+       offsets spread as the trim samples'. Today's front end gives a 99.9th
+       percentile of 4.47 mV at tt (model bench, run of 2026-12-24 14:17),
+       with 1.5 % of calibrations above 4 mV. Open in the pending list.
+     - ``cal_error_p999`` (model bench, every corner); the model without
+       noise equals the noiseless search (test)
+   * - F2
+     - After CAL_DONE the pair's flicker noise moves the trip point.
+     - breaks the threshold error over the receive window
+     - The model holds the code and reads the trip point over a 0.1 s
+       receive window, with the flicker slower than a calibration (below
+       7.2 kHz) moving it. Today's front end gives 5.66 mV at tt (same run),
+       6.8 % above 4 mV. A pair of larger gate area is the remedy; open in
+       the pending list.
+     - ``hold_error_p999`` (model bench, every corner)

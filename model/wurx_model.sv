@@ -15,6 +15,11 @@ module wurx_model (
   localparam real CHARGE = 1.602176634e-19;
   localparam real PI = 3.141592653589793;
   localparam realtime STEP = 50ns;
+  localparam int SECTIONS_MAX = 48;
+  localparam real PER_DECADE = 3.0;
+  // flicker sections below this corner are updated once a microsecond
+  localparam real SLOW_CORNER = 1e3;
+  localparam int SLOW_STEPS = 20;
 
   // typical values, each replaced by a +name=value plusarg from the block runs
   real temp = 27.0;
@@ -36,8 +41,12 @@ module wurx_model (
   real comp_trip = 0.0;
   real delay_rise = 0.5e-6;
   real delay_fall = 0.5e-6;
-  real noise_rms = 1.0e-3;
-  real noise_corner = 100e3;
+  // noise at sig: (white + flicker / f) / (1 + (f / corner)^2), in V^2/Hz and V^2
+  real noise_white = 1.27e-11;  // 1 mV rms with the default corner
+  real noise_flicker = 0.0;
+  real noise_corner = 50e3;
+  real noise_low = 0.01;
+  real noise_split = 7e3;
   integer seed = 1;
 
   // the testbench may add a pair offset (V at SIG) and mute the noise
@@ -46,8 +55,17 @@ module wurx_model (
 
   real thermal_voltage, rise, drop, sig_target, replica_target;
   real sig_clean, replica, output_level, noise;
-  real decay_sig, decay_replica, decay_filter, decay_gain, decay_noise;
+  real decay_sig, decay_replica, decay_filter, decay_gain;
   logic comp_now = 1'b0;
+
+  // white part as one first-order source, flicker as first-order sections spaced evenly in log f
+  real white_state, white_sigma, white_decay;
+  integer sections = 0;
+  integer step_count = 0;
+  real section_corner [0:SECTIONS_MAX-1];
+  real section_sigma [0:SECTIONS_MAX-1];
+  real section_decay [0:SECTIONS_MAX-1];
+  real section_state [0:SECTIONS_MAX-1];
 
   function automatic real bessel_i0(input real x);
     real term, sum;
@@ -70,6 +88,38 @@ module wurx_model (
 
   function automatic real gaussian();
     return real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+  endfunction
+
+  // ornstein-uhlenbeck step of one source over a time with decay d = exp(-t / tau)
+  function automatic real relax(input real state, input real sigma, input real d);
+    return state * d + sigma * $sqrt(1.0 - d * d) * gaussian();
+  endfunction
+
+  // every source drawn from its stationary spread, as at a fresh enable
+  function automatic void restart_noise();
+    white_state = white_sigma * gaussian();
+    for (int k = 0; k < sections; k++) section_state[k] = section_sigma[k] * gaussian();
+  endfunction
+
+  // flicker below noise_split moves slower than a calibration, so it shifts the trip point
+  function automatic real wander();
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < sections; k++) if (section_corner[k] < noise_split) sum += section_state[k];
+    return sum;
+  endfunction
+
+  // every source advanced exactly over a time, between steps
+  function automatic void advance(input real seconds);
+    white_state = relax(white_state, white_sigma, $exp(-2.0 * PI * noise_corner * seconds));
+    for (int k = 0; k < sections; k++)
+      section_state[k] = relax(section_state[k], section_sigma[k], $exp(-2.0 * PI * section_corner[k] * seconds));
+  endfunction
+
+  // sig drop below its quiet level at which comp trips, dac as now, noise left out
+  function automatic real trip_drop();
+    return sig_quiet + pair_offset - lsb_sig * units(sig_on, half_sig)
+         - ref_quiet + lsb_ref * units(ref_on, half_ref) - (comp_trip - gain_offset) / gain;
   endfunction
 
   task automatic take(input string name, inout real value);
@@ -97,8 +147,11 @@ module wurx_model (
     take("comp_trip", comp_trip);
     take("delay_rise", delay_rise);
     take("delay_fall", delay_fall);
-    take("noise_rms", noise_rms);
+    take("noise_white", noise_white);
+    take("noise_flicker", noise_flicker);
     take("noise_corner", noise_corner);
+    take("noise_low", noise_low);
+    take("noise_split", noise_split);
     void'($value$plusargs("seed=%d", seed));
 
     thermal_voltage = BOLTZMANN * (temp + 273.15) / CHARGE;
@@ -106,11 +159,24 @@ module wurx_model (
     decay_replica = $exp(-STEP / 1s / tau_replica);
     decay_filter = $exp(-STEP / 1s / tau_filter);
     decay_gain = $exp(-STEP / 1s / tau_gain);
-    decay_noise = $exp(-2.0 * PI * noise_corner * STEP / 1s);
+
+    // each section carries flicker x ln(10) / PER_DECADE, so the sum is flicker / f
+    white_sigma = $sqrt(noise_white * PI / 2.0 * noise_corner);
+    white_decay = $exp(-2.0 * PI * noise_corner * STEP / 1s);
+    while (sections < SECTIONS_MAX && noise_flicker > 0.0
+           && noise_low * 10.0 ** ((sections + 0.5) / PER_DECADE) < noise_corner) begin
+      section_corner[sections] = noise_low * 10.0 ** ((sections + 0.5) / PER_DECADE);
+      section_sigma[sections] = $sqrt(noise_flicker * $ln(10.0) / PER_DECADE);
+      section_decay[sections] = $exp(-2.0 * PI * section_corner[sections] * STEP / 1s
+                                     * (section_corner[sections] < SLOW_CORNER ? SLOW_STEPS : 1));
+      sections++;
+    end
+    if (noise_flicker > 0.0 && sections == SECTIONS_MAX) $fatal(1, "more flicker sections than %0d", SECTIONS_MAX);
 
     sig_clean = sig_quiet + pair_offset;
     replica = ref_quiet;
     reference = ref_quiet;
+    restart_noise();
     noise = 0.0;
     sig = sig_clean;
     output_level = gain * (sig - reference) + gain_offset;
@@ -130,8 +196,15 @@ module wurx_model (
     replica = replica_target + (replica - replica_target) * decay_replica;
     reference = replica + (reference - replica) * decay_filter;
 
-    // one noise source at SIG, first order with the .noise rms and median frequency
-    noise = noise * decay_noise + noise_rms * $sqrt(1.0 - decay_noise * decay_noise) * gaussian();
+    // noise at sig
+    white_state = relax(white_state, white_sigma, white_decay);
+    noise = white_state;
+    for (int k = 0; k < sections; k++) begin
+      if (section_corner[k] >= SLOW_CORNER || step_count % SLOW_STEPS == 0)
+        section_state[k] = relax(section_state[k], section_sigma[k], section_decay[k]);
+      noise += section_state[k];
+    end
+    step_count++;
     sig = sig_clean + (noise_on ? noise : 0.0);
 
     // gain stage pole, then comparator trip and delay

@@ -38,6 +38,14 @@ module wurx_model_tb;
   real    carrier_on_ns = 210.0;
   real    quiet_from_ns = 50.0, quiet_to_ns = 200.0;
   real    window_from_ns = 5700.0, window_to_ns = 6200.0;
+  integer threshold = 4;
+  bit     noise_off = 1'b0;
+
+  // calibrations judged for the threshold error, pair offsets drawn from a normal spread
+  integer calibrations = 0;
+  integer offset_seed = 7;
+  real    offset_mean = 0.0, offset_sigma = 0.0;
+  real    hold_window = 1.0;
 
   // sig averaged over a window, sampled every 10 ns
   task automatic sig_average(input real from_ns, input real to_ns, input realtime origin, output real mean);
@@ -64,8 +72,64 @@ module wurx_model_tb;
     return feedback;
   endfunction
 
+  // enable, then wait for cal_done within twice the allowed time
+  task automatic calibrate(output realtime took);
+    realtime enabled;
+    en = 1'b1;
+    enabled = $realtime;
+    fork
+      wait (cal_done);
+      #(2 * CAL_LIMIT);
+    join_any
+    disable fork;
+    if (!cal_done) $fatal(1, "no cal_done");
+    took = $realtime - enabled;
+  endtask
+
+  // trip point error at sig against N lsb, with the flicker that moves slower than a calibration
+  function automatic real threshold_error();
+    return chain.trip_drop() + (noise_off ? 0.0 : chain.wander()) - real'(thr) * chain.lsb_sig;
+  endfunction
+
+  // each calibration from a fresh offset and noise, judged at cal_done and with the code
+  // held over the window, read at times a half decade apart from 100 us
+  task automatic judge_calibrations();
+    realtime took;
+    real done_error, held_error, error, elapsed, reading;
+    for (int i = 0; i < calibrations; i++) begin
+      en = 1'b0;
+      // thresholds 1, 4 and 7 in turn, as the trim bench
+      thr = 3'(1 + 3 * (i % 3));
+      chain.pair_offset = offset_mean + offset_sigma * real'($dist_normal(offset_seed, 0, 1000000)) / 1.0e6;
+      chain.restart_noise();
+      #30us;
+      calibrate(took);
+      #1ns;
+      done_error = threshold_error();
+      held_error = done_error;
+      elapsed = 0.0;
+      reading = 100e-6;
+      while (elapsed < hold_window) begin
+        if (reading > hold_window) reading = hold_window;
+        chain.advance(reading - elapsed);
+        elapsed = reading;
+        error = threshold_error();
+        if ((error < 0.0 ? -error : error) > (held_error < 0.0 ? -held_error : held_error)) held_error = error;
+        reading = reading * $sqrt(10.0);
+      end
+      $display("calibration %0d: threshold = %0d offset_mv = %0.6g code = %0d cal_time_us = %0.6g error_mv = %0.6g held_error_mv = %0.6g",
+               i, thr, chain.pair_offset * 1e3, trim[5] ? int'(trim[4:0]) : -int'(trim[4:0]), took / 1us,
+               done_error * 1e3, held_error * 1e3);
+    end
+    en = 1'b0;
+    thr = 3'(threshold);
+    chain.pair_offset = 0.0;
+    chain.restart_noise();
+    #30us;
+  endtask
+
   real    amplitude, quiet_level, loaded_level;
-  realtime origin, enabled;
+  realtime origin, took;
   logic   sent;
   integer errors = 0, missed = 0, extra = 0, false_ones = 0;
 
@@ -79,6 +143,15 @@ module wurx_model_tb;
     void'($value$plusargs("quiet_to_ns=%f", quiet_to_ns));
     void'($value$plusargs("window_from_ns=%f", window_from_ns));
     void'($value$plusargs("window_to_ns=%f", window_to_ns));
+    void'($value$plusargs("threshold=%d", threshold));
+    void'($value$plusargs("calibrations=%d", calibrations));
+    void'($value$plusargs("offset_seed=%d", offset_seed));
+    void'($value$plusargs("offset_mean=%f", offset_mean));
+    void'($value$plusargs("offset_sigma=%f", offset_sigma));
+    void'($value$plusargs("hold_window=%f", hold_window));
+    noise_off = $test$plusargs("noise_off");
+    if (threshold < 1 || threshold > 7) $fatal(1, "threshold %0d outside 1 to 7", threshold);
+    thr = 3'(threshold);
     lfsr = 15'(pattern_seed) | 15'h1;
     amplitude = $sqrt(8.0 * 50.0 * 1.0e-3 * 10.0 ** (rf_dbm / 10.0));
 
@@ -96,21 +169,15 @@ module wurx_model_tb;
     sig_average(window_from_ns, window_to_ns, origin, loaded_level);
     rf_amplitude = 0.0;
     $display("model_step_mv = %0.6g", (quiet_level - loaded_level) * 1e3);
-    chain.noise_on = 1'b1;
+    chain.noise_on = !noise_off;
     #20us;
-
-    // calibration with the port quiet
     por = 1'b0;
     #(3 * PERIOD + 123ns);
-    en = 1'b1;
-    enabled = $realtime;
-    fork
-      wait (cal_done);
-      #(2 * CAL_LIMIT);
-    join_any
-    disable fork;
-    if (!cal_done) $fatal(1, "no cal_done");
-    $display("cal_time_us = %0.6g", ($realtime - enabled) / 1us);
+    if (calibrations > 0) judge_calibrations();
+
+    // calibration with the port quiet
+    calibrate(took);
+    $display("cal_time_us = %0.6g", took / 1us);
     $display("trim_code = %0d", trim[5] ? int'(trim[4:0]) : -int'(trim[4:0]));
     #20us;
 

@@ -105,7 +105,7 @@ def save(figure, path):
 def sweep(folder, values):
     """Detected step and bit errors of the model over the input power."""
     program = model_blocks.compile_model(folder)
-    plusargs = {name: value for name, value in values.items() if name != "half_ratio_ref"}
+    plusargs = model_blocks.model_plusargs(values)
     names = ["model_step_mv", "bits", "bit_errors", "missed_ones", "extra_ones"]
     results = []
     for power in SWEEP_DBM:

@@ -1,6 +1,7 @@
 """Block runs at the corner that set the real-number model's parameters, and the model's own runs."""
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,18 @@ LOADED_WINDOW = (5.7e-6, 6.2e-6)
 
 # comparator step around its trip, in volts at SIG times the gain
 OVERDRIVE_AT_SIG = 20e-3
+
+# the white and flicker fit must follow the .noise density within this, rms over its points
+NOISE_MISFIT_DB = 1.5
+
+# flicker slower than a calibration (about 139 us) moves the trip point; faster noise is the votes' own
+NOISE_SPLIT = 7.2e3
+
+# untrimmed offsets of the eight trim samples at tt (ci run of 78114d5), SIG - REF in mV
+TRIM_OFFSETS_MV = (-4.72933, 6.76009, -0.281212, -11.3028, -8.98168, 65.4833, 14.1496, -21.5444)
+
+# figures of the run that only the python side reads
+REPORT_ONLY = ("half_ratio_ref", "noise_rms", "noise_median", "noise_misfit_db")
 
 BLOCK_NAMES = [
     "sig_quiet", "ref_quiet", "gate_quiet",
@@ -292,7 +305,10 @@ def block_parameters(block, folder, temp):
     replica = measure.read_wrdata(folder / "model_replica.txt", ["zrep", "filter"])
     noise = measure.read_wrdata(folder / "model_noise.txt", ["density"])
     frequency = sig["frequency"]
-    noise_rms, noise_corner = model.noise_band(noise["frequency"], noise["density"])
+    noise_rms, noise_median = model.noise_band(noise["frequency"], noise["density"])
+    fit = model.noise_fit(noise["frequency"], noise["density"])
+    if fit["misfit_db"] > NOISE_MISFIT_DB:
+        raise measure.MeasurementError(f"noise fit off by {fit['misfit_db']:.2f} dB rms, more than {NOISE_MISFIT_DB} dB")
 
     lsb_sig = (block["sig_quiet"] - block["sig_dac"]) / 31
     lsb_ref = (block["ref_quiet"] - block["ref_dac"]) / 31
@@ -314,7 +330,11 @@ def block_parameters(block, folder, temp):
         "gain": sig["chain_real"][0],
         "tau_gain": 1 / (2 * math.pi * model.corner_frequency(frequency, sig["chain_mag"])),
         "noise_rms": noise_rms,
-        "noise_corner": noise_corner,
+        "noise_median": noise_median,
+        "noise_white": fit["white"],
+        "noise_flicker": fit["flicker"],
+        "noise_corner": fit["corner"],
+        "noise_misfit_db": fit["misfit_db"],
     }
 
 
@@ -330,7 +350,7 @@ def compile_model(folder):
 
 def run_model(program, parameters, **options):
     arguments = [f"+{name}={value:.9g}" for name, value in parameters.items()]
-    arguments += [f"+{name}={value}" for name, value in options.items()]
+    arguments += [f"+{name}" if value is None else f"+{name}={value}" for name, value in options.items()]
     done = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True)
     if done.returncode != 0:
         raise SystemExit(f"model run failed:\n{done.stdout}{done.stderr}")
@@ -363,10 +383,54 @@ def corner_parameters(header, netlist, supply, temp, folder):
     return parameters
 
 
+CALIBRATION_LINE = re.compile(
+    r"^calibration (\d+): threshold = (\d+) offset_mv = (\S+) code = (-?\d+) cal_time_us = (\S+) "
+    r"error_mv = (\S+) held_error_mv = (\S+)$")
+
+
+def calibration_records(text, count):
+    """The model's calibration lines: threshold, offset, code, time, error at cal_done and worst held error."""
+    records = []
+    for line in text.splitlines():
+        if not line.startswith("calibration "):
+            continue
+        match = CALIBRATION_LINE.match(line)
+        if not match:
+            raise measure.MeasurementError(f"unparsed calibration line: {line!r}")
+        try:
+            values = [float(field) for field in match.groups()]
+        except ValueError:
+            raise measure.MeasurementError(f"not a number in {line!r}") from None
+        if int(values[0]) != len(records):
+            raise measure.MeasurementError(f"calibration {int(values[0])} out of order")
+        if not all(math.isfinite(value) for value in values):
+            raise measure.MeasurementError(f"non-finite value in {line!r}")
+        records.append(dict(zip(("index", "threshold", "offset_mv", "code", "cal_time_us", "error_mv",
+                                 "held_error_mv"), values)))
+    if len(records) != count:
+        raise measure.MeasurementError(f"{len(records)} calibrations printed, {count} asked")
+    return records
+
+
+def calibration_options(count, hold_window, noise_off=False):
+    """Plusargs of a run of calibrations from offsets spread as the trim samples'."""
+    offsets = np.array(TRIM_OFFSETS_MV) * 1e-3
+    options = {"calibrations": count, "hold_window": f"{hold_window:.9g}", "noise_split": f"{NOISE_SPLIT:.9g}",
+               "noise_low": f"{0.01 / hold_window:.9g}", "offset_mean": f"{offsets.mean():.9g}",
+               "offset_sigma": f"{offsets.std(ddof=1):.9g}", "bits": 0, "slots": 0, "seed": SEED}
+    if noise_off:
+        options["noise_off"] = None
+    return options
+
+
+def model_plusargs(parameters):
+    return {name: value for name, value in parameters.items() if name not in REPORT_ONLY}
+
+
 def run_corner_model(folder, parameters, bits, slots):
     """The model with the search logic: step, calibration, then a pattern and quiet slots."""
     program = compile_model(folder)
-    plusargs = {name: value for name, value in parameters.items() if name != "half_ratio_ref"}
+    plusargs = model_plusargs(parameters)
     output = run_model(program, plusargs, rf_dbm=RF_DBM, bits=bits, slots=slots, seed=SEED,
                        carrier_on_ns=CARRIER_ON * 1e9, window_from_ns=LOADED_WINDOW[0] * 1e9,
                        window_to_ns=LOADED_WINDOW[1] * 1e9, quiet_from_ns=QUIET_WINDOW[0] * 1e9,

@@ -128,3 +128,94 @@ def test_compared_core_holds_its_references():
     # both decks drive the same compared core
     core = [line for line in meters.splitlines() if line.startswith(("xinput", "xcore", "xgain"))]
     assert core and all(line in held for line in core)
+
+
+def test_noise_fit_known_answer():
+    frequency = np.logspace(1, 6, 101)
+    density = model.noise_spectrum(frequency, 6e-12, 3e-8, 80e3)
+    fit = model.noise_fit(frequency, density)
+    assert fit["white"] == pytest.approx(6e-12, rel=1e-3)
+    assert fit["flicker"] == pytest.approx(3e-8, rel=1e-3)
+    assert fit["corner"] == pytest.approx(80e3, rel=1e-3)
+    assert fit["misfit_db"] < 0.01
+
+
+def test_noise_fit_rejects_garbage():
+    frequency = np.logspace(1, 6, 101)
+    density = model.noise_spectrum(frequency, 6e-12, 3e-8, 80e3)
+    with pytest.raises(MeasurementError):
+        model.noise_fit(frequency[:20], density[:20])
+    broken = density.copy()
+    broken[40] = -1.0
+    with pytest.raises(MeasurementError):
+        model.noise_fit(frequency, broken)
+
+
+def test_tail_of_magnitudes():
+    values = np.concatenate((np.linspace(-1.0, 1.0, 999), [-5.0]))
+    assert model.tail(values, 100, 1000) == 5.0
+    assert model.tail(values[::-1], 100, 1000) == 5.0
+    assert model.tail(values, 50, 1000) == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(MeasurementError):
+        model.tail(values[:999], 99.9, 1000)
+    with pytest.raises(MeasurementError):
+        model.tail(np.append(values, np.nan), 99.9, 1000)
+
+
+SEARCH_PARAMETERS = {"lsb_sig": 6.1e-3, "lsb_ref": 6.0e-3, "half_ratio": 0.5, "sig_quiet": 1.05, "ref_quiet": 1.05,
+                     "comp_trip": 0.0, "gain_offset": 0.0, "gain": -13.0}
+
+
+def test_search_rounds_to_the_nearest_code():
+    # 1.3 lsb of offset rounds to 1, 1.7 to 2, both signs
+    lsb = 6.05e-3
+    parameters = dict(SEARCH_PARAMETERS, lsb_sig=lsb, lsb_ref=lsb)
+    assert model.search_trip_error(1.3 * lsb, 4, parameters) == pytest.approx(0.3 * lsb, abs=1e-9)
+    assert model.search_trip_error(1.7 * lsb, 4, parameters) == pytest.approx(-0.3 * lsb, abs=1e-9)
+    assert model.search_trip_error(-1.3 * lsb, 4, parameters) == pytest.approx(-0.3 * lsb, abs=1e-9)
+    assert model.search_trip_error(-1.7 * lsb, 1, parameters) == pytest.approx(0.3 * lsb, abs=1e-9)
+
+
+def test_model_without_noise_equals_the_noiseless_search(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import model_blocks
+
+    parameters = dict(SEARCH_PARAMETERS, comp_trip=3e-3, gain_offset=1e-4, half_ratio=0.51,
+                      noise_white=6e-12, noise_flicker=3e-8, noise_corner=80e3)
+    program = model_blocks.compile_model(tmp_path)
+    options = model_blocks.calibration_options(12, 0.1, noise_off=True)
+    records = model_blocks.calibration_records(model_blocks.run_model(program, parameters, **options), 12)
+    assert [record["threshold"] for record in records[:3]] == [1, 4, 7]
+    for record in records:
+        expected = model.search_trip_error(record["offset_mv"] * 1e-3, int(record["threshold"]), parameters)
+        assert record["error_mv"] == pytest.approx(expected * 1e3, abs=1e-4)
+        assert record["held_error_mv"] == pytest.approx(record["error_mv"], abs=2e-5)
+        assert record["cal_time_us"] < 150
+
+
+def test_model_noise_moves_the_trip_point_after_calibration(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import model_blocks
+
+    parameters = dict(SEARCH_PARAMETERS, noise_white=1e-15, noise_flicker=3e-8, noise_corner=80e3)
+    program = model_blocks.compile_model(tmp_path)
+    options = model_blocks.calibration_options(6, 1.0)
+    records = model_blocks.calibration_records(model_blocks.run_model(program, parameters, **options), 6)
+    drift = [abs(record["held_error_mv"]) - abs(record["error_mv"]) for record in records]
+    assert all(value >= 0 for value in drift)
+    assert max(drift) > 0.05
+
+
+def test_calibration_records_fail_on_garbage():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import model_blocks
+
+    line = ("calibration 0: threshold = 1 offset_mv = 2.5 code = -3 cal_time_us = 139 error_mv = 1.25 "
+            "held_error_mv = -1.5")
+    assert model_blocks.calibration_records(line, 1)[0]["held_error_mv"] == -1.5
+    with pytest.raises(MeasurementError):
+        model_blocks.calibration_records(line, 2)
+    with pytest.raises(MeasurementError):
+        model_blocks.calibration_records(line.replace("1.25", "x"), 1)
+    with pytest.raises(MeasurementError):
+        model_blocks.calibration_records(line.replace("calibration 0", "calibration 1"), 1)

@@ -2,6 +2,7 @@ import math
 import re
 
 import numpy as np
+from scipy import optimize
 
 from .measure import MeasurementError, _window
 
@@ -97,6 +98,75 @@ def noise_band(frequency, density):
         raise MeasurementError("no noise power")
     median = float(np.interp(cumulative[-1] / 2, cumulative, frequency))
     return math.sqrt(cumulative[-1]), median
+
+
+def noise_spectrum(frequency, white, flicker, corner):
+    """Density in V/sqrt(Hz) of (white + flicker / f) / (1 + (f / corner)^2)."""
+    frequency = np.asarray(frequency, dtype=float)
+    return np.sqrt((white + flicker / frequency) / (1 + (frequency / corner) ** 2))
+
+
+def noise_fit(frequency, density):
+    """White (V^2/Hz), flicker (V^2) and corner (Hz) of a density, fitted in log over its band.
+
+    Also returns the rms misfit in dB, so a spectrum of another shape is seen.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    rms, median = noise_band(frequency, density)
+    if np.any(density <= 0) or np.any(frequency <= 0):
+        raise MeasurementError("density and frequency must be positive for a fit in log")
+    if frequency[-1] / frequency[0] < 1e3:
+        raise MeasurementError(f"band of {frequency[0]:g} to {frequency[-1]:g} Hz is under three decades")
+    logged = 2 * np.log(density)
+
+    def misfit(log_values):
+        white, flicker, corner = np.exp(log_values)
+        return np.log((white + flicker / frequency) / (1 + (frequency / corner) ** 2)) - logged
+
+    start = np.log([density[-1] ** 2 * (1 + (frequency[-1] / median) ** 2),
+                    density[0] ** 2 * frequency[0], median])
+    found = optimize.least_squares(misfit, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=20000)
+    if not found.success:
+        raise MeasurementError(f"noise fit failed: {found.message}")
+    white, flicker, corner = np.exp(found.x)
+    residual_db = 10 / np.log(10) * math.sqrt(np.mean(found.fun ** 2))
+    return {"white": float(white), "flicker": float(flicker), "corner": float(corner), "misfit_db": residual_db}
+
+
+def tail(values, percent, least):
+    """Percentile of the magnitudes of at least `least` finite values."""
+    values = np.abs(np.asarray(values, dtype=float))
+    if values.ndim != 1 or values.size < least:
+        raise MeasurementError(f"{values.size} values, at least {least} needed for a tail")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("non-finite value in a tail")
+    return float(np.percentile(values, percent))
+
+
+def search_trip_error(offset, threshold, parameters):
+    """Trip point error at SIG after a noiseless search: sign, five bits with the half unit
+    on the other side, then code + threshold, limited to 31, applied without the half unit."""
+    lsb_sig, lsb_ref, half = parameters["lsb_sig"], parameters["lsb_ref"], parameters["half_ratio"]
+    base = (parameters["sig_quiet"] + offset - parameters["ref_quiet"]
+            - (parameters["comp_trip"] - parameters["gain_offset"]) / parameters["gain"])
+
+    def drop(sig_units, ref_units):
+        return base - lsb_sig * sig_units + lsb_ref * ref_units
+
+    sign = drop(0.0, 0.0) < 0
+    magnitude = 0
+    for bit in range(4, -1, -1):
+        trial = magnitude | (1 << bit)
+        if sign:
+            tripped = drop(half, trial) < 0
+        else:
+            tripped = drop(trial, half) < 0
+        if tripped == sign:
+            magnitude = trial
+    shifted = min((magnitude if sign else -magnitude) + threshold, 31)
+    final = drop(0.0, shifted) if shifted > 0 else drop(-shifted, 0.0)
+    return final - threshold * lsb_sig
 
 
 def amplitude_at(time, value, frequency, start, stop):
