@@ -1,4 +1,4 @@
-wurx noise: gain stage and comparator referred to SIG
+wurx noise: gain stage and comparator referred to SIG, and their delay
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/wurx_gain.spice
@@ -16,7 +16,7 @@ xpcomp ibcomp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 
 * detector outputs
 * the 1.4 Mohm source resistors are noiseless: the detector's own noise is budgeted apart
-vsig sigsrc 0 {vdd-0.7} ac 1
+vsig sigsrc 0 dc {vdd-0.7} ac 1 pulse({vdd-0.7} {vdd-0.7} 5u 10n 10n 10u 40u)
 rsig sigsrc sig 1.4meg noisy=0
 csig sig 0 0.7p
 vref refsrc 0 {vdd-0.7}
@@ -62,6 +62,10 @@ if vtrip2 < $fine_low
   let ok = 0
 end
 alter vsig dc = $&vtrip2
+let low3 = vtrip2-1e-3
+let high3 = vtrip2+1e-3
+set step_low = $&low3
+set step_high = $&high3
 
 * gain from SIG to the first-stage output
 ac dec 20 10 1meg
@@ -96,6 +100,16 @@ if ratio < 0.5
   echo "poly resistors make no noise: figure withheld"
   let ok = 0
 end
+
+* delay for 1 mV either side of the trip point, driven at SIG through 10 kohm
+* the detector's own 1 us pole is left out, so the figure is the gain stage and comparator alone
+alter rsig = 10k
+alter @vsig[pulse] = [ $step_low $step_high 5u 10n 10n 10u 40u ]
+set wr_singlescale
+set wr_vecnames
+save v(sig) v(cout)
+tran 5n 30u 0 5n
+wrdata noise_delay.txt v(sig) v(cout)
 
 if rms_uv <= 0
   echo "no noise integral"

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import logic_leakage  # noqa: E402
+import noise_post  # noqa: E402
 import trim_bench  # noqa: E402
 import wake_post  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
@@ -195,3 +196,52 @@ def test_trim_deck_without_power_on_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_bench, "POWER_ON", "xpor VDD VSS por_x wurx_por")
     with pytest.raises(MeasurementError):
         trim_bench.deck("header.spice", "netlist.spice", SUPPLY, tmp_path)
+
+
+# chain delay
+
+def delay_waveform(path, rise=0.3e-6, fall=0.4e-6, stop=30e-6, inverted=False):
+    """SIG steps 2 mV up at 5 us and back at 15 us; the output follows after the given delays."""
+    time = np.arange(0, stop, 5e-9)
+    high = (time >= 5e-6) & (time < 15e-6)
+    sig = np.where(high, 1.101, 1.099)
+    late = (time >= 5e-6 + rise) & (time < 15e-6 + fall)
+    if inverted:
+        late = (time >= 5e-6 + fall) & (time < 15e-6 + rise)
+        late = ~late
+    write_table(path, {"time": time, "v(sig)": sig, "v(cout)": np.where(late, SUPPLY, 0.0)})
+    return path
+
+
+def test_delay_known_answer(tmp_path):
+    result = noise_post.figures(delay_waveform(tmp_path / "delay.txt"), SUPPLY)
+    assert result["chain_delay_rise_us"] == pytest.approx(0.3, abs=0.01)
+    assert result["chain_delay_fall_us"] == pytest.approx(0.4, abs=0.01)
+    assert result["chain_delay_us"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.1e-6, 0.2e-6), (0.2e-6, 1.1e-6)])
+def test_delay_worst_of_either_edge(tmp_path, rise, fall):
+    result = noise_post.figures(delay_waveform(tmp_path / "delay.txt", rise=rise, fall=fall), SUPPLY)
+    assert result["chain_delay_us"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_delay_inverted_output_names_its_edges(tmp_path):
+    result = noise_post.figures(delay_waveform(tmp_path / "delay.txt", rise=0.3e-6, fall=0.7e-6, inverted=True), SUPPLY)
+    assert result["chain_delay_rise_us"] == pytest.approx(0.3, abs=0.01)
+    assert result["chain_delay_fall_us"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_delay_stuck_output_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        noise_post.figures(delay_waveform(tmp_path / "delay.txt", fall=20e-6), SUPPLY)
+
+
+def test_delay_truncated_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        noise_post.figures(delay_waveform(tmp_path / "delay.txt", stop=12e-6), SUPPLY)
+
+
+def test_delay_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        noise_post.figures(tmp_path / "none.txt", SUPPLY)
