@@ -1,5 +1,4 @@
 """Delay figures of the noise bench from its step waveform."""
-import os
 import sys
 from pathlib import Path
 
@@ -56,11 +55,7 @@ def figures(path, supply):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if "SIGNOFF_VDD" not in os.environ:
-        raise measure.MeasurementError("SIGNOFF_VDD is not set")
-    for name, value in figures(folder / "noise_delay.txt", float(os.environ["SIGNOFF_VDD"])).items():
-        print(f"{name} = {value:.6g}")
+    measure.print_post_figures(figures, "noise_delay.txt")
 
 
 if __name__ == "__main__":

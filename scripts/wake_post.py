@@ -1,5 +1,4 @@
 """Figures of the wake bench from its waveform file."""
-import os
 import sys
 from pathlib import Path
 
@@ -58,11 +57,7 @@ def figures(path, supply):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if "SIGNOFF_VDD" not in os.environ:
-        raise measure.MeasurementError("SIGNOFF_VDD is not set")
-    for name, value in figures(folder / "wake.txt", float(os.environ["SIGNOFF_VDD"])).items():
-        print(f"{name} = {value:.6g}")
+    measure.print_post_figures(figures, "wake.txt")
 
 
 if __name__ == "__main__":

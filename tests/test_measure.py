@@ -9,6 +9,7 @@ from wurx.measure import (
     bit_errors,
     crossing,
     decode,
+    print_post_figures,
     read_wrdata,
     require_pattern,
     require_span,
@@ -278,3 +279,17 @@ def test_trip_drops_with_an_inverted_output_fails():
     time, sig, output = trip_case()
     with pytest.raises(MeasurementError):
         trip_drops(time, sig, 1.8 - output, 0.9, 5e-6, 1.0)
+
+
+def test_post_figures_need_the_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasurementError):
+        print_post_figures(lambda path, supply: {}, "none.txt")
+
+
+def test_post_figures_print_each_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    print_post_figures(lambda path, supply: {"seen_v": supply, "name_ok": float(path.name == "a.txt")}, "a.txt")
+    assert capsys.readouterr().out == "seen_v = 1.8\nname_ok = 1\n"

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -189,3 +190,12 @@ def time_above(time, value, threshold, start, stop):
         fraction = np.where(v0 > 0, v0, v1) / np.abs(v1 - v0)
     total = np.where(straddle, span * fraction, total)
     return float(np.sum(total))
+
+
+def print_post_figures(figures, file_name):
+    """Run a bench's post step: figures(path, supply) on a file of the run folder, printed for signoff."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    for name, value in figures(folder / file_name, float(os.environ["SIGNOFF_VDD"])).items():
+        print(f"{name} = {value:.6g}")
