@@ -649,8 +649,14 @@ with their figures.
   that the threshold budget leaves after rounding (1.40 to 1.48 mV with the
   former 2 Mohm gate resistors).
   The trim bench is noiseless, so ``threshold_error`` does not contain it.
-- The gain stage and comparator take 1.0 to 1.2 us to respond to 1 mV at
-  SIG, above the 1 us aim. Decode at 10 us a bit is not affected.
+  The model judges it instead: over 1,200 modelled calibrations a corner the
+  99.9th percentile of the threshold error is 4.17 to 4.53 mV at CAL_DONE
+  and 5.27 to 5.66 mV with the code held for 0.1 s, both above the 4 mV limit
+  (model bench runs of 2026-12-24, not yet a sign-off run).
+- The gain stage and comparator respond to 1 mV either side of the trip point
+  at SIG in 0.39 us at tt, 0.38 us at ss_cold and 0.60 us at ff_hot (noise
+  bench, schematic, run of 2026-12-24, not yet a sign-off run); the earlier
+  1.0 to 1.2 us counted the detector's own signal pole.
 - The DAC precharge is released 4.2 array time constants (7.8 us) before the
   first MSB vote, not 6. The unit current is then within 0.06 % of final
   (aim 0.2 %).

@@ -98,9 +98,13 @@ Blocks
      - Shared 0.33 Mohm in the gain-stage loads, 0.1 V lower output common
        mode.
    * - Chain delay 1.0 to 1.2 us, above the 1 us aim.
-     - The gain stage's output pole, about 500 kHz, set by the poly
-       capacitance of its 3.8 Mohm loads.
-     - Open. Decode is not affected at 10 us a bit.
+     - The figure counted the detector's own 1 us signal pole, which a
+       1 mV overdrive crosses in about 0.7 us.
+     - The noise bench drives SIG through 10 kohm with 1 mV either side of
+       the trip point and prints chain_delay_us, the worse edge: 0.39 us at
+       tt, 0.38 us at ss_cold and 0.60 us at ff_hot (schematic). With the
+       detector's source kept it gives 1.28 and 1.44 us at tt from the
+       source step. Met, with row chain_delay at 1 us.
    * - No room above Vbe plus Vgs in the reference.
      - Long-channel pfet_01v8 has a threshold near 0.9 V.
      - Low-Vt mirrors and low-Vt NMOS pair.
@@ -174,8 +178,15 @@ Trim DAC and drawn core
      - About 13 pF of array gate with its wiring, on a 68 nA reference.
      - Precharge to within 1.4 to 8.4 % of the final current, which leaves
        0.01 to 0.06 % at the first MSB vote (startup, every corner). Open
-       for the 6 tau: 30 % more reference current is over the 50 nA the
-       block may add, and a longer WAIT breaks cal_time.
+       for the 6 tau. A 1.5 times reference (6 and 6 mirror units, bank of
+       22.5 diodes) gave 5.7 us and 5.8 tau, with start-up 16.5 us at tt.
+       WAIT 30 cycles with an 8-cycle precharge gave 6.1 tau at tt and 6.0
+       at ss_cold, but left the array 49 % short at ss_cold and the error at
+       the vote at 0.10 %. Both together gave 6.7 to 6.9 tau with start-up
+       19.7 us at ss_cold (limit 20 us) and cal_done at 145 us in the logic
+       bench (startup, tt and ss_cold, extracted array). None was kept,
+       since each spends the start-up, supply or cal_time margin for an
+       error that is already 0.01 to 0.06 % against 0.2 %.
    * - The replica-side DAC step reached 63 % in 3.5 to 3.9 us on the
        extracted core (range, every corner), and IDAC dipped 1.7 mV when 31
        units switched.
@@ -184,7 +195,14 @@ Trim DAC and drawn core
      - Filter capacitor 0.3 pF, the unit drains routed in metal3 under a VSS
        metal2 plane, IDAC collected above the array, and the metal1 over
        the units' drain contacts removed: 6.6 fF in all to IDAC, 2.19 us at
-       tt. Open against the 1.9 us of the plan.
+       tt. Open against the 1.9 us of the plan. A 0.35 pF replica drain
+       capacitor gave 1.72, 1.77 and 1.68 us at tt, ss_cold and ff_hot,
+       0.2 pF gave 1.54 us, and a 0.15 pF filter capacitor 1.89 us at tt
+       (range, extracted core). They raised the chain noise at tt
+       (noise_chain) from 1086 to 1109, 1126 and 1095 uV, because the replica
+       drain pole also sets the noise band at REF. None was kept. The trim
+       bench meets threshold_error with the present 2.15 us, because each
+       vote comes 10 us after the DAC moves.
    * - The chain's noise at SIG is 1.43 mV rms from 10 Hz to 1 MHz at tt
        (noise_chain, estimate from .noise, with the 1 pF replica filter
        capacitor; 1.45 mV with 0.3 pF in the sign-off run), against the
@@ -228,10 +246,11 @@ that decides between the two codes. Rounding alone stays within 3.09 mV
    * - noise at the deciding vote (flicker faster than a calibration, white
        noise of the gate networks and the pair)
      - ``cal_error_p999``, 1,200 modelled calibrations
-     - 4.47 mV at tt (model bench, run of 2026-12-24 14:17)
+     - 4.47 mV at tt, 4.17 at ss_cold, 4.53 at ff_hot (model bench, runs of
+       2026-12-24 14:17 and 14:37)
    * - drift of the trip point after CAL_DONE (flicker below 7.2 kHz)
      - ``hold_error_p999``, the same calibrations held for 0.1 s
-     - 5.66 mV at tt (same run)
+     - 5.66, 5.27 and 5.66 mV (same runs)
 
 Noise slower than a calibration (about 139 us, 7.2 kHz) is nulled with the
 offset at CAL_DONE but then moves the trip point; noise faster than that
@@ -245,6 +264,44 @@ and 4.28 mV over 0.1 s (4.65 mV over 1 s), 1,000 calibrations each. The hold
 term grows only with the logarithm of the window, so a shorter window alone
 does not close it. The noiseless trim bench does not contain the two noise
 terms.
+
+Attempts on the two tail rows, all at tt in the model with 1,200
+calibrations unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - cal_error_p999
+     - hold_error_p999 (0.1 s)
+   * - present front end (model bench)
+     - 4.47 mV
+     - 5.66 mV
+   * - votes 2 us apart (ticks 7 to 15), a scratch copy of the logic
+     - 4.54 mV
+     - 5.51 mV
+   * - white power x 0.55, flicker x 0.25 (1,000 calibrations)
+     - 3.79 mV
+     - 4.28 mV
+   * - white power x 0.54, flicker x 0.56, the noise_chain figures of a
+       62.5 kohm gate network with a pair of twice the gate area
+     - 3.97 mV
+     - 4.85 mV
+
+Spreading the votes let the first ones see the DAC step still settling
+(tau_ref near 2.1 us), which cost what the averaging gained, so the logic
+keeps five votes 1 us apart. The quieter front end (gate resistors of
+62.5 kohm, pair halves of w 7 l 1.4 with a bias diode of w 3.15 l 1.4, the
+pair redrawn, the network retuned to 0.211 pF and 67.2 nH) gives
+vote_noise_uv of 683 to 697 and drift_noise_uv of 320 to 388 over the three
+corners (noise_chain, extracted core), a gate gain of 6.13 against 7.06
+(match, tt) and so about three quarters of the step; a pair of four times
+the gate area halves the flicker but leaves 0.57 to 0.61 of the step. The
+pair's channel noise (0.41 mV between 7 kHz and 1 MHz, set by the 0.7 V load
+drop on the 0.7 pF signal pole) and the rest of the chain leave a floor near
+0.47 mV with no gate-resistor and no flicker noise, so the 0.4 mV aim needs a
+narrower band at the votes. This front end has not yet been run in the whole
+circuit (wake, wake50, trim, agreement, model) and is not in the product.
 
 Model
 -----
