@@ -18,8 +18,7 @@ TAIL_PERCENT = 99.9
 HOLD_WINDOW = 0.1
 
 
-def judged_calibrations(folder, parameters):
-    program = compile_model(folder / "calibrations")
+def judged_calibrations(folder, program, parameters):
     output = run_model(program, model_plusargs(parameters), **calibration_options(CALIBRATIONS, HOLD_WINDOW))
     (folder / "model_calibrations.log").write_text(output)
     records = calibration_records(output, CALIBRATIONS)
@@ -39,10 +38,10 @@ def judged_calibrations(folder, parameters):
 def main():
     header, netlist, folder, supply, temp = environment()
     parameters = corner_parameters(header, netlist, supply, temp, folder)
-    (folder / "calibrations").mkdir(exist_ok=True)
+    program = compile_model(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pattern = pool.submit(run_corner_model, folder, parameters, BITS, QUIET_SLOTS)
-        tail = pool.submit(judged_calibrations, folder, parameters)
+        pattern = pool.submit(run_corner_model, folder, parameters, BITS, QUIET_SLOTS, program)
+        tail = pool.submit(judged_calibrations, folder, program, parameters)
         result, tail_figures = pattern.result(), tail.result()
 
     figures = dict(parameters)

@@ -427,9 +427,10 @@ def model_plusargs(parameters):
     return {name: value for name, value in parameters.items() if name not in REPORT_ONLY}
 
 
-def run_corner_model(folder, parameters, bits, slots):
+def run_corner_model(folder, parameters, bits, slots, program=None):
     """The model with the search logic: step, calibration, then a pattern and quiet slots."""
-    program = compile_model(folder)
+    if program is None:
+        program = compile_model(folder)
     plusargs = model_plusargs(parameters)
     output = run_model(program, plusargs, rf_dbm=RF_DBM, bits=bits, slots=slots, seed=SEED,
                        carrier_on_ns=CARRIER_ON * 1e9, window_from_ns=LOADED_WINDOW[0] * 1e9,

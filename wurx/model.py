@@ -113,7 +113,7 @@ def noise_fit(frequency, density):
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    rms, median = noise_band(frequency, density)
+    _, median = noise_band(frequency, density)
     if np.any(density <= 0) or np.any(frequency <= 0):
         raise MeasurementError("density and frequency must be positive for a fit in log")
     if frequency[-1] / frequency[0] < 1e3:
@@ -121,8 +121,7 @@ def noise_fit(frequency, density):
     logged = 2 * np.log(density)
 
     def misfit(log_values):
-        white, flicker, corner = np.exp(log_values)
-        return np.log((white + flicker / frequency) / (1 + (frequency / corner) ** 2)) - logged
+        return 2 * np.log(noise_spectrum(frequency, *np.exp(log_values))) - logged
 
     start = np.log([density[-1] ** 2 * (1 + (frequency[-1] / median) ** 2),
                     density[0] ** 2 * frequency[0], median])
