@@ -48,6 +48,10 @@ set vhalf = $&half
 let ok = 1
 let power = 0
 let chain_uv = 0
+let vote_power = 0
+let vote_uv = 0
+let drift_power = 0
+let drift_uv = 0
 
 * trip point by the bench current at SIG
 dc isig 0 60n 0.5n
@@ -73,12 +77,12 @@ end
 alter isig dc = $&itrip2
 
 * gain from SIG to the first-stage output
-ac dec 20 10 1meg
+ac dec 20 1 1meg
 let hsig = mag(v(xcomp.stage1)/v(sig))
 set acplot = $curplot
 
-* band 10 Hz to 1 MHz, as for the last two stages alone
-noise v(xcomp.stage1) isig dec 20 10 1meg
+* chain band from 10 Hz, the votes' band from 7 kHz and the drift after calibration up to 1 kHz
+noise v(xcomp.stage1) isig dec 20 1 1meg
 setplot previous
 let h = {$acplot}.hsig
 let density = onoise_spectrum/h
@@ -86,14 +90,34 @@ let f = frequency
 let n = length(f)
 let k = 1
 while k < n
-  let power = power + 0.5*(density[k]^2 + density[k-1]^2)*(f[k]-f[k-1])
+  let low = f[k-1]
+  let high = f[k]
+  let segment = 0.5*(density[k]^2 + density[k-1]^2)*(high - low)
+  if low > 9.99
+    let power = power + segment
+  end
+  if high < 1000.01
+    let drift_power = drift_power + segment
+  end
+  if high > 7000
+    let start = low
+    if start < 7000
+      let start = 7000
+    end
+    let start_density2 = density[k-1]^2 + (density[k]^2 - density[k-1]^2)*(start - low)/(high - low)
+    let vote_power = vote_power + 0.5*(density[k]^2 + start_density2)*(high - start)
+  end
   let k = k + 1
 end
 let chain_uv = sqrt(power)*1e6
-let d10 = density[0]*1e6
-let d1k = density[40]*1e6
-let d100k = density[80]*1e6
+let vote_uv = sqrt(vote_power)*1e6
+let drift_uv = sqrt(drift_power)*1e6
+let d10 = density[20]*1e6
+let d1k = density[60]*1e6
+let d100k = density[100]*1e6
 echo "estimate from .noise: rms noise of the whole chain at SIG, 10 Hz to 1 MHz, uV" $&chain_uv
+echo "rms noise at SIG that reaches the calibration votes, 7 kHz to 1 MHz, uV" $&vote_uv
+echo "rms noise at SIG from 1 Hz to 1 kHz, nearly all the pair's flicker noise, uV" $&drift_uv
 echo "density at SIG, uV per root Hz, at 10 Hz, 1 kHz, 100 kHz:" $&d10 $&d1k $&d100k
 
 * a 1 Mohm res_high_po must show its thermal noise, 4kTR
@@ -112,8 +136,14 @@ if chain_uv <= 0
   echo "no noise integral"
   let ok = 0
 end
+if vote_uv <= 0
+  echo "no noise integral in the votes' band"
+  let ok = 0
+end
 if ok > 0
   echo "chain_noise_uv = $&chain_uv"
+  echo "vote_noise_uv = $&vote_uv"
+  echo "drift_noise_uv = $&drift_uv"
 end
 .endc
 .end

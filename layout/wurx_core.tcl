@@ -8,10 +8,10 @@ set dac_w 2
 set dac_l 20
 set switch_w 0.42
 set switch_l 0.5
-set det_w 5
-set det_l 1
-set bias_w 2
-set bias_l 1
+set det_w 7
+set det_l 1.4
+set bias_w 3.15
+set bias_l 1.4
 set load_w 0.35
 set load_l 350
 set load_segments 4
@@ -23,7 +23,7 @@ set gate_clearance 0.6
 set gate_offset -2.0
 set ground_offset 2.5
 set dac_row_gap 0.45
-set det_pitch 2.4
+set det_pitch 2.8
 set switch_pitch 2.0
 set bus_pitch 1.2
 set bus_width 0.5

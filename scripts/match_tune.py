@@ -18,7 +18,7 @@ COIL_Q = 30.0
 COIL_TOLERANCE = 0.02
 
 # board steps: coils to 0.1 nH, capacitors to 0.001 pF
-INDUCTANCES = np.arange(600, 1001) * 0.1e-9
+INDUCTANCES = np.arange(400, 1001) * 0.1e-9
 CAPACITANCES = np.arange(100, 301) * 0.001e-12
 
 # available power of a unit open-circuit amplitude into 50 ohm

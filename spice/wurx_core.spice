@@ -1,15 +1,17 @@
 .subckt wurx_core VDD VSS RFG REPG SIG REPD IDET IDAC S4 S3 S2 S1 S0 R4 R3 R2 R1 R0 D4 D3 D2 D1 D0 HS HR HD
 
 * detector bias
-* diode at a fifth of the detector, 0.1 uA gives 0.5 uA each side
-xbias IDET IDET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode at the pair's length, 0.1 uA gives 0.5 uA each side
+* w 3.15 rather than a fifth of the pair holds the load drop, since the narrower diode sits higher in threshold
+xbias IDET IDET VSS VSS sky130_fd_pr__nfet_01v8 w=3.15 l=1.4 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
 
 * detector pair, two halves each for an abba row
 * weak inversion at 0.5 uA, ten squares a side
-xrf_a SIG RFG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrf_b SIG RFG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrep_a REPD REPG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrep_b REPD REPG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 9.8 um2 a half for 0.7 times the flicker noise of l 1, at 83 fF a side on the rf gate
+xrf_a SIG RFG VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xrf_b SIG RFG VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xrep_a REPD REPG VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xrep_b REPD REPG VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * loads, 1.4 Mohm for a 0.7 V drop
 xlsig1 VDD lsig1 VSS sky130_fd_pr__res_high_po w=0.35 l=350

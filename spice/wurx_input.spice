@@ -1,10 +1,10 @@
 .subckt wurx_input VSS RFIN IDET BYP RFG REPG SIG REPD REF
 
-* gate resistors, 0.25 Mohm each
-* a strong burst leaks off in about 0.7 us with idet's 430 kohm
-* still 20 times the coil's 12.5 kohm parallel loss
-xgrf RFG IDET VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xgrep REPG IDET VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* gate resistors, 62.5 kohm each
+* the kT/C corner with the 1 pF sits near 2.5 MHz, so most of that noise falls above the chain's band
+* five times the coil's 12.5 kohm parallel loss, which costs about 12 % of the detected step
+xgrf RFG IDET VSS sky130_fd_pr__res_high_po w=0.35 l=62.5
+xgrep REPG IDET VSS sky130_fd_pr__res_high_po w=0.35 l=62.5
 
 * rf coupling, 1 pF, so the off-chip shunt coil can ground the pin
 xcrf RFIN RFG sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -72,7 +72,7 @@ def expected(gate_capacitance):
     return gain[at], frequency[np.argmax(gain)], 20 * np.log10(abs(s11[at]))
 
 
-@pytest.mark.parametrize("gate_capacitance", [40e-15, 70e-15])
+@pytest.mark.parametrize("gate_capacitance", [70e-15, 130e-15])
 def test_bench_on_a_known_chip(tmp_path, gate_capacitance):
     gain, peak, s11_db = expected(gate_capacitance)
     assert 825e6 < peak < 915e6
