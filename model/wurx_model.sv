@@ -17,9 +17,8 @@ module wurx_model (
   localparam realtime STEP = 50ns;
   localparam int SECTIONS_MAX = 48;
   localparam real PER_DECADE = 3.0;
-  // flicker sections below this corner are updated once a microsecond
-  localparam real SLOW_CORNER = 1e3;
-  localparam int SLOW_STEPS = 20;
+  // a section is held for a power-of-two count of steps within this phase of its corner
+  localparam real HOLD_PHASE = 0.05;
 
   // typical values, each replaced by a +name=value plusarg from the block runs
   real temp = 27.0;
@@ -62,10 +61,12 @@ module wurx_model (
   real white_state, white_sigma, white_decay;
   integer sections = 0;
   integer step_count = 0;
+  real flicker_sum = 0.0;
   real section_corner [0:SECTIONS_MAX-1];
   real section_sigma [0:SECTIONS_MAX-1];
   real section_decay [0:SECTIONS_MAX-1];
   real section_state [0:SECTIONS_MAX-1];
+  integer section_hold [0:SECTIONS_MAX-1];
 
   function automatic real bessel_i0(input real x);
     real term, sum;
@@ -99,6 +100,12 @@ module wurx_model (
   function automatic void restart_noise();
     white_state = white_sigma * gaussian();
     for (int k = 0; k < sections; k++) section_state[k] = section_sigma[k] * gaussian();
+    sum_flicker();
+  endfunction
+
+  function automatic void sum_flicker();
+    flicker_sum = 0.0;
+    for (int k = 0; k < sections; k++) flicker_sum += section_state[k];
   endfunction
 
   // flicker below noise_split moves slower than a calibration, so it shifts the trip point
@@ -114,6 +121,7 @@ module wurx_model (
     white_state = relax(white_state, white_sigma, $exp(-2.0 * PI * noise_corner * seconds));
     for (int k = 0; k < sections; k++)
       section_state[k] = relax(section_state[k], section_sigma[k], $exp(-2.0 * PI * section_corner[k] * seconds));
+    sum_flicker();
   endfunction
 
   // sig drop below its quiet level at which comp trips, dac as now, noise left out
@@ -167,8 +175,11 @@ module wurx_model (
            && noise_low * 10.0 ** ((sections + 0.5) / PER_DECADE) < noise_corner) begin
       section_corner[sections] = noise_low * 10.0 ** ((sections + 0.5) / PER_DECADE);
       section_sigma[sections] = $sqrt(noise_flicker * $ln(10.0) / PER_DECADE);
-      section_decay[sections] = $exp(-2.0 * PI * section_corner[sections] * STEP / 1s
-                                     * (section_corner[sections] < SLOW_CORNER ? SLOW_STEPS : 1));
+      section_hold[sections] = 1;
+      while (2.0 * PI * section_corner[sections] * STEP / 1s * section_hold[sections] * 2 <= HOLD_PHASE
+             && section_hold[sections] < (1 << 30))
+        section_hold[sections] *= 2;
+      section_decay[sections] = $exp(-2.0 * PI * section_corner[sections] * STEP / 1s * section_hold[sections]);
       sections++;
     end
     if (noise_flicker > 0.0 && sections == SECTIONS_MAX) $fatal(1, "more flicker sections than %0d", SECTIONS_MAX);
@@ -196,15 +207,15 @@ module wurx_model (
     replica = replica_target + (replica - replica_target) * decay_replica;
     reference = replica + (reference - replica) * decay_filter;
 
-    // noise at sig
+    // noise at sig; sections fastest first, each held its count of steps
     white_state = relax(white_state, white_sigma, white_decay);
-    noise = white_state;
-    for (int k = 0; k < sections; k++) begin
-      if (section_corner[k] >= SLOW_CORNER || step_count % SLOW_STEPS == 0)
-        section_state[k] = relax(section_state[k], section_sigma[k], section_decay[k]);
-      noise += section_state[k];
+    for (int k = sections - 1; k >= 0 && step_count % section_hold[k] == 0; k--) begin
+      flicker_sum -= section_state[k];
+      section_state[k] = relax(section_state[k], section_sigma[k], section_decay[k]);
+      flicker_sum += section_state[k];
     end
     step_count++;
+    noise = white_state + flicker_sum;
     sig = sig_clean + (noise_on ? noise : 0.0);
 
     // gain stage pole, then comparator trip and delay
