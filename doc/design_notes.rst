@@ -210,9 +210,14 @@ Trim DAC and drawn core
      - The gate resistors' kT/C on the 1 pF coupling and replica gate
        capacitors (about 1.0 mV at SIG through the pair's gain of 19), and
        the flicker noise of the w 5 um l 1 um pair halves (about 0.7 mV).
-     - Open. 10 pF gate capacitors gave 0.97 mV in the same bench but need
-       a gate precharge, because the 0.1 uA bias diode charges 20 pF in
-       about 90 us.
+     - 10 pF gate capacitors gave 0.97 mV in the same bench but need a gate
+       precharge, because the 0.1 uA bias diode charges 20 pF in about
+       90 us. Gate resistors of 0.25 Mohm gave 1.04 to 1.12 mV; 62.5 kohm
+       with pair halves of w 7 l 1.4 (twice the gate area, bias diode w 3.15
+       l 1.4) give 0.78 to 0.83 mV over the three corners (noise_chain,
+       extracted core, runs of 2026-12-24), under the 0.95 mV. In the votes'
+       band (7 kHz to 1 MHz, ``vote_noise``) that is 0.68 to 0.70 mV,
+       against about 0.4 mV: open (Threshold budget).
    * - The SIG step at -45 dBm fell from 67.6 mV (first circuit) to 48.9 mV
        at tt in the sign-off run with the extracted core (wake), against a
        threshold of about 24.7 mV at N = 4.
@@ -230,8 +235,8 @@ Threshold budget
 The threshold error is judged as a tail, the 99.9th percentile over many
 calibrations, because a part whose offset sits a distance d from a rounding
 edge ends at half an LSB plus d (3.05 mV plus d) once noise flips the vote
-that decides between the two codes. Rounding alone stays within 3.09 mV
-(half-unit ratio 0.509 at tt). The rest of the 4 mV goes to three terms:
+that decides between the two codes. Rounding alone stays within 3.12 mV
+(model with the noise off, tt). The rest of the 4 mV goes to three terms:
 
 .. list-table::
    :header-rows: 1
@@ -241,29 +246,26 @@ that decides between the two codes. Rounding alone stays within 3.09 mV
      - figure
    * - static errors (unit and half-unit mismatch, settling at the votes,
        comparator trip spread)
-     - trim, 24 runs with mismatch, extracted core (ci run of 78114d5)
-     - worst 2.96 mV, noiseless
+     - trim, 24 runs with mismatch, extracted core
+     - noiseless; the sign-off table's ``threshold_error``
    * - noise at the deciding vote (flicker faster than a calibration, white
        noise of the gate networks and the pair)
      - ``cal_error_p999``, 1,200 modelled calibrations
-     - 4.47 mV at tt, 4.17 at ss_cold, 4.53 at ff_hot (model bench, runs of
-       2026-12-24 14:17 and 14:37)
+     - 4.17 mV at tt, 4.10 at ss_cold, 4.25 at ff_hot (model bench,
+       ``signoff sim`` runs of 2026-12-24 16:42)
    * - drift of the trip point after CAL_DONE (flicker below 7.2 kHz)
      - ``hold_error_p999``, the same calibrations held for 0.1 s
-     - 5.66, 5.27 and 5.66 mV (same runs)
+     - 5.25, 5.04 and 4.99 mV (same runs)
 
 Noise slower than a calibration (about 139 us, 7.2 kHz) is nulled with the
 offset at CAL_DONE but then moves the trip point; noise faster than that
 reaches the votes. The model splits its flicker sections there. Five votes
 1 us apart average little of a white noise whose corner is near 80 kHz
-(correlation time 2 us). Model runs outside CI at tt with the white power
-scaled by 0.55 and the flicker by 0.25 (the expected effect of a quarter of
-the gate resistance and four times the pair's gate area, from the per-device
-.noise split in the design review's E5 row) gave 3.79 to 3.88 mV at CAL_DONE
-and 4.28 mV over 0.1 s (4.65 mV over 1 s), 1,000 calibrations each. The hold
-term grows only with the logarithm of the window, so a shorter window alone
-does not close it. The noiseless trim bench does not contain the two noise
-terms.
+(correlation time 2 us). From 1,200 calibrations the 99.9th percentile lies
+between the largest and the second largest error, so it scatters: three
+other seeds at tt gave 4.28, 4.38 and 4.21 mV at CAL_DONE and 4.82, 5.01
+and 4.87 mV held (0.25 to 0.33 % and 2.2 to 2.4 % of calibrations above
+4 mV). The noiseless trim bench does not contain the two noise terms.
 
 Attempts on the two tail rows, all at tt in the model with 1,200
 calibrations unless named:
@@ -274,34 +276,53 @@ calibrations unless named:
    * - attempt
      - cal_error_p999
      - hold_error_p999 (0.1 s)
-   * - present front end (model bench)
+   * - 0.25 Mohm gate resistors, pair halves w 5 l 1 (model bench, runs of
+       2026-12-24 14:17)
      - 4.47 mV
      - 5.66 mV
-   * - votes 2 us apart (ticks 7 to 15), a scratch copy of the logic
+   * - 1: votes 2 us apart (ticks 7 to 15), a scratch copy of the logic, same
+       front end
      - 4.54 mV
      - 5.51 mV
-   * - white power x 0.55, flicker x 0.25 (1,000 calibrations)
+   * - 2: 62.5 kohm gate resistors, pair halves w 7 l 1.4 with the bias
+       diode at w 3.15 l 1.4, network retuned (the product; model bench,
+       ``signoff sim`` run of 16:42)
+     - 4.17 mV
+     - 5.25 mV
+   * - 3: white power x 0.55, flicker x 0.25 on the 0.25 Mohm fit, the
+       expected effect of a pair of four times the gate area (1,000
+       calibrations)
      - 3.79 mV
      - 4.28 mV
-   * - white power x 0.54, flicker x 0.56, the noise_chain figures of a
-       62.5 kohm gate network with a pair of twice the gate area
-     - 3.97 mV
-     - 4.85 mV
+   * - the product held for 10 ms and for 1 ms instead of 0.1 s (fresh noise
+       draws)
+     - 4.51 and 4.14 mV
+     - 5.29 and 4.69 mV
 
 Spreading the votes let the first ones see the DAC step still settling
 (tau_ref near 2.1 us), which cost what the averaging gained, so the logic
-keeps five votes 1 us apart. The quieter front end (gate resistors of
-62.5 kohm, pair halves of w 7 l 1.4 with a bias diode of w 3.15 l 1.4, the
-pair redrawn, the network retuned to 0.211 pF and 67.2 nH) gives
-vote_noise_uv of 683 to 697 and drift_noise_uv of 320 to 388 over the three
-corners (noise_chain, extracted core), a gate gain of 6.13 against 7.06
-(match, tt) and so about three quarters of the step; a pair of four times
-the gate area halves the flicker but leaves 0.57 to 0.61 of the step. The
-pair's channel noise (0.41 mV between 7 kHz and 1 MHz, set by the 0.7 V load
-drop on the 0.7 pF signal pole) and the rest of the chain leave a floor near
-0.47 mV with no gate-resistor and no flicker noise, so the 0.4 mV aim needs a
-narrower band at the votes. This front end has not yet been run in the whole
-circuit (wake, wake50, trim, agreement, model) and is not in the product.
+keeps five votes 1 us apart. The quieter front end gives vote_noise of 0.68
+to 0.70 mV and drift_noise (1 Hz to 1 kHz) of 0.32 to 0.39 mV over the
+three corners (noise_chain, extracted core), a gate gain of 6.13 against
+7.06 (match, tt) and so about three quarters of the step (41.6 mV at -45 dBm
+in the agreement bench's transistor run at tt, against the N = 4 threshold
+of 25 mV). A pair of four times the gate area halves the flicker but keeps
+0.57 to 0.61 of the step, which leaves the -45 dBm step near the N = 4
+threshold at ff_hot. The pair's channel noise (0.41 mV between 7 kHz and
+1 MHz, set by the 0.7 V load drop on the 0.7 pF signal pole) and the rest
+of the chain leave a floor near 0.47 mV with no gate-resistor and no flicker
+noise, so the 0.4 mV aim of the votes' band is out of reach of the detector
+alone.
+
+Both rows stay open with these figures. The window enters the drift only
+through its logarithm (0.36 mV rms from 1 Hz to 1 kHz at tt), so even a
+1 ms window leaves the held tail at 4.7 mV. What would close both is the
+rounding: the search rounds to whole LSBs, which takes 3.1 mV of the 4 mV
+before any noise. A final trial of the half unit, kept in the code, would
+halve it to 1.6 mV, but needs a sixth 16 us decision: CAL_DONE at 155 us
+against the 150 us of ``cal_time``, unless the 24-cycle WAIT shrinks, which
+the DAC precharge (``idac_release``, 4.2 array time constants against 6)
+cannot give.
 
 Model
 -----
@@ -435,14 +456,18 @@ Crossings
 
 Each block's shortest bench (range, startup, noise, noise_chain) was run
 once at six crossings beyond the sign-off corners with ``make crossings``
-(schematic blocks around the extracted core). Every row of these benches
-held. Two printed figures missed their aim, and both are listed here rather
+(schematic blocks around the extracted core), last after the front end
+changed to 62.5 kohm gate resistors and the pair of twice the gate area
+(runs of 2026-12-24 17:01). Every row of these benches held (chain_delay
+0.35 to 0.68 us). Noise columns are estimates from .noise at SIG, 10 Hz to
+1 MHz and 7 kHz to 1 MHz. Two printed figures missed their aim, and both are listed here rather
 than mended: the unit-current error at the first MSB vote (review D1, aim
-0.2 %) and the replica-side settling (review R6, aim 1.9 us).
+0.2 %) and the replica-side settling (review R6, aim 1.9 us). The vote
+noise is above its aim of about 0.4 mV everywhere (Threshold budget).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 20 12 10 11 12 12 11 12
 
    * - crossing
      - trim reach, mV
@@ -451,48 +476,55 @@ than mended: the unit-current error at the first MSB vote (review D1, aim
      - IDAC error at MSB vote, %
      - tau_ref, us
      - chain noise, uV
+     - vote noise, uV
    * - ss, 0 C, 1.98 V
-     - 191.6
-     - 6.29
+     - 194.0
+     - 6.37
      - 14.3
      - 0.06
-     - 2.34
-     - 1586
+     - 2.31 (missed)
+     - 885
+     - 737
    * - ss, 70 C, 1.62 V
-     - 180.9
-     - 5.95
+     - 184.2
+     - 6.06
      - 15.5
      - -0.33 (missed)
-     - 3.02 (missed)
-     - 1489
+     - 2.94 (missed)
+     - 826
+     - 699
    * - ff, 70 C, 1.62 V
-     - 183.4
-     - 6.02
+     - 185.8
+     - 6.10
      - 8.3
      - 0.02
-     - 2.11 (missed)
-     - 1318
+     - 2.07 (missed)
+     - 743
+     - 651
    * - ff, 0 C, 1.98 V
-     - 194.1
-     - 6.37
+     - 195.6
+     - 6.43
      - 9.3
      - 0.07
-     - 1.60
-     - 1385
+     - 1.62
+     - 785
+     - 678
    * - ff, 70 C, 1.98 V, res and cap high
-     - 188.7
-     - 6.21
+     - 191.6
+     - 6.31
      - 16.1
      - 0.28 (missed)
-     - 3.23 (missed)
-     - 1584
+     - 3.18 (missed)
+     - 884
+     - 742
    * - ss, 0 C, 1.62 V, res and cap low
-     - 185.2
-     - 6.07
+     - 187.3
+     - 6.14
      - 12.6
      - -0.01
-     - 1.44
-     - 1319
+     - 1.41
+     - 736
+     - 639
 
 The first run of the startup bench at ss, 0 C, 1.98 V gave 127 us: the
 current of the reference's own case left the 1 % band at 132 us, when the

@@ -122,10 +122,12 @@ below with its fix and the run that covers it. Runs named here are benches of
        network and the real loads. At tt it gives 1.45 mV rms at SIG from
        10 Hz to 1 MHz, above the 0.95 mV left after rounding; the gate
        resistors' kT/C on 1 pF (about 1.0 mV) and the pair's flicker noise
-       (about 0.7 mV) dominate. Open: 10 pF gate capacitors with a gate
-       precharge, and a longer pair.
-     - noise_chain at every corner (``chain_noise``, reported); open in
-       ``signoff/pending``
+       (about 0.7 mV) dominate. Gate resistors of 62.5 kohm and a pair of
+       twice the gate area (E5) give 0.78 to 0.83 mV over the three corners
+       (extracted core, runs of 2026-12-24), under the 0.95 mV; the votes'
+       band is E5.
+     - noise_chain at every corner (``chain_noise`` and ``vote_noise``,
+       reported)
    * - S3
      - An RC power-on pulse gives no reset on a 1 ms supply ramp with EN high.
      - breaks a mode
@@ -263,23 +265,28 @@ below with its fix and the run that covers it. Runs named here are benches of
      - Series 0.185 pF and shunt 76.4 nH (Q 30) from ``make match-tune`` on
        the extracted RFIN load with the 0.25 Mohm gate resistors: 7.06
        times the source voltage, S11 -12.1 dB at tt (schematic blocks,
-       extracted core). The match bench of the ci run of 78114d5 gives 7.01
-       to 7.09, a peak 0.15 % below to 0.17 % above 868 MHz and S11 of
-       -11.7 to -12.1 dB over the three corners.
+       extracted core). With the quieter front end of E5, 0.211 pF and
+       67.2 nH: 6.13 times, S11 -12.9 dB, peak 0.03 % above 868 MHz at tt
+       (match-tune and match, runs of 2026-12-24 17:01 and 16:42).
      - match at every corner (own rows); wake and wake50
    * - E5
      - The chain's noise at SIG (1.04 to 1.12 mV rms from 10 Hz to 1 MHz)
        reaches the calibration's votes, and the trim bench is noiseless.
      - threshold error in silicon not shown
-     - Open. The model now carries the chain's noise and judges the search
-       with it (F1). A .noise run of the noise_chain deck at tt (schematic)
-       splits the 0.95 mV rms between 7 kHz and 1 MHz into the two gate
-       resistors (0.47 and 0.40 mV), the pair's flicker (0.53 mV), the
-       pair's shot noise (0.41 mV, fixed by the 0.7 V load drop on the
-       0.7 pF signal pole) and the bias diode (0.19 mV). A lower gate
-       resistance and a pair of four times the gate area are not yet in the
-       circuit.
-     - noise_chain at every corner; ``cal_error_p999`` in the model bench
+     - Reduced, open. The model carries the chain's noise and judges the
+       search with it (F1). A .noise run of the noise_chain deck at tt
+       (schematic) split the 0.95 mV rms between 7 kHz and 1 MHz into the
+       two gate resistors (0.47 and 0.40 mV), the pair's flicker (0.53 mV),
+       the pair's shot noise (0.41 mV, fixed by the 0.7 V load drop on the
+       0.7 pF signal pole) and the bias diode (0.19 mV). Gate resistors of
+       62.5 kohm and pair halves of w 7 l 1.4 (bias diode w 3.15 l 1.4),
+       redrawn, with the network retuned (E4), give 0.68 to 0.70 mV over
+       the three corners (``vote_noise``, extracted core, runs of
+       2026-12-24) for three quarters of the step; a pair of four times the
+       gate area keeps 0.57 to 0.61 of it, and the pair's channel noise
+       leaves a floor near 0.47 mV (design notes, Threshold budget).
+     - noise_chain at every corner (``vote_noise``); ``cal_error_p999`` in
+       the model bench
    * - E6
      - The power-on detector was some 13 times the drawn core and about 30 %
        of every whole-circuit run's cost.
@@ -324,9 +331,12 @@ below with its fix and the run that covers it. Runs named here are benches of
      - The model takes white and flicker noise fitted to .noise at SIG of the
        same corner, (W + A/f)/(1 + (f/fc)^2), within 0.7 dB rms at tt, and
        runs 1,200 calibrations a corner through the search logic with pair
-       offsets spread as the trim samples'. Today's front end gives a 99.9th
-       percentile of 4.47 mV at tt (model bench, run of 2026-12-24 14:17),
-       with 1.5 % of calibrations above 4 mV. Open in the pending list.
+       offsets spread as the trim samples'. The front end of E5 gives a
+       99.9th percentile of 4.10 to 4.25 mV over the three corners (model
+       bench, ``signoff sim`` runs of 2026-12-24 16:42), with about 0.3 % of
+       calibrations above 4 mV, against 4.47 mV at tt before. Rounding to
+       whole LSBs takes 3.1 mV of it. Open in the pending list with three
+       attempts (design notes, Threshold budget).
      - ``cal_error_p999`` (model bench, every corner); the model without
        noise equals the noiseless search (test)
    * - F2
@@ -334,7 +344,9 @@ below with its fix and the run that covers it. Runs named here are benches of
      - breaks the threshold error over the receive window
      - The model holds the code and reads the trip point over a 0.1 s
        receive window, with the flicker slower than a calibration (below
-       7.2 kHz) moving it. Today's front end gives 5.66 mV at tt (same run),
-       6.8 % above 4 mV. A pair of larger gate area is the remedy; open in
-       the pending list.
+       7.2 kHz) moving it. The front end of E5 gives 4.99 to 5.25 mV over
+       the three corners (same runs), about 2.3 % above 4 mV, against
+       5.66 mV at tt before; a window of 1 ms still gives 4.69 mV. Open in
+       the pending list with its attempts. The datasheet states the window
+       and that EN is cycled to recalibrate after it.
      - ``hold_error_p999`` (model bench, every corner)

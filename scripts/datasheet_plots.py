@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -17,12 +18,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
 import model_blocks  # noqa: E402
+import wake_post  # noqa: E402
 from wurx import measure, model  # noqa: E402
 from wurx.decks import QUIET_PORT, RFIN_LOAD, run_ngspice  # noqa: E402
 
 SWEEP_DBM = np.arange(-60.0, -40.0 + 1e-9, 2.5)
 SWEEP_BITS = 2000
-THRESHOLDS = (1, 2, 4, 7)
+THRESHOLDS = tuple(range(1, 8))
+WORKERS = 6
 BENCH_THRESHOLD = 4
 
 CALIBRATION_SPAN = 160e-6
@@ -96,77 +99,108 @@ def corner(root, name):
     raise PlotError(f"no corner {name} in signoff/wurx.limits.toml")
 
 
-def save(figure, path):
-    figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
+def save(figure, path, dpi=DPI):
+    figure.savefig(path, dpi=dpi, pil_kwargs={"optimize": True})
     plt.close(figure)
     print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
 
 
-def sweep(folder, values):
-    """Detected step and bit errors of the model over the input power."""
-    program = model_blocks.compile_model(folder)
+def sweep(program, values, threshold):
+    """Detected step and bit errors of the model over the input power at one threshold."""
     plusargs = model_blocks.model_plusargs(values)
     names = ["model_step_mv", "bits", "bit_errors", "missed_ones", "extra_ones"]
     results = []
     for power in SWEEP_DBM:
         output = model_blocks.run_model(
             program, plusargs, rf_dbm=f"{power:g}", bits=SWEEP_BITS, slots=0, seed=model_blocks.SEED,
-            carrier_on_ns=model_blocks.CARRIER_ON * 1e9,
+            threshold=threshold, carrier_on_ns=model_blocks.CARRIER_ON * 1e9,
             quiet_from_ns=model_blocks.QUIET_WINDOW[0] * 1e9, quiet_to_ns=model_blocks.QUIET_WINDOW[1] * 1e9,
             window_from_ns=model_blocks.LOADED_WINDOW[0] * 1e9, window_to_ns=model_blocks.LOADED_WINDOW[1] * 1e9)
         results.append(model.figures(output, names))
     return results
 
 
-def sensitivity_plot(signoff, model_folder, model_run, run, work, out):
-    values = parameters(model_folder / "model_parameters.txt")
-    results = sweep(work, values)
-    step = np.array([result["model_step_mv"] for result in results])
-    rate = np.array([result["bit_errors"] / result["bits"] for result in results])
+def corner_sweeps(program, model_folders):
+    """Step and bit error rate for N = 1 to 7 at each corner, runs spread over the cores."""
+    values = {name: parameters(folder / "model_parameters.txt") for name, folder in model_folders.items()}
+    jobs = {(name, count): (program, values[name], count) for name in model_folders for count in THRESHOLDS}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        done = dict(zip(jobs, pool.map(lambda job: sweep(*job), jobs.values())))
+    steps = {name: np.array([result["model_step_mv"] for result in done[(name, BENCH_THRESHOLD)]])
+             for name in model_folders}
+    rates = {key: np.array([result["bit_errors"] / result["bits"] for result in results])
+             for key, results in done.items()}
+    return values, steps, rates
 
-    wake = signoff / "wurx/spec/wake/tt"
-    wake50 = signoff / "wurx/spec/wake50/tt"
-    points = [
-        (model_blocks.RF_DBM,
-         printed(signoff / "wurx/spec/agreement/tt/command.log", ["transistor_step_mv"])["transistor_step_mv"],
-         "s", "agreement bench, transistor run"),
-        (deck_parameter(wake / "run.sp", "rf_dbm"), printed(wake / "post.log", ["sig_step_mv"])["sig_step_mv"],
-         "o", "wake, whole circuit"),
-        (deck_parameter(wake50 / "run.sp", "rf_dbm"), printed(wake50 / "post.log", ["sig_step_mv"])["sig_step_mv"],
-         "D", "wake50, whole circuit"),
-    ]
 
-    figure, left = plt.subplots(figsize=(6.4, 5.0))
-    left.semilogy(SWEEP_DBM, step, "-", color="tab:blue", label="model step")
-    for power, value, marker, label in points:
-        left.semilogy(power, value, marker, color="tab:blue", markerfacecolor="none", label=label)
-    for count in THRESHOLDS:
-        level = count * values["lsb_sig"] * 1e3
-        left.axhline(level, color="grey", linewidth=1.2 if count == BENCH_THRESHOLD else 0.5, linestyle="--")
-        left.text(SWEEP_DBM[0], level, f" N = {count}", va="bottom", fontsize=7, color="grey")
-    left.set_xlabel("available input power (dBm)")
-    left.set_ylabel("detected step at SIG (mV)")
+def wake_points(signoff, corners):
+    """Transistor runs of the whole circuit at THR = 4: power, step, bit errors and bits."""
+    points = []
+    for bench in ("wake", "wake50"):
+        for name in corners:
+            folder = signoff / f"wurx/spec/{bench}/{name}"
+            if not folder.is_dir():
+                continue
+            figures = printed(folder / "post.log", ["sig_step_mv", "bit_errors"])
+            points.append((bench, name, deck_parameter(folder / "run.sp", "rf_dbm"), figures["sig_step_mv"],
+                           int(figures["bit_errors"]), len(wake_post.PATTERN)))
+    if not any(point[0] == "wake" for point in points):
+        raise PlotError(f"{signoff}: no wake run")
+    return points
 
-    right = left.twinx()
-    counted = rate > 0
-    right.semilogy(SWEEP_DBM[counted], rate[counted], "-^", color="tab:red",
-                   label=f"model bit error rate, N = {BENCH_THRESHOLD}")
+
+def sensitivity_plot(signoff, model_folders, model_run, run, work, out):
+    corners = list(model_folders)
+    program = model_blocks.compile_model(work)
+    values, steps, rates = corner_sweeps(program, model_folders)
+    points = wake_points(signoff, corners)
+    agreement = {name: printed(signoff / f"wurx/spec/agreement/{name}/command.log",
+                               ["transistor_step_mv"])["transistor_step_mv"] for name in corners}
+
+    figure, grid = plt.subplots(2, 2, figsize=(6.4, 6.0))
+    panels = [grid[0, 1], grid[1, 0], grid[1, 1]]
+    left = grid[0, 0]
+    colours = dict(zip(corners, ("tab:blue", "tab:green", "tab:red")))
+    for name in corners:
+        left.semilogy(SWEEP_DBM, steps[name], "-", color=colours[name], label=f"model, {name}")
+        left.semilogy(model_blocks.RF_DBM, agreement[name], "s", color=colours[name], markerfacecolor="none")
+    for bench, name, power, step, _, _ in points:
+        left.semilogy(power, step, "o" if bench == "wake" else "D", color=colours[name], markerfacecolor="none")
+    for count in (1, 4, 7):
+        level = count * values["tt"]["lsb_sig"] * 1e3
+        left.axhline(level, color="grey", linewidth=0.6, linestyle="--")
+        left.text(SWEEP_DBM[0], level, f" N = {count}", va="bottom", fontsize=6, color="grey")
+    left.set_ylabel("detected step at SIG (mV)", fontsize=7)
+    left.set_title("step: lines model; squares agreement,\ncircles wake, diamond wake50 (transistors)", fontsize=7)
+    left.legend(fontsize=6, loc="lower right")
+
     floor = 1.0 / SWEEP_BITS
-    right.semilogy(SWEEP_DBM[~counted], np.full(np.count_nonzero(~counted), floor), "v", color="tab:red",
-                   markerfacecolor="none", label=f"no error in {SWEEP_BITS} bits")
-    right.set_ylim(floor / 3, 1.0)
-    right.set_ylabel("bit error rate")
-
-    handles = left.get_legend_handles_labels()[0] + right.get_legend_handles_labels()[0]
-    figure.legend(handles, [handle.get_label() for handle in handles], fontsize=7, ncol=2, loc="lower center")
-    runs = run if model_run == run else f"model bench, {model_run}; wake and wake50, {run}"
-    left.set_title(f"Detected step and bit error rate at tt, {SWEEP_BITS} bits a point\n"
-                   f"view: model (lines), transistors with the extracted core (markers)\nrun: {runs}",
-                   fontsize=8)
-    left.grid(True, which="both", alpha=0.3)
-    figure.tight_layout(rect=(0, 0.12, 1, 1))
-    save(figure, out / "datasheet_sensitivity.png")
-    return values, step, rate
+    shades = plt.get_cmap("viridis")(np.linspace(0.0, 0.9, len(THRESHOLDS)))
+    for axes, name in zip(panels, corners):
+        for count, shade in zip(THRESHOLDS, shades):
+            rate = rates[(name, count)]
+            shown = np.maximum(rate, floor / 2)
+            axes.semilogy(SWEEP_DBM, shown, "-", color=shade, linewidth=1.0, label=f"N = {count}")
+        for bench, where, power, _, errors, bits in points:
+            if where != name:
+                continue
+            axes.semilogy(power, max(errors / bits, floor / 2), "o" if bench == "wake" else "D", color="black",
+                          markerfacecolor="black" if errors else "none",
+                          label=f"{bench}, {errors} of {bits} bits, N = {BENCH_THRESHOLD}")
+        axes.set_ylim(floor / 3, 1.0)
+        axes.set_title(f"bit error rate, {name}", fontsize=7)
+        axes.legend(fontsize=5, loc="lower left", ncol=2)
+    for axes in (left, *panels):
+        axes.set_xlabel("available input power (dBm)", fontsize=7)
+        axes.tick_params(labelsize=6)
+        axes.grid(True, which="both", alpha=0.3)
+    runs = run if model_run == run else f"model bench, {model_run}; wake, wake50 and agreement, {run}"
+    figure.suptitle(f"Sensitivity, model (lines, {SWEEP_BITS} bits a point, noise on; "
+                    f"below {floor:g} no error) and transistors with the extracted core (markers)\nrun: {runs}",
+                    fontsize=7)
+    figure.tight_layout(rect=(0, 0, 1, 0.96))
+    save(figure, out / "datasheet_sensitivity.png", dpi=80)
+    return values, steps, rates
 
 
 def threshold_power(powers, steps, level):
@@ -179,19 +213,41 @@ def threshold_power(powers, steps, level):
     return float(np.interp(20 * np.log10(level), 20 * np.log10(steps), powers))
 
 
-def sensitivity_table(values, steps, model_run):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - N", "     - threshold at SIG (mV)",
-             "     - input power for a step of N LSB (dBm)"]
-    for count in range(1, 8):
-        level = count * values["lsb_sig"] * 1e3
-        power = threshold_power(SWEEP_DBM, steps, level)
-        if power is None:
-            text = f"outside {SWEEP_DBM[0]:g} to {SWEEP_DBM[-1]:g}"
-        else:
-            text = f"{power:.1f}"
-        lines += [f"   * - {count}", f"     - {level:.1f}", f"     - {text}"]
-    return lines + ["", f"Model at tt with the parameters of {model_run}, LSB {values['lsb_sig'] * 1e3:.2f} mV "
-                        f"(``lsb_sig``), no noise in the step."]
+def error_free_span(powers, rates):
+    """Lowest and highest input power of the longest run of sweep points with no error, ties to the higher."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.shape != np.shape(powers) or np.any(~np.isfinite(rates)) or np.any(rates < 0):
+        raise PlotError("bit error rates do not match the sweep")
+    best, start = None, None
+    for index, rate in enumerate(list(rates) + [1.0]):
+        if rate == 0 and start is None:
+            start = index
+        elif rate > 0 and start is not None:
+            if best is None or index - start >= best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best is None:
+        return None
+    return float(powers[best[0]]), float(powers[best[1] - 1])
+
+
+def sensitivity_table(values, steps, rates, model_run):
+    corners = list(values)
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - N"]
+    lines += [f"     - step of N LSB, {name} (dBm)" for name in corners]
+    lines += [f"     - no error in {SWEEP_BITS} bits, {name} (dBm)" for name in corners]
+    for count in THRESHOLDS:
+        lines.append(f"   * - {count}")
+        for name in corners:
+            power = threshold_power(SWEEP_DBM, steps[name], count * values[name]["lsb_sig"] * 1e3)
+            lines.append(f"     - {'outside sweep' if power is None else f'{power:.1f}'}")
+        for name in corners:
+            span = error_free_span(SWEEP_DBM, rates[(name, count)])
+            lines.append(f"     - {'none' if span is None else f'{span[0]:g} to {span[1]:g}'}")
+    lsb = ", ".join(f"{values[name]['lsb_sig'] * 1e3:.2f} mV at {name}" for name in corners)
+    return lines + ["", f"Model with the parameters of {model_run} at each corner, LSB {lsb} (``lsb_sig``); "
+                        f"the step column has no noise, the error column has noise on and a sweep step of "
+                        f"{SWEEP_DBM[1] - SWEEP_DBM[0]:g} dB."]
 
 
 def threshold_plot(root, signoff, run, out):
@@ -433,7 +489,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("signoff", nargs="?", default="build/signoff", help="sign-off output folder")
     parser.add_argument("--run", required=True, help="name of the sign-off run, as the plots print it")
-    parser.add_argument("--model", help="model run folder, if not the sign-off's spec/model/tt")
+    parser.add_argument("--model", help="folder of the model runs by corner, if not the sign-off's spec/model")
     parser.add_argument("--model-run", help="name of the run that made --model")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs")
     parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.rst"), help="datasheet for the sensitivity table")
@@ -445,7 +501,9 @@ def main(argv=None):
         raise PlotError("--model and --model-run go together")
 
     signoff = Path(arguments.signoff).resolve()
-    model_folder = Path(arguments.model).resolve() if arguments.model else signoff / "wurx/spec/model/tt"
+    model_root = Path(arguments.model).resolve() if arguments.model else signoff / "wurx/spec/model"
+    model_folders = {entry["name"]: model_root / entry["name"]
+                     for entry in datasheet.load_toml(ROOT / "signoff/wurx.limits.toml").get("corner", [])}
     model_run = arguments.model_run or arguments.run
     out, work = Path(arguments.out), Path(arguments.work).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -457,11 +515,13 @@ def main(argv=None):
     currents = current_plot(ROOT, signoff, arguments.run, work, out)
     for name, value in currents.items():
         print(f"current of {name}: {value:.2f} nA")
-    values, steps, rates = sensitivity_plot(signoff, model_folder, model_run, arguments.run, work, out)
-    for power, step, rate in zip(SWEEP_DBM, steps, rates):
-        print(f"model at {power:g} dBm: step {step:.2f} mV, bit error rate {rate:.4g}")
+    values, steps, rates = sensitivity_plot(signoff, model_folders, model_run, arguments.run, work, out)
+    for name in model_folders:
+        for index, power in enumerate(SWEEP_DBM):
+            errors = " ".join(f"{rates[(name, count)][index]:.4g}" for count in THRESHOLDS)
+            print(f"model at {name}, {power:g} dBm: step {steps[name][index]:.2f} mV, bit error rate N = 1 to 7: {errors}")
     text = datasheet.replace_block(arguments.datasheet, SENSITIVITY_BEGIN, SENSITIVITY_END,
-                                   sensitivity_table(values, steps, model_run))
+                                   sensitivity_table(values, steps, rates, model_run))
     Path(arguments.datasheet).write_text(text)
 
 

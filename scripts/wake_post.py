@@ -41,6 +41,8 @@ def figures(path, supply):
     magnitude = int(code[1:], 2)
     leakage = logic_leakage.main()
     supply_current = -measure.average(time, wave["i(vvdd)"], *IDLE_WINDOW) * 1e6
+    # vdd pin and logic leakage, enable to cal_done
+    cal_current = -measure.average(time, wave["i(vvdd)"], enable, calibrated) * 1e6 + leakage
 
     return {
         "cal_time_us": (calibrated - enable) * 1e6,
@@ -48,6 +50,8 @@ def figures(path, supply):
         "idd_rx_ua": supply_current + leakage,
         "idd_analog_ua": supply_current,
         "logic_leakage_ua": leakage,
+        "cal_current_ua": cal_current,
+        "cal_charge_pc": cal_current * (calibrated - enable) * 1e6,
         "data_before_cal_us": measure.time_above(time, wave["v(data)"], half, 0.0, calibrated) * 1e6,
         "quiet_drift_mv": (late - early) * 1e3,
         "gate_dc_v": measure.average(time, wave["v(xdut.xana.rfg)"], *IDLE_WINDOW),

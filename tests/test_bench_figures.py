@@ -136,7 +136,7 @@ def test_trim_missing_fails(tmp_path):
 
 # wake
 
-def wake_waveform(path, pattern=wake_post.PATTERN, cal_at=144e-6, idle_ua=2.5, stop=340e-6):
+def wake_waveform(path, pattern=wake_post.PATTERN, cal_at=144e-6, idle_ua=2.5, cal_ua=None, stop=340e-6):
     time = np.arange(0, stop, STEP)
     enable = np.where(time > 5e-6, SUPPLY, 0.0)
     calibrated = np.where(time > cal_at, SUPPLY, 0.0)
@@ -149,6 +149,8 @@ def wake_waveform(path, pattern=wake_post.PATTERN, cal_at=144e-6, idle_ua=2.5, s
     columns = {"time": time, "v(en)": enable, "v(cal_done)": calibrated, "v(data)": data,
                "v(xdut.xana.sig)": sig, "v(xdut.xana.ref)": np.full_like(time, 0.98),
                "v(xdut.xana.rfg)": np.full_like(time, 0.5), "i(vvdd)": np.full_like(time, -idle_ua * 1e-6)}
+    if cal_ua is not None:
+        columns["i(vvdd)"] = np.where((time > 5e-6) & (time < cal_at), -cal_ua * 1e-6, columns["i(vvdd)"])
     for bit, level in enumerate(code_bits(4)):
         columns[f"v(trim{5 - bit})"] = calibrated * level
     write_table(path, columns)
@@ -163,6 +165,14 @@ def test_wake_known_answer(tmp_path, monkeypatch):
     assert result["idd_rx_ua"] == pytest.approx(2.501, abs=1e-3)
     assert result["sig_step_mv"] == pytest.approx(50.0, abs=0.5)
     assert result["trim_code"] == 4
+
+
+def test_wake_calibration_charge(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_leakage, "main", lambda: 0.001)
+    result = wake_post.figures(wake_waveform(tmp_path / "wake.txt", idle_ua=2.5, cal_ua=6.0), SUPPLY)
+    assert result["cal_current_ua"] == pytest.approx(6.001, abs=0.02)
+    assert result["cal_charge_pc"] == pytest.approx(6.001 * 139.0, rel=0.01)
+    assert result["idd_rx_ua"] == pytest.approx(2.501, abs=1e-3)
 
 
 def test_wake_flipped_bit_fails(tmp_path, monkeypatch):

@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from datasheet_plots import (BLOCK_SUPPLIES, PlotError, block_currents, code_levels, parameters,  # noqa: E402
-                             printed, signed_code, threshold_power)
+from datasheet_plots import (BLOCK_SUPPLIES, PlotError, block_currents, code_levels, error_free_span,  # noqa: E402
+                             parameters, printed, signed_code, threshold_power)
 from tables import code_bits, write_table  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
 
@@ -33,6 +33,25 @@ def test_threshold_power_outside_sweep():
 def test_threshold_power_falling_step_fails():
     with pytest.raises(PlotError):
         threshold_power(POWERS, np.array([4.0, 2.0, 1.0]), 2.0)
+
+
+def test_error_free_span_known_answer():
+    powers = np.array([-50.0, -47.5, -45.0, -42.5, -40.0])
+    assert error_free_span(powers, [0.5, 0.0, 0.0, 0.0, 0.0]) == (-47.5, -40.0)
+    # extra ones at the strongest input end the span below it
+    assert error_free_span(powers, [0.5, 0.0, 0.0, 0.0, 0.07]) == (-47.5, -42.5)
+    assert error_free_span(powers, [0.0, 0.0, 0.2, 0.0, 0.0]) == (-42.5, -40.0)
+    assert error_free_span(powers, [0.0, 0.2, 0.0, 0.0, 0.3]) == (-45.0, -42.5)
+
+
+def test_error_free_span_no_clean_point():
+    assert error_free_span(POWERS, [0.5, 0.2, 0.001]) is None
+
+
+@pytest.mark.parametrize("rates", [[0.5, 0.0], [0.5, float("nan"), 0.0], [0.5, -0.1, 0.0]])
+def test_error_free_span_garbled_fails(rates):
+    with pytest.raises(PlotError):
+        error_free_span(POWERS, rates)
 
 
 # trim code on the pins
