@@ -536,6 +536,44 @@ schematic).
    other blocks schematic). The start-up swing of SIG and REF from the rail
    runs off the scale. The title names the run.
 
+Receive window
+--------------
+
+A calibration holds its threshold for a receive window of 0.1 s: the
+``hold_error_p999`` row reads the trip point with the code held over that
+window, from 100 us after CAL_DONE at half-decade steps, while the pair's
+flicker noise slower than a calibration moves it. After the window, EN is
+cycled low and high again to recalibrate (the model bench holds it low for
+30 us between calibrations; no transistor run has a second enable), and the
+clock must run again until CAL_DONE rises. Each enable costs the
+calibration's charge, the ``cal_charge`` row (388 pC at tt in the wake
+bench, ``signoff sim`` run of 2026-12-24 16:42, extracted core with other
+blocks schematic: 2.79 uA for 139 us, beside the receive current of
+2.44 uA). At one enable each 0.1 s that adds about 4 nA to the receive
+current. The logic's switching runs in the Icarus bridge and draws no
+current in the run, so it is not in the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - row
+   * - receive window, code held
+     - 0.1 s, then EN cycled
+     - ``hold_error_p999``
+   * - charge per enable (VDD pin, EN rising to CAL_DONE)
+     - ``cal_charge`` in the table above
+     - ``cal_charge``
+   * - receive current, after CAL_DONE
+     - ``idd_rx`` in the table above
+     - ``idd_rx``
+
+The held threshold's tail is open (Known limits): over the window the 99.9th
+percentile of the threshold error is about 5 mV in the model, against 4 mV at
+CAL_DONE. A shorter window helps only through the logarithm of its length
+(4.7 mV at 1 ms, model at tt).
+
 Threshold error
 ---------------
 
