@@ -683,26 +683,26 @@ The open items of the sign-off at the time of the run shown are listed here
 with their figures.
 
 - The -50 dBm stretch row is missed at tt with 2 bit errors, because the SIG
-  step of 16.5 mV is below the threshold of N = 4 (about 24.3 mV). THR = 2
-  puts the threshold (about 12.1 mV) below that step, but no transistor run
-  has been made at THR = 2.
-- The chain's noise at SIG is 1.04 to 1.12 mV rms from 10 Hz to 1 MHz over the
-  three corners (``chain_noise``, estimate from .noise), above the 0.95 mV
-  that the threshold budget leaves after rounding (1.40 to 1.48 mV with the
-  former 2 Mohm gate resistors).
-  The trim bench is noiseless, so ``threshold_error`` does not contain it.
-  The model judges it instead: over 1,200 modelled calibrations a corner the
-  99.9th percentile of the threshold error is 4.17 to 4.53 mV at CAL_DONE
-  and 5.27 to 5.66 mV with the code held for 0.1 s, both above the 4 mV limit
-  (model bench runs of 2026-12-24, not yet a sign-off run).
+  step of 13.0 mV is below the threshold of N = 4 (about 25 mV). THR = 2
+  puts the threshold (about 12.5 mV) just below that step, but no transistor
+  run has been made at THR = 2.
+- The threshold error with the chain's noise is above the 4 mV limit as a
+  tail. The trim bench is noiseless, so ``threshold_error`` does not contain
+  it; the model judges it instead. Over 1,200 modelled calibrations a corner
+  the 99.9th percentile is 4.10 to 4.25 mV at CAL_DONE (``cal_error_p999``)
+  and 4.99 to 5.25 mV with the code held for the 0.1 s receive window
+  (``hold_error_p999``), about 0.3 % and 2.3 % of calibrations above 4 mV.
+  Rounding to whole LSBs takes 3.1 mV of it.
+- The noise at SIG in the votes' band (7 kHz to 1 MHz) is 0.68 to 0.70 mV
+  rms over the three corners (``vote_noise``, estimate from .noise), against
+  an aim of about 0.4 mV; from 10 Hz to 1 MHz it is 0.78 to 0.83 mV
+  (``chain_noise``).
 - The gain stage and comparator respond to 1 mV either side of the trip point
-  at SIG in 0.39 us at tt, 0.38 us at ss_cold and 0.60 us at ff_hot (noise
-  bench, schematic, run of 2026-12-24, not yet a sign-off run); the earlier
-  1.0 to 1.2 us counted the detector's own signal pole.
+  at SIG within the 1 us of ``chain_delay`` at every corner.
 - The DAC precharge is released 4.2 array time constants (7.8 us) before the
   first MSB vote, not 6. The unit current is then within 0.06 % of final
   (aim 0.2 %).
-- The replica-side DAC step reaches 63 % in 2.15 us at tt on the extracted
+- The replica-side DAC step reaches 63 % in 2.18 us at tt on the extracted
   core, against an aim of 1.9 us.
 - The power-on detector is estimated at 22,100 um2, 13 % of the macro's
   estimate (Area), against an aim of about 10 %.
