@@ -470,11 +470,12 @@ The gap between the model line and the agreement bench's transistor marker
 at -45 dBm is the ``model_agreement`` row (model 6.4 % above the transistors
 at tt). With the extracted core, the wake bench's step at -45 dBm (52.8 mV at
 tt, ci run of 78114d5) is about twice the N = 4 threshold, and wake50's at
--50 dBm (16.5 mV) is below it. The largest input run, -20 dBm at tt
-(``make strong-input``, extracted core with other blocks schematic), decodes
-the pattern without error; DATA falls 4.5 us after the burst, 0.47 us before
-the next bit's centre, so that is the largest power decoded without error
-that has been run.
+-50 dBm (13.0 mV) is below it. The largest input run, -20 dBm at tt
+(``make strong-input``, extracted core with other blocks schematic, run of
+2026-12-24 17:01), decodes the pattern with one extra one: DATA falls 5.1 us
+after the burst, 0.1 us after the next bit's centre, because the replica's
+REF is still 8 mV above its quiet level (Known limits). The largest power
+decoded without error is not yet known for this front end.
 
 Calibration
 -----------
@@ -697,8 +698,8 @@ with their figures.
   rms over the three corners (``vote_noise``, estimate from .noise), against
   an aim of about 0.4 mV; from 10 Hz to 1 MHz it is 0.78 to 0.83 mV
   (``chain_noise``).
-- The gain stage and comparator respond to 1 mV either side of the trip point
-  at SIG within the 1 us of ``chain_delay`` at every corner.
+- At -20 dBm (tt) the pattern decodes with one extra one after the burst
+  (Sensitivity).
 - The DAC precharge is released 4.2 array time constants (7.8 us) before the
   first MSB vote, not 6. The unit current is then within 0.06 % of final
   (aim 0.2 %).

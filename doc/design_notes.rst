@@ -57,7 +57,9 @@ Detector and input network
      - The SIG step of 26.7 mV is close to the bench's threshold of N = 4,
        about 24 mV (first circuit; 21.3 mV with the extracted core).
      - Open. The stretch row is printed as missed and listed in the pending
-       list; sensitivity against N goes in the datasheet.
+       list; the datasheet gives the bit error rate against input power for
+       N = 1 to 7 at every corner (model). With the quieter front end the
+       step is 13.0 mV (wake50, tt, run of 2026-12-24 17:01).
    * - The tank peaked at 858.8 MHz at tt with the extracted core, 6.34
        times the source voltage on the gate at 868 MHz and S11 of -4.9 dB.
      - The off-chip parts were chosen for the schematic core; the drawn
@@ -65,7 +67,10 @@ Detector and input network
      - ``make match-tune`` sweeps both parts on the extracted RFIN load for
        the largest gate voltage at 868 MHz: 0.185 pF and 76.4 nH, 7.06
        times the source voltage and S11 of -12.1 dB at tt. One copy of the
-       network (``benches/port_network.inc``) serves every bench.
+       network (``benches/port_network.inc``) serves every bench. With the
+       quieter front end (62.5 kohm, pair of twice the gate area) the same
+       sweep, starting at 40 nH, gives 0.211 pF and 67.2 nH: 6.13 times and
+       S11 of -12.9 dB at tt (run of 2026-12-24 17:01).
    * - At -20 dBm each one was followed by a false one (tt, header's
        tolerance, 2 Mohm gate resistors).
      - The strongly driven detector pushed the RF gate's mean about 20 mV
@@ -75,6 +80,17 @@ Detector and input network
        at -20 dBm without error: the gate's mean is 2.9 mV up 0.5 us after
        the burst, and DATA falls 4.53 us after it, 0.47 us before the next
        bit's centre; SIG's own pole from 0 V now sets the recovery.
+   * - With the quieter front end (62.5 kohm gate resistors, pair of twice
+       the gate area) -20 dBm at tt gave one extra one: DATA fell 5.1 us
+       after the burst, 0.1 us after the next bit's centre (``make
+       strong-input``, run of 2026-12-24 17:01).
+     - REF rose about 100 mV during the burst and was still 8 mV above its
+       quiet level at that centre, with SIG 12 mV below its own, so the
+       difference stayed under the N = 4 threshold. The replica's gate
+       shares IDET with the RF gate, now through a quarter of the
+       resistance, so more of the strong carrier reaches the bias node.
+     - Open (pending list). Candidates not yet run: a capacitor from IDET to
+       ground, or a larger resistor on the replica's side only.
 
 Blocks
 ------

@@ -309,6 +309,9 @@ below with its fix and the run that covers it. Runs named here are benches of
        reaches 0 V in the ones, the RF gate's mean is 2.9 mV above its quiet
        level 0.5 us after the burst and 0.2 mV after 5 us, and DATA falls
        4.53 us after the burst, 0.47 us before the next bit's centre.
+       Reopened by the quieter front end of E5 (62.5 kohm): one extra one,
+       DATA falling 5.1 us after the burst, with REF still 8 mV high from
+       the burst (run of 2026-12-24 17:01); open in the pending list.
      - ``make strong-input`` (tt)
    * - F3
      - A lower gate resistance alone cannot make the header's tolerance

@@ -1,6 +1,7 @@
 """Power-up with EN high: calibration after the power-on release against EN-edge calibrations."""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -221,6 +222,12 @@ def figures(results):
     return result
 
 
+def run_side_by_side(folder, decks):
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for done in [pool.submit(run_ngspice, folder, name, text) for name, text in decks.items()]:
+            done.result()
+
+
 def main():
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if key not in os.environ:
@@ -229,23 +236,23 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     header_path, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # detector alone first, so each whole-circuit run ends soon after its own release
+    # detector alone first, so each whole-circuit run ends soon after its own release; runs of a stage side by side
+    alone = {f"alone_{name}": alone_deck(header_path, netlist_path, supply, ramp, ramp + 4e-3, folder, name)
+             for name, ramp in RAMPS.items()}
+    # the comparator lags a 1 ms ramp by tens of microseconds, so the level comes from a slower one
+    alone["alone_level"] = alone_deck(header_path, netlist_path, supply, LEVEL_RAMP, LEVEL_RAMP, folder, "level")
+    run_side_by_side(folder, alone)
     releases = {}
     idd = None
-    for name, ramp in RAMPS.items():
-        run_ngspice(folder, f"alone_{name}", alone_deck(header_path, netlist_path, supply, ramp, ramp + 4e-3, folder, name))
+    for name in RAMPS:
         releases[name], current = release_alone(folder / f"alone_{name}.txt", supply)
         if name == "slow":
             idd = current
 
-    results = {}
-    for name, ramp in RAMPS.items():
-        times = schedule(ramp, releases[name], third=name == "fast")
-        run_ngspice(folder, f"chip_{name}", chip_deck(header_path, netlist_path, supply, times, folder, name))
-        results[name] = ramp_figures(folder / f"por_{name}.txt", supply, times)
-
-    # the comparator lags a 1 ms ramp by tens of microseconds, so the level comes from a slower one
-    run_ngspice(folder, "alone_level", alone_deck(header_path, netlist_path, supply, LEVEL_RAMP, LEVEL_RAMP, folder, "level"))
+    times = {name: schedule(ramp, releases[name], third=name == "fast") for name, ramp in RAMPS.items()}
+    run_side_by_side(folder, {f"chip_{name}": chip_deck(header_path, netlist_path, supply, times[name], folder, name)
+                              for name in RAMPS})
+    results = {name: ramp_figures(folder / f"por_{name}.txt", supply, times[name]) for name in RAMPS}
 
     values = figures(results)
     values["release_v"] = level_alone(folder / "alone_level.txt")
