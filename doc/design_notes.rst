@@ -419,17 +419,22 @@ costs about 23 % more time. The model bench at the three corners
 The model then read 7 to 10 % high. The earlier runs at the header's
 tolerances gave transistor steps of 56.8, 57.8 and 43.7 mV. With the
 retuned network and 0.25 Mohm gate resistors the agreement bench gives 5.5
-to 6.6 % (ci run of 78114d5), and the wake decks now run at converged
-settings (see Convergence).
+to 6.6 % (ci run of 78114d5), and with 62.5 kohm and the pair of twice the
+gate area 6.2 to 6.6 % (ci run of 82159e2, 2026-12-24 19:06); the wake decks run at converged settings
+(see Convergence).
 
 The model's noise at SIG is (W + A/f)/(1 + (f/fc)^2), fitted in log to the
 .noise density of the whole chain at the corner (10 Hz to 1 MHz). At tt the
-fit gives W = 6.18e-12 V2/Hz, A = 3.10e-8 V2 and fc = 79.5 kHz within 0.71 dB
-rms; it reads 21 % high at 10 Hz and 11 % low near 1 kHz. The white part is
+fit gives W = 3.16e-12 V2/Hz, A = 1.72e-8 V2 and fc = 94.3 kHz within 0.72 dB
+rms (0.70 dB at ss_cold, 0.79 dB at ff_hot; ci run of 82159e2, 2026-12-24 19:06); with the former
+0.25 Mohm front end it gave 6.18e-12, 3.10e-8 and 79.5 kHz. The white part is
 one first-order source at fc, and the flicker part is a sum of first-order
 sections three a decade from a hundredth of the receive window's inverse up to
-fc, each carrying A ln(10)/3, so that their sum is A/f. Sections below 1 kHz
-are advanced once a microsecond, exactly. Each judged calibration starts from
+fc, each carrying A ln(10)/3, so that their sum is A/f. Each section is
+advanced exactly and held between updates for a power-of-two count of 50 ns
+steps within 0.05 rad of its corner, so the slow ones cost almost nothing;
+a run of 0.4 s read back the fitted density within about 1 dB from 30 Hz to
+1 MHz. Each judged calibration starts from
 a fresh offset and fresh noise states; without noise its trip error equals a
 Python rendering of the search rule (test).
 
@@ -437,8 +442,9 @@ The model bench runs of 2026-12-23 gave no missed bit in 20,000 bits at
 -45 dBm and no false one in 20,000 quiet bit slots at any corner, with the
 former single first-order noise source (1.32 mV rms, median frequency 35 kHz
 at tt). With the fitted white and flicker noise the run of 2026-12-24 14:17
-at tt gave the same (0 of 20,000 each). The wake bench's
-SIG step (52.8 mV at tt, ci run of 78114d5) is above both. It carries the
+at tt gave the same (0 of 20,000 each), as does ci run of 82159e2, 2026-12-24 19:06 at every corner. The
+wake bench's SIG step (41.3 mV at tt, ci run of 82159e2, 2026-12-24 19:06) is above the N = 4
+threshold. It carries the
 calibrated code and reads the step 5 to 9.5 us into a bit at the wake
 settings of Convergence.
 

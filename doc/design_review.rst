@@ -256,7 +256,13 @@ below with its fix and the run that covers it. Runs named here are benches of
        ``model``, so the model fault reruns only ``model``; the lean
        power-on detector (E6); the wake settings of E1. The clean-clone
        ``.ci/run`` of 78114d5 took 3465 s (58 min) on 8 cores, the wake
-       runs about 39 min each.
+       runs about 39 min each. With the model's noise the model bench took
+       about 14 min a corner; its flicker sections are now held between
+       updates (about 5 min a corner with block runs), and the power-on
+       bench runs its decks side by side. The ``.ci/run`` of 82159e2 took
+       3998 s (67 min): the wake runs take 43 to 45 min each with the
+       quieter front end, and the cores stay full until the faults; open
+       against the 60 min aim.
      - CI log and README bench times of the closing run
    * - E4
      - The tank peaked at 858.8 MHz at tt, with 6.34 times the source

@@ -51,59 +51,64 @@ on the wrong side of its limit.
 
 | parameter | limit | typical (tt) | worst | corner of the worst | view | run |
 |---|---|---|---|---|---|---|
-| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
-| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
-| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
-| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.438 uA | 2.438 uA | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
-| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 78114d5, 2026-12-24 07:19 |
-| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.438 uA | 2.438 uA | tt | extracted core with other blocks schematic | wake, ci run of 78114d5, 2026-12-24 07:19 |
-| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.448 % | 6.563 % | ss_cold | model against the extracted core with its input network | agreement, ci run of 78114d5, 2026-12-24 07:19 |
-| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 78114d5, 2026-12-24 07:19 |
-| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 78114d5, 2026-12-24 07:19 |
-| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.82 to 2.958 mV | 2.958 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of 78114d5, 2026-12-24 07:19 |
-| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 188 mV | 185.1 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 78114d5, 2026-12-24 07:19 |
-| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 188.2 mV | 185.1 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 78114d5, 2026-12-24 07:19 |
-| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 78114d5, 2026-12-24 07:19 |
-| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 78114d5, 2026-12-24 07:19 |
-| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 78114d5, 2026-12-24 07:19 |
-| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
-| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
-| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
-| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
-| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
-| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
-| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -21.54 to 65.48 mV | 65.48 mV | tt sample 6 | extracted core with other blocks schematic | trim, ci run of 78114d5, 2026-12-24 07:19 |
-| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 78114d5, 2026-12-24 07:19 |
-| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of 78114d5, 2026-12-24 07:19 |
-| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 4.098e-06 LSB | 1.519e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 78114d5, 2026-12-24 07:19 |
-| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 1086 uV rms | 1121 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 78114d5, 2026-12-24 07:19 |
-| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.01322 % | 0.01322 % | tt | extracted core with other blocks schematic | match, ci run of 78114d5, 2026-12-24 07:19 |
-| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 7.064 | 7.088 | ss_cold | extracted core with other blocks schematic | match, ci run of 78114d5, 2026-12-24 07:19 |
-| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.14 dB | -12.14 dB | tt | extracted core with other blocks schematic | match, ci run of 78114d5, 2026-12-24 07:19 |
-| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 192.4 mV | 182.8 mV | ss_cold | extracted core alone | core_range, ci run of 78114d5, 2026-12-24 07:19 |
+| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
+| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
+| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
+| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
+| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 82159e2, 2026-12-24 19:06 |
+| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
+| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.301 % | 6.582 % | ss_cold | model against the extracted core with its input network | agreement, ci run of 82159e2, 2026-12-24 19:06 |
+| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 82159e2, 2026-12-24 19:06 |
+| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 82159e2, 2026-12-24 19:06 |
+| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.2022 to 2.579 mV | 2.953 mV | ff_hot sample 5 | extracted core with other blocks schematic | trim, ci run of 82159e2, 2026-12-24 19:06 |
+| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 82159e2, 2026-12-24 19:06 |
+| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.3 mV | 187.3 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 82159e2, 2026-12-24 19:06 |
+| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 82159e2, 2026-12-24 19:06 |
+| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 82159e2, 2026-12-24 19:06 |
+| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 82159e2, 2026-12-24 19:06 |
+| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
+| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
+| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
+| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
+| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
+| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
+| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -4.868 to 24.41 mV | 24.41 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of 82159e2, 2026-12-24 19:06 |
+| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 82159e2, 2026-12-24 19:06 |
+| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
+| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 4.417e-06 LSB | 1.479e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 82159e2, 2026-12-24 19:06 |
+| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of 82159e2, 2026-12-24 19:06 |
+| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 814.6 uV rms | 834.3 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 82159e2, 2026-12-24 19:06 |
+| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 695.2 uV rms | 696.8 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 82159e2, 2026-12-24 19:06 |
+| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 387.9 pC | 453.6 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
+| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.0345 % | 0.0345 % | tt | extracted core with other blocks schematic | match, ci run of 82159e2, 2026-12-24 19:06 |
+| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.134 | 6.206 | ss_cold | extracted core with other blocks schematic | match, ci run of 82159e2, 2026-12-24 19:06 |
+| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.94 dB | -12.94 dB | tt | extracted core with other blocks schematic | match, ci run of 82159e2, 2026-12-24 19:06 |
+| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 4.17 mV | open, 4.247 mV | ff_hot | model | model, ci run of 82159e2, 2026-12-24 19:06 |
+| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 5.247 mV | open, 5.247 mV | tt | model | model, ci run of 82159e2, 2026-12-24 19:06 |
+| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of 82159e2, 2026-12-24 19:06 |
 
 <!-- end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand -->
 
 <!-- begin of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
 
-Bench run times of the ci run of 78114d5, 2026-12-24 07:19, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
+Bench run times of the ci run of 82159e2, 2026-12-24 19:06, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
 
 | bench | runs | least, min | greatest, min |
 |---|---|---|---|
-| wake | 3 | 38.3 | 39.2 |
-| wake50 | 1 | 38.8 | 38.8 |
-| por | 3 | 8.8 | 12.9 |
-| agreement | 3 | 9.9 | 10.1 |
-| trim | 24 | 4.5 | 5.4 |
-| model | 3 | 2.7 | 3.2 |
-| flow | 1 | 1.8 | 1.8 |
-| startup | 3 | 0.8 | 0.9 |
-| noise_chain | 3 | 0.6 | 0.9 |
-| noise | 3 | 0.0 | 0.8 |
-| range | 3 | 0.5 | 0.6 |
-| match | 3 | 0.1 | 0.1 |
-| logic_tb | 1 | 0.1 | 0.1 |
-| core_range | 3 | 0.0 | 0.0 |
+| wake | 3 | 42.8 | 45.3 |
+| wake50 | 1 | 44.3 | 44.3 |
+| por | 3 | 7.6 | 11.9 |
+| agreement | 3 | 10.7 | 11.1 |
+| trim | 24 | 5.0 | 7.1 |
+| model | 3 | 3.8 | 4.4 |
+| flow | 1 | 2.9 | 2.9 |
+| noise | 3 | 0.1 | 1.4 |
+| noise_chain | 3 | 0.3 | 1.2 |
+| startup | 3 | 1.0 | 1.2 |
+| range | 3 | 0.6 | 0.8 |
+| match | 3 | 0.2 | 0.3 |
+| logic_tb | 1 | 0.2 | 0.2 |
+| core_range | 3 | 0.0 | 0.1 |
 | logic_reset | 1 | 0.0 | 0.0 |
 
 <!-- end of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
@@ -113,60 +118,77 @@ Magic) and an LVS match on a core of 22,454 um2.
 
 Other printed figures of the same run (extracted core with other blocks
 schematic): the pattern 01100000 at -45 dBm decoded with a SIG step of
-52.8 mV at tt, 56.2 mV at ss_cold and 47.2 mV at ff_hot, trim code 4, and
-a receive current of 2.19 uA at ss_cold and 2.84 uA at ff_hot, each with
-the logic's leakage of 0.5 nA from the typical Liberty (wake); at -50 dBm a
-SIG step of 16.5 mV at tt, below the N = 4 threshold, and 2 bit errors
-(wake50); the power-on detector releasing at 1.487 to 1.524 V after a
-hold-off of 1.33 to 1.74 ms and drawing 0.8 to 5.9 nA once released, with
-power-on and EN-edge calibrations both at code 4 (por); the off-chip
-network giving 7.01 to 7.09 times the source voltage on the RF gate at
-868 MHz, a peak 0.15 % below to 0.17 % above 868 MHz and S11 of -11.7 to
--12.1 dB (match); LSB 6.08 to 6.21 mV, half-unit ratio 0.500 to 0.501,
-tau_sig 0.32 to 1.17 us and tau_ref 2.04 to 2.29 us (range); IDAC within
-0.010 to 0.060 % at the first MSB vote (startup). Outside CI, `make
-dac-mismatch` gave an LSB-unit sigma of 0.98 % and a reference spread of
--7.6 % to +4.8 % (30 samples, tt, schematic core), and `make
-temperature-hold` a threshold error of at most 2.14 mV with the code held
-from 7 C to 47 C (8 samples, tt, extracted core); both were run before the
-gate resistors changed to 0.25 Mohm and were not rerun. The crossings are
-in the design notes.
+41.3 mV at tt, 45.4 mV at ss_cold and 35.1 mV at ff_hot, trim code 4, and
+a receive current of 2.19 uA at ss_cold and 2.83 uA at ff_hot, each with
+the logic's leakage of 0.5 nA from the typical Liberty; the calibration
+drew 334 to 454 pC from EN rising to CAL_DONE (2.41 to 3.26 uA for 139 us,
+the logic's switching not in the run) (wake); at -50 dBm a SIG step of
+13.0 mV at tt, below the N = 4 threshold, and 2 bit errors (wake50); the
+power-on detector releasing at 1.487 to 1.524 V after a hold-off of 1.33 to
+1.73 ms and drawing 0.8 to 5.9 nA once released, with power-on and EN-edge
+calibrations both at code 4 (por); the off-chip network giving 6.03 to 6.21
+times the source voltage on the RF gate at 868 MHz, a peak 0.10 % below to
+0.19 % above 868 MHz and S11 of -12.7 to -12.9 dB (match); LSB 6.15 to
+6.29 mV, half-unit ratio 0.500 to 0.501, tau_sig 0.33 to 1.18 us and
+tau_ref 2.04 to 2.32 us (range); IDAC within 0.010 to 0.060 % at the first
+MSB vote (startup); noise at SIG of 0.78 to 0.83 mV rms from 10 Hz to 1 MHz
+and 0.68 to 0.70 mV from 7 kHz to 1 MHz, the band of the calibration's votes
+(noise_chain, estimates from .noise). Outside CI, `make dac-mismatch` gave an
+LSB-unit sigma of 0.98 % and a reference spread of -7.6 % to +4.8 %
+(30 samples, tt, schematic core), and `make temperature-hold` a threshold
+error of at most 2.14 mV with the code held from 7 C to 47 C (8 samples,
+tt, extracted core); both were run before the gate resistors changed to
+0.25 Mohm and then 62.5 kohm, and were not rerun. The crossings, rerun
+after the front end changed, are in the design notes.
+
+The front end has 62.5 kohm gate resistors and detector pair halves of
+w 7 l 1.4 (twice the former gate area), with the off-chip network retuned
+to 0.211 pF and 67.2 nH; this lowered the noise in the votes' band from
+0.95 mV and cost about a quarter of the step.
 
 The wake and wake50 decks run at reltol 1e-5 with ngspice's truncation
 tolerance restored by `set xtrtol` 20. On the agreement circuit at tt those
 settings read the detected step 0.27 % above a reference at reltol 1e-6 and
 a largest step of 6 ps, where the header's reltol 1e-4 read it 9 % high
-(`make convergence`, extracted core with other blocks schematic, design notes,
-Convergence); the wake step at tt
-(52.8 mV) is 1.9 % below the agreement bench's 53.9 mV. At -20 dBm the
-pattern decodes without error at tt (`make strong-input`, one run outside
-CI, extracted core with other blocks schematic), with DATA falling 4.5 us after the burst.
+(`make convergence`, extracted core with other blocks schematic, design
+notes, Convergence; run before the front end changed and not rerun); the
+wake step at tt (41.3 mV) is 0.8 % below the agreement bench's 41.6 mV. At
+-20 dBm the pattern decodes at tt with one extra one (`make strong-input`,
+one run outside CI on the same design, extracted core with other blocks
+schematic): DATA falls 5.1 us after the burst, 0.1 us after the next bit's
+centre, with REF still 8 mV above its quiet level; open in the pending list.
 
-The worst threshold error (2.96 mV, trim) leaves 1.04 mV to the limit in
-this noiseless bench. The chain's noise at SIG, 1.04 to 1.12 mV rms from
-10 Hz to 1 MHz as estimated from .noise (1.40 to 1.48 mV with the former
-2 Mohm gate resistors), is not yet in any figure of the search (design
-notes, Threshold budget).
+The worst threshold error (2.95 mV, trim) is from a noiseless bench. With
+the chain's noise the model judges the search as a tail: over 1,200
+modelled calibrations a corner the 99.9th percentile is 4.10 to 4.25 mV at
+CAL_DONE (`cal_error_p999`) and 4.99 to 5.25 mV with the code held for the
+0.1 s receive window (`hold_error_p999`), both above their 4 mV and open in
+the pending list (design notes, Threshold budget); rounding to whole LSBs
+takes 3.1 mV of it.
 
 The real-number model (`model/wurx_model.sv`) takes its parameters from
-block runs at each corner (the model bench, `scripts/model_bench.py`) and
+block runs at each corner (the model bench, `scripts/model_bench.py`),
+including white and flicker noise fitted to the .noise density at SIG, and
 runs with the search logic in Icarus: it missed no bit in 20,000 at -45 dBm
-and decoded no one in 20,000 quiet slots at each corner. Its step is 6.4 %
+and decoded no one in 20,000 quiet slots at each corner. Its step is 6.3 %
 above the agreement bench's 12 ps transistor transient of the extracted core
-with its input network at tt (6.6 % at ss_cold, 5.5 % at ff_hot), within the
+with its input network at tt (6.6 % at ss_cold, 6.2 % at ff_hot), within the
 15 % of model_agreement. The search logic's bench (logic_tb) runs wurx_ctrl
 around the model, and the stock OpenROAD flow on sky130_fd_sc_hd (`make
 flow`) gave setup slack of 7.59 ns (slow) and 9.14 ns (fast), hold slack of
 0.32 and 0.15 ns with a 5 % derate, no routing violation and 3,620 um2 of
 cells.
 
-The whole `.ci/run` on a clean clone of 78114d5 with an empty HOME took
-3465 s, 58 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3439 s:
-spec 3170 s, faults 268 s; `signoff/wurx_core.toml` 9 s). The wake runs,
-about 39 minutes each with the cores shared, set it; they start first, since
-the lock lists the whole-circuit rows first. The bench times above are
-each run folder's first to last file. The model fault reruns only the model
-bench, and the agreement bench holds the 12 ps transient.
+The whole `.ci/run` on a clean clone of 82159e2 with an empty HOME took
+3998 s, 67 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3963 s:
+spec 3466 s, faults 496 s; `signoff/wurx_core.toml` 14 s), over the 60
+minutes it aims at. The wake runs, 43 to 45 minutes each with the cores
+shared (39 before the front end changed), start first, since the lock lists
+the whole-circuit rows first; the 24 trim runs and the power-on bench fill
+the other cores until about 58 minutes, and the model fault's reruns take
+the rest. The bench times above are each run folder's first to last file.
+The model fault reruns only the model bench, and the agreement bench holds
+the 12 ps transient.
 
 ## Use
 
