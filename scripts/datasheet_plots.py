@@ -134,18 +134,19 @@ def corner_sweeps(program, model_folders):
 
 
 def wake_points(signoff, corners):
-    """Transistor runs of the whole circuit at THR = 4: power, step, bit errors and bits."""
+    """Transistor runs of the whole circuit at THR = 4: power, step, bit errors and bits.
+    wake runs at every corner; wake50 only where its row runs."""
     points = []
     for bench in ("wake", "wake50"):
         for name in corners:
             folder = signoff / f"wurx/spec/{bench}/{name}"
             if not folder.is_dir():
+                if bench == "wake":
+                    raise PlotError(f"{folder}: no wake run at {name}")
                 continue
             figures = printed(folder / "post.log", ["sig_step_mv", "bit_errors"])
             points.append((bench, name, deck_parameter(folder / "run.sp", "rf_dbm"), figures["sig_step_mv"],
                            int(figures["bit_errors"]), len(wake_post.PATTERN)))
-    if not any(point[0] == "wake" for point in points):
-        raise PlotError(f"{signoff}: no wake run")
     return points
 
 

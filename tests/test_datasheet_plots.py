@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 from datasheet_plots import (BLOCK_SUPPLIES, PlotError, block_currents, code_levels, error_free_span,  # noqa: E402
-                             parameters, printed, signed_code, threshold_power)
+                             parameters, printed, signed_code, threshold_power, wake_points)
 from tables import code_bits, write_table  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
 
@@ -52,6 +52,26 @@ def test_error_free_span_no_clean_point():
 def test_error_free_span_garbled_fails(rates):
     with pytest.raises(PlotError):
         error_free_span(POWERS, rates)
+
+
+def wake_run(signoff, bench, corner, step, errors):
+    folder = signoff / f"wurx/spec/{bench}/{corner}"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(".param rf_dbm=-45\n")
+    (folder / "post.log").write_text(f"sig_step_mv = {step}\nbit_errors = {errors}\n")
+
+
+def test_wake_points_known_answer(tmp_path):
+    wake_run(tmp_path, "wake", "tt", 41.3, 0)
+    wake_run(tmp_path, "wake", "ff_hot", 35.1, 1)
+    points = wake_points(tmp_path, ["tt", "ff_hot"])
+    assert points == [("wake", "tt", -45.0, 41.3, 0, 8), ("wake", "ff_hot", -45.0, 35.1, 1, 8)]
+
+
+def test_wake_points_missing_corner_fails(tmp_path):
+    wake_run(tmp_path, "wake", "tt", 41.3, 0)
+    with pytest.raises(PlotError):
+        wake_points(tmp_path, ["tt", "ss_cold"])
 
 
 # trim code on the pins
