@@ -434,7 +434,11 @@ fc, each carrying A ln(10)/3, so that their sum is A/f. Each section is
 advanced exactly and held between updates for a power-of-two count of 50 ns
 steps within 0.05 rad of its corner, so the slow ones cost almost nothing;
 a run of 0.4 s read back the fitted density within about 1 dB from 30 Hz to
-1 MHz. Each judged calibration starts from
+1 MHz. Before that, every section was stepped at each 50 ns step
+(those below 1 kHz once a microsecond), and the bench took about 14 minutes a
+corner, which with the model fault's reruns took the clean-clone CI to
+84 minutes; held sections take 1,200 calibrations in about 70 s against
+270 s. Each judged calibration starts from
 a fresh offset and fresh noise states; without noise its trip error equals a
 Python rendering of the search rule (test).
 

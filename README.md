@@ -144,7 +144,8 @@ after the front end changed, are in the design notes.
 The front end has 62.5 kohm gate resistors and detector pair halves of
 w 7 l 1.4 (twice the former gate area), with the off-chip network retuned
 to 0.211 pF and 67.2 nH; this lowered the noise in the votes' band from
-0.95 mV and cost about a quarter of the step.
+0.95 mV (schematic, .noise at tt, before the change) to the 0.68 to 0.70 mV
+above and cost about a quarter of the step.
 
 The wake and wake50 decks run at reltol 1e-5 with ngspice's truncation
 tolerance restored by `set xtrtol` 20. On the agreement circuit at tt those
