@@ -37,23 +37,29 @@ def judged_calibrations(folder, program, parameters):
 
 def main():
     header, netlist, folder, supply, temp = environment()
-    parameters = corner_parameters(header, netlist, supply, temp, folder)
+    parameters = corner_parameters(header, netlist, supply, temp, folder, workers=3)
     program = compile_model(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pattern = pool.submit(run_corner_model, folder, parameters, BITS, QUIET_SLOTS, program)
+
+    # pattern and quiet slots in runs of their own, each from the same calibration
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pattern = pool.submit(run_corner_model, folder, parameters, BITS, 0, program, "model_pattern.log")
+        quiet = pool.submit(run_corner_model, folder, parameters, 0, QUIET_SLOTS, program, "model_quiet.log")
         tail = pool.submit(judged_calibrations, folder, program, parameters)
-        result, tail_figures = pattern.result(), tail.result()
+        result, quiet_result, tail_figures = pattern.result(), quiet.result(), tail.result()
+    for name in ("model_step_mv", "cal_time_us", "trim_code"):
+        if quiet_result[name] != result[name]:
+            raise SystemExit(f"{name} differs between the pattern and quiet runs: {result[name]} and {quiet_result[name]}")
 
     figures = dict(parameters)
     figures.update({
         "missed_bit_rate": result["bit_errors"] / result["bits"],
-        "false_ones": result["false_ones"],
+        "false_ones": quiet_result["false_ones"],
         "model_step_mv": result["model_step_mv"],
         "bit_errors": result["bit_errors"],
         "missed_ones": result["missed_ones"],
         "extra_ones": result["extra_ones"],
         "bits": result["bits"],
-        "quiet_slots": result["quiet_slots"],
+        "quiet_slots": quiet_result["quiet_slots"],
         "cal_time_us": result["cal_time_us"],
         "trim_code": result["trim_code"],
     })

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,10 +39,8 @@ TRIM_OFFSETS_MV = (-4.72933, 6.76009, -0.281212, -11.3028, -8.98168, 65.4833, 14
 # figures of the run that only the python side reads
 REPORT_ONLY = ("half_ratio_ref", "noise_rms", "noise_median", "noise_misfit_db")
 
-BLOCK_NAMES = [
-    "sig_quiet", "ref_quiet", "gate_quiet",
-    "sig_loaded", "sig_dac", "ref_dac", "sig_half", "ref_half", "gate_ratio", "noise_check",
-]
+CHAIN_NAMES = ["sig_quiet", "ref_quiet", "gate_quiet", "sig_loaded", "sig_dac", "ref_dac", "sig_half", "ref_half",
+               "gate_ratio"]
 COMPARATOR_NAMES = ["gain_offset", "comp_trip", "output_mode", "delay_rise", "delay_fall"]
 MODEL_NAMES = ["model_step_mv", "cal_time_us", "trim_code", "bits", "bit_errors", "missed_ones", "extra_ones",
                "quiet_slots", "false_ones"]
@@ -79,8 +78,8 @@ def dac_points(supply):
     return "\n".join(lines)
 
 
-def block_deck(header, netlist, supply, temp, folder):
-    return f"""wurx model: detector, network, gain stage and noise at the corner
+def block_circuit(header, netlist, supply, title):
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/wurx_analog.spice
@@ -95,8 +94,34 @@ vrf rfsource 0 dc 0 ac 1
 * bench test currents at sig and at the replica drain
 isig xana.sig 0 dc 0 ac 0
 irep xana.repd 0 dc 0 ac 0
+"""
 
-* detector law: a second pair with its own supply, sig held at its quiet level
+
+def block_control(supply, body):
+    return f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let half = {supply}/2
+set vhalf = $&half
+
+op
+{body}
+.endc
+.end
+"""
+
+
+def law_deck(header, netlist, supply, folder, sig_quiet):
+    return f"""wurx model: detector law
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/wurx_analog.spice
+
+* a second pair alone, its own supply, sig held at the quiet level of the chain run
+vvdd vdd 0 {supply}
+ven en 0 {supply}
 vcore law_vdd 0 {supply}
 venb_law law_enb 0 0
 rrf_law law_rfin 0 50
@@ -107,35 +132,31 @@ xinput_law 0 law_rfin law_idet law_pre law_rfg law_repg law_sig law_repd law_ref
 vidac_law law_idac 0 0
 vdump_law law_dump 0 {supply}
 xcore_law law_vdd 0 law_rfg law_repg law_sig law_repd law_idet law_idac {" ".join(["law_pre"] * 10 + ["law_dump"] * 5 + ["law_pre"] * 3)} wurx_core
-vhold law_sig 0 {supply / 2}
+vhold law_sig 0 {sig_quiet:.9g}
 itune vdd law_idet dc 0
-
-* poly noise check
-vcheck checksrc 0 0 ac 1
-xrcheck checksrc check 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let half = {supply}/2
-set vhalf = $&half
-
-op
-let sig_quiet = v(xana.sig)
-let ref_quiet = v(xana.ref)
-let gate_quiet = v(xana.rfg)
-echo "sig_quiet = $&sig_quiet"
-echo "ref_quiet = $&ref_quiet"
-echo "gate_quiet = $&gate_quiet"
-
-* gate law
-alter vhold dc = $&sig_quiet
 dc itune -60n 120n 10n
 let law_gate = v(law_rfg)
 let law_hold = -i(vhold)
 let law_supply = -i(vcore)
 wrdata {folder}/model_law.txt law_gate law_hold law_supply
+.endc
+.end
+"""
+
+
+def chain_deck(header, netlist, supply, folder):
+    circuit = block_circuit(header, netlist, supply, "wurx model: detector, network and gain stage")
+    return circuit + block_control(supply, f"""let sig_quiet = v(xana.sig)
+let ref_quiet = v(xana.ref)
+let gate_quiet = v(xana.rfg)
+echo "sig_quiet = $&sig_quiet"
+echo "ref_quiet = $&ref_quiet"
+echo "gate_quiet = $&gate_quiet"
 
 * load at sig, 10 nA
 dc isig 0 10n 10n
@@ -165,9 +186,16 @@ alter @irep[acmag] = 1
 ac dec 20 1k 100meg
 let zrep = mag(v(xana.repd))
 let filter = mag(v(xana.ref)/v(xana.repd))
-wrdata {folder}/model_replica.txt zrep filter
-alter @irep[acmag] = 0
+wrdata {folder}/model_replica.txt zrep filter""")
 
+
+def noise_deck(header, netlist, supply, temp, folder):
+    circuit = block_circuit(header, netlist, supply, "wurx model: noise at the trip point")
+    return circuit + """
+* poly noise check
+vcheck checksrc 0 0 ac 1
+xrcheck checksrc check 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+""" + block_control(supply, f"""
 * noise at the trip point, referred to sig through the comparator's first stage
 * trip point by bisection on op, because every dc point here converges through gmin stepping
 * the bounds live in control variables, since each op makes a new plot
@@ -219,9 +247,7 @@ noise v(check) vcheck dec 10 10 1k
 setplot previous
 let poly_ratio = onoise_spectrum[0]/sqrt(4*1.380649e-23*({temp}+273.15)*1e6)
 echo "noise_check = $&poly_ratio"
-.endc
-.end
-"""
+""")
 
 
 def comparator_deck(header, netlist, supply, folder, level, overdrive):
@@ -260,9 +286,17 @@ echo "gain_offset = $&offset"
 echo "output_mode = $&mode"
 alter vmode dc = $&mode
 
-dc vdiff -0.3 0.3 1m
+* trip on a 10 mV grid, then on the 1 mV grid from 10 mV below it
+dc vdiff -0.3 0.3 10m
+let coarse = 1
+meas dc coarse when v(cout)=$vhalf rise=1
 let trip = 1
-meas dc trip when v(cout)=$vhalf rise=1
+if coarse < 0.5
+  let fine_from = -0.3 + 1m*floor((coarse-0.01+0.3)/1m+0.5)
+  let fine_to = fine_from + 0.02
+  dc vdiff $&fine_from $&fine_to 1m
+  meas dc trip when v(cout)=$vhalf rise=1
+end
 if trip < 0.5
   echo "comp_trip = $&trip"
   let low = trip-{overdrive:.6g}
@@ -366,14 +400,31 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
 
 
-def corner_parameters(header, netlist, supply, temp, folder):
-    """The model's parameters from block runs at this corner, also written to model_parameters.txt."""
-    run_ngspice(folder, "model_blocks", block_deck(header, netlist, supply, temp, folder))
-    block = model.figures((folder / "model_blocks.log").read_text(), BLOCK_NAMES)
+def corner_parameters(header, netlist, supply, temp, folder, workers=1):
+    """The model's parameters from block runs at this corner, also written to model_parameters.txt.
+
+    With workers above 1 the noise and law decks run beside the chain and comparator decks."""
+    folder = Path(folder)
+    noise = noise_deck(header, netlist, supply, temp, folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        running = [pool.submit(run_ngspice, folder, "model_noise", noise)] if workers > 1 else []
+        run_ngspice(folder, "model_blocks", chain_deck(header, netlist, supply, folder))
+        block = model.figures((folder / "model_blocks.log").read_text(), CHAIN_NAMES)
+        law = law_deck(header, netlist, supply, folder, block["sig_quiet"])
+        if workers > 1:
+            running.append(pool.submit(run_ngspice, folder, "model_law", law))
+        sig = measure.read_wrdata(folder / "model_sig.txt", ["zsig", "chain_mag", "chain_real"])
+        overdrive = abs(sig["chain_real"][0]) * OVERDRIVE_AT_SIG
+        run_ngspice(folder, "model_comparator",
+                    comparator_deck(header, netlist, supply, folder, block["sig_quiet"], overdrive))
+        for done in running:
+            done.result()
+    if workers <= 1:
+        run_ngspice(folder, "model_law", law)
+        run_ngspice(folder, "model_noise", noise)
+    block.update(model.figures((folder / "model_noise.log").read_text(), ["noise_check"]))
     parameters = block_parameters(block, folder, temp)
 
-    overdrive = abs(parameters["gain"]) * OVERDRIVE_AT_SIG
-    run_ngspice(folder, "model_comparator", comparator_deck(header, netlist, supply, folder, block["sig_quiet"], overdrive))
     comparator = model.figures((folder / "model_comparator.log").read_text(), COMPARATOR_NAMES)
     for name in ("gain_offset", "comp_trip", "delay_rise", "delay_fall"):
         parameters[name] = comparator[name]
@@ -427,7 +478,7 @@ def model_plusargs(parameters):
     return {name: value for name, value in parameters.items() if name not in REPORT_ONLY}
 
 
-def run_corner_model(folder, parameters, bits, slots, program=None):
+def run_corner_model(folder, parameters, bits, slots, program=None, log="model_run.log"):
     """The model with the search logic: step, calibration, then a pattern and quiet slots."""
     if program is None:
         program = compile_model(folder)
@@ -436,5 +487,5 @@ def run_corner_model(folder, parameters, bits, slots, program=None):
                        carrier_on_ns=CARRIER_ON * 1e9, window_from_ns=LOADED_WINDOW[0] * 1e9,
                        window_to_ns=LOADED_WINDOW[1] * 1e9, quiet_from_ns=QUIET_WINDOW[0] * 1e9,
                        quiet_to_ns=QUIET_WINDOW[1] * 1e9)
-    (folder / "model_run.log").write_text(output)
+    (Path(folder) / log).write_text(output)
     return model.figures(output, MODEL_NAMES)

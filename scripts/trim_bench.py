@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wurx import measure  # noqa: E402
-from wurx.decks import BENCH_BIAS, QUIET_PORT, pwl, run_ngspice  # noqa: E402
+from wurx.decks import BENCH_BIAS, QUIET_PORT, clock_bursts, pwl, run_ngspice  # noqa: E402
 
 THRESHOLDS = (1, 4, 7)
 CYCLE = 400e-6
@@ -16,6 +16,7 @@ RAMP_START = 170e-6
 RAMP = 100e-6
 RAMP_CURRENT = 45e-9
 SIGN_WINDOW = (38e-6, 41e-6)
+CLOCK_CYCLES = 156
 NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)",
          "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
 
@@ -61,7 +62,9 @@ vvdd vdd 0 {supply}
 
 {QUIET_PORT}
 
-vclk clksource 0 pulse(0 {supply} 0 5n 5n 495n 1u)
+* the pin clock stops once the calibration is done, since the logic gates it off there
+* and every edge costs time steps through the ramps
+{clock_bursts(supply, [(index * CYCLE, CLOCK_CYCLES) for index in range(len(THRESHOLDS))])}
 rclk clksource clk 50
 ven ensource 0 {pwl(enable)}
 ren ensource en 50

@@ -24,6 +24,24 @@ BENCH_BIAS = """iibias ibias 0 100n
 ribias ibias 0 100meg"""
 
 
+def clock_bursts(supply, bursts, node="clksource"):
+    """Series pulse sources giving the 1 MHz clock at node in bursts of (start in s, cycles), low between them."""
+    if not bursts:
+        raise ValueError("no clock burst")
+    ends = [start + cycles * 1e-6 for start, cycles in bursts]
+    for (start, cycles), end in zip(bursts[1:], ends):
+        if cycles < 1 or start < end:
+            raise ValueError(f"clock burst at {start * 1e6:.6g} us starts before the one ahead ends")
+    if bursts[0][1] < 1:
+        raise ValueError("a clock burst has no cycle")
+    lines, below = [], "0"
+    for index, (start, cycles) in enumerate(bursts):
+        above = node if index == len(bursts) - 1 else f"{node}_{index + 1}"
+        lines.append(f"vclk{index} {above} {below} pulse(0 {supply} {start * 1e6:.6g}u 5n 5n 495n 1u {cycles})")
+        below = above
+    return "\n".join(lines)
+
+
 def pwl(points):
     """An ngspice pwl source from (time in s, value) pairs."""
     return "pwl(" + " ".join(f"{time * 1e6:.6g}u {value:.6g}" for time, value in points) + ")"
