@@ -10,13 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wurx import measure  # noqa: E402
-from wurx.decks import BENCH_BIAS, QUIET_PORT, pwl, run_ngspice  # noqa: E402
+from wurx.decks import BENCH_BIAS, QUIET_PORT, clock_bursts, pwl, run_ngspice  # noqa: E402
 
 RAMPS = {"fast": 10e-6, "slow": 1e-3}
 SETTLE = 170e-6
 EN_LOW = 10e-6
 QUIET = (15e-6, 5e-6)
-CLOCK_LEAD = 50e-6
+CLOCK_LEAD = 20e-6
+CLOCK_RUN = 156e-6
 LONGEST_RAMP = 1e-3
 IDD_WINDOW = (100e-6, 200e-6)
 NAMES = ["v(vdd)", "v(en)", "v(cal_done)", "v(xdut.por_i)", "v(xdut.xpor.below)",
@@ -60,7 +61,11 @@ def schedule(ramp, release, third):
     second_low = first_low + EN_LOW + SETTLE
     stop = second_low + EN_LOW + SETTLE if third else second_low
     clock = max(0.0, round(release - CLOCK_LEAD, 6))
-    return {"ramp": ramp, "clock": clock, "first_low": first_low, "second_low": second_low, "stop": stop, "third": third}
+    bursts = [(clock, round((release + CLOCK_RUN - clock) * 1e6))]
+    for low in (first_low, second_low) if third else (first_low,):
+        bursts.append((low, round((EN_LOW + CLOCK_RUN) * 1e6)))
+    return {"ramp": ramp, "clock": clock, "bursts": bursts, "first_low": first_low, "second_low": second_low,
+            "stop": stop, "third": third}
 
 
 def stimulus(supply, times):
@@ -90,9 +95,9 @@ rsup sup vdd 10
 
 {QUIET_PORT}
 
-* the clock starts shortly before the expected release, because the reset is asynchronous and
-* every clock edge through the hold-off costs time steps
-vclk clksource 0 pulse(0 {supply} {times["clock"] * 1e6:.6g}u 5n 5n 495n 1u)
+* the clock runs from shortly before the expected release, and from each EN fall, until past the
+* calibration, because every edge costs time steps and the logic gates it off once done
+{clock_bursts(supply, times["bursts"])}
 rclk clksource clk 50
 ven ensource 0 {enable}
 ren ensource en 50

@@ -172,3 +172,16 @@ def test_alone_level_of_an_earlier_flip(tmp_path):
 def test_comparator_never_switching_fails(tmp_path):
     with pytest.raises(MeasurementError):
         por_bench.level_alone(alone_level_table(tmp_path / "alone.txt", lambda vdd: vdd))
+
+
+@pytest.mark.parametrize("ramp, release, third", [(10e-6, 1335.1e-6, True), (1e-3, 2114.5e-6, False)])
+def test_clock_runs_through_each_calibration_and_stops_before_the_next(ramp, release, third):
+    times = por_bench.schedule(ramp, release, third)
+    lows = [times["first_low"]] + ([times["second_low"]] if third else [])
+    starts = [release] + [low + por_bench.EN_LOW for low in lows]
+    after = lows + [times["stop"]]
+    assert len(times["bursts"]) == len(starts)
+    for (begin, cycles), start, next_low in zip(times["bursts"], starts, after):
+        end = begin + cycles * 1e-6
+        assert begin <= start - 10e-6
+        assert start + 150e-6 < end <= next_low
