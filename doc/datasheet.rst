@@ -122,7 +122,7 @@ then switched off, and a drop of VDD of about an LVT threshold below its
 recent peak clears the latch. The por bench gave a release at 1.487 to
 1.524 V, a hold-off of 1.33 to 1.73 ms (0.33 ms longer than the 1 ms ramp at
 ff_hot) and a current of 0.8 to 5.9 nA once released, over the three corners
-(ci run of 82159e2, 2026-12-24 19:06, extracted core with other blocks schematic). A
+(ci run of f4caac9, 2026-12-24 22:46, extracted core with other blocks schematic). A
 calibration that starts at the power-on release with EN already high ends on
 the same code as one started by an EN edge in the same run, which
 the ``por_trip_shift`` row below holds to 0.5 LSB after both ramps.
@@ -157,245 +157,245 @@ Known limits. Stretch rows are printed and gate nothing.
      - 139 us
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 82159e2, 2026-12-24 19:06
+     - wake, ci run of f4caac9, 2026-12-24 22:46
    * - ``decode`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 82159e2, 2026-12-24 19:06
+     - wake, ci run of f4caac9, 2026-12-24 22:46
    * - ``decode_typical`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 82159e2, 2026-12-24 19:06
+     - wake, ci run of f4caac9, 2026-12-24 22:46
    * - ``idd_rx`` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors)
      - at most 4 uA
      - 2.443 uA
      - 2.443 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 82159e2, 2026-12-24 19:06
+     - wake, ci run of f4caac9, 2026-12-24 22:46
    * - ``decode_50dbm`` 8-bit pattern at -50 dBm decoded without error, typical
      - at most 0 bits (stretch)
      - 2 bits
      - 2 bits
      - tt
      - extracted core with other blocks schematic
-     - wake50, ci run of 82159e2, 2026-12-24 19:06
+     - wake50, ci run of f4caac9, 2026-12-24 22:46
    * - ``idd_rx_stretch``
      - at most 2.5 uA (stretch)
      - 2.443 uA
      - 2.443 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of 82159e2, 2026-12-24 19:06
+     - wake, ci run of f4caac9, 2026-12-24 22:46
    * - ``model_agreement`` model's detected step at -45 dBm against the transistors at the same corner
      - at most 15 %
      - 6.301 %
      - 6.582 %
      - ss\_cold
      - model against the extracted core with its input network
-     - agreement, ci run of 82159e2, 2026-12-24 19:06
+     - agreement, ci run of f4caac9, 2026-12-24 22:46
    * - ``missed_bits`` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner
      - at most 0.000999
      - 0
      - 0
      - tt
      - model
-     - model, ci run of 82159e2, 2026-12-24 19:06
+     - model, ci run of f4caac9, 2026-12-24 22:46
    * - ``false_ones`` ones decoded while the port is quiet, over a long window (model), every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - model
-     - model, ci run of 82159e2, 2026-12-24 19:06
+     - model, ci run of f4caac9, 2026-12-24 22:46
    * - ``threshold_error`` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core)
      - at most 4 mV
      - 0.2022 to 2.579 mV
      - 2.953 mV
      - ff\_hot sample 5
      - extracted core with other blocks schematic
-     - trim, ci run of 82159e2, 2026-12-24 19:06
+     - trim, ci run of f4caac9, 2026-12-24 22:46
    * - ``trim_range_pos`` trim DAC reach above its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 190.1 mV
      - 187.2 mV
      - ss\_cold
      - extracted core with other blocks schematic
-     - range, ci run of 82159e2, 2026-12-24 19:06
+     - range, ci run of f4caac9, 2026-12-24 22:46
    * - ``trim_range_neg`` trim DAC reach below its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 190.3 mV
      - 187.3 mV
      - ss\_cold
      - extracted core with other blocks schematic
-     - range, ci run of 82159e2, 2026-12-24 19:06
+     - range, ci run of f4caac9, 2026-12-24 22:46
    * - ``iref_startup`` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner
      - at most 20 us
      - 11.95 us
      - 14.63 us
      - ss\_cold
      - extracted core with other blocks schematic
-     - startup, ci run of 82159e2, 2026-12-24 19:06
+     - startup, ci run of f4caac9, 2026-12-24 22:46
    * - ``logic_bench`` self-checking bench of the search logic around the model
      - at most 0
      - 0
      - 0
      - tt
      - RTL
-     - logic\_tb, ci run of 82159e2, 2026-12-24 19:06
+     - logic\_tb, ci run of f4caac9, 2026-12-24 22:46
    * - ``logic_reset`` outputs that are X or Z after reset in Icarus
      - at most 0
      - 0
      - 0
      - tt
      - RTL
-     - logic\_reset, ci run of 82159e2, 2026-12-24 19:06
+     - logic\_reset, ci run of f4caac9, 2026-12-24 22:46
    * - ``flow_setup_slow``
      - at least 0 ns
      - 7.585 ns
      - 7.585 ns
      - tt
      - routed logic
-     - flow, ci run of 82159e2, 2026-12-24 19:06
+     - flow, ci run of f4caac9, 2026-12-24 22:46
    * - ``flow_hold_slow``
      - at least 0 ns
      - 0.3176 ns
      - 0.3176 ns
      - tt
      - routed logic
-     - flow, ci run of 82159e2, 2026-12-24 19:06
+     - flow, ci run of f4caac9, 2026-12-24 22:46
    * - ``flow_setup_fast``
      - at least 0 ns
      - 9.145 ns
      - 9.145 ns
      - tt
      - routed logic
-     - flow, ci run of 82159e2, 2026-12-24 19:06
+     - flow, ci run of f4caac9, 2026-12-24 22:46
    * - ``flow_hold_fast``
      - at least 0 ns
      - 0.145 ns
      - 0.145 ns
      - tt
      - routed logic
-     - flow, ci run of 82159e2, 2026-12-24 19:06
+     - flow, ci run of f4caac9, 2026-12-24 22:46
    * - ``flow_violations`` detailed-route DRC violations, antenna violations and unrouted nets, summed
      - at most 0
      - 0
      - 0
      - tt
      - routed logic
-     - flow, ci run of 82159e2, 2026-12-24 19:06
+     - flow, ci run of f4caac9, 2026-12-24 22:46
    * - ``flow_derate`` on-chip-variation derate applied to the slack figures above
      - at least 5 %
      - 5 %
      - 5 %
      - tt
      - routed logic
-     - flow, ci run of 82159e2, 2026-12-24 19:06
+     - flow, ci run of f4caac9, 2026-12-24 22:46
    * - ``untrimmed_offset`` detector-pair offset at the detector output with the trim DAC at its centre, reported only
      - reported (stretch)
      - -4.868 to 24.41 mV
      - 24.41 mV
      - tt sample 1
      - extracted core with other blocks schematic
-     - trim, ci run of 82159e2, 2026-12-24 19:06
+     - trim, ci run of f4caac9, 2026-12-24 22:46
    * - ``comparator_noise`` gain stage and comparator noise referred to the detector output, an estimate from .noise
      - reported (stretch)
      - 108.5 uV rms
      - 125.6 uV rms
      - ff\_hot
      - schematic
-     - noise, ci run of 82159e2, 2026-12-24 19:06
+     - noise, ci run of f4caac9, 2026-12-24 22:46
    * - ``logic_area`` core area of the search logic after the stock flow
      - reported (stretch)
      - 3620 um2
      - 3620 um2
      - tt
      - routed logic
-     - flow, ci run of 82159e2, 2026-12-24 19:06
+     - flow, ci run of f4caac9, 2026-12-24 22:46
    * - ``por_trip_shift`` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner
      - at most 0.5 LSB
-     - 4.417e-06 LSB
-     - 1.479e-05 LSB
+     - 3.377e-06 LSB
+     - 1.276e-05 LSB
      - ff\_hot
      - extracted core with other blocks schematic
-     - por, ci run of 82159e2, 2026-12-24 19:06
+     - por, ci run of f4caac9, 2026-12-24 22:46
    * - ``chain_delay`` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner
      - at most 1 us
      - 0.3946 us
      - 0.5994 us
      - ff\_hot
      - schematic
-     - noise, ci run of 82159e2, 2026-12-24 19:06
+     - noise, ci run of f4caac9, 2026-12-24 22:46
    * - ``chain_noise`` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise
      - reported (stretch)
      - 814.6 uV rms
      - 834.3 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of 82159e2, 2026-12-24 19:06
+     - noise\_chain, ci run of f4caac9, 2026-12-24 22:46
    * - ``vote_noise`` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise
      - reported (stretch)
      - 695.2 uV rms
      - 696.8 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of 82159e2, 2026-12-24 19:06
+     - noise\_chain, ci run of f4caac9, 2026-12-24 22:46
    * - ``cal_charge`` charge drawn through the VDD pin from EN rising to CAL\_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run)
      - reported (stretch)
      - 387.9 pC
      - 453.6 pC
      - ff\_hot
      - extracted core with other blocks schematic
-     - wake, ci run of 82159e2, 2026-12-24 19:06
+     - wake, ci run of f4caac9, 2026-12-24 22:46
    * - ``match_peak`` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC
      - at least -0.5 % and at most 0.5 %
      - 0.0345 %
      - 0.0345 %
      - tt
      - extracted core with other blocks schematic
-     - match, ci run of 82159e2, 2026-12-24 19:06
+     - match, ci run of f4caac9, 2026-12-24 22:46
    * - ``match_gain`` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner
      - reported (stretch)
      - 6.134
      - 6.206
      - ss\_cold
      - extracted core with other blocks schematic
-     - match, ci run of 82159e2, 2026-12-24 19:06
+     - match, ci run of f4caac9, 2026-12-24 22:46
    * - ``match_s11`` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner
      - reported (stretch)
      - -12.94 dB
      - -12.94 dB
      - tt
      - extracted core with other blocks schematic
-     - match, ci run of 82159e2, 2026-12-24 19:06
+     - match, ci run of f4caac9, 2026-12-24 22:46
    * - ``cal_error_p999`` 99.9th percentile of \|trip point - N x LSB\| at CAL\_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn
      - at most 4 mV
      - 4.17 mV
      - open, 4.247 mV
      - ff\_hot
      - model
-     - model, ci run of 82159e2, 2026-12-24 19:06
+     - model, ci run of f4caac9, 2026-12-24 22:46
    * - ``hold_error_p999`` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point
      - at most 4 mV
      - 5.247 mV
      - open, 5.247 mV
      - tt
      - model
-     - model, ci run of 82159e2, 2026-12-24 19:06
+     - model, ci run of f4caac9, 2026-12-24 22:46
    * - ``core_trim_range`` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner
      - at least 170 mV
      - 194.2 mV
      - 184.7 mV
      - ss\_cold
      - extracted core alone
-     - core\_range, ci run of 82159e2, 2026-12-24 19:06
+     - core\_range, ci run of f4caac9, 2026-12-24 22:46
 
 .. end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand
 
@@ -532,7 +532,7 @@ threshold.
      - -45 to -40
      - -42.5 to -40
 
-Model with the parameters of ci run of 82159e2, 2026-12-24 19:06 at each corner, LSB 6.14 mV at tt, 6.04 mV at ss_cold, 6.19 mV at ff_hot (``lsb_sig``); the step column has no noise, the error column has noise on and a sweep step of 2.5 dB.
+Model with the parameters of ci run of f4caac9, 2026-12-24 22:46 at each corner, LSB 6.14 mV at tt, 6.04 mV at ss_cold, 6.19 mV at ff_hot (``lsb_sig``); the step column has no noise, the error column has noise on and a sweep step of 2.5 dB.
 
 .. end of the sensitivity table generated by scripts/datasheet_plots.py from the model bench's parameters, not to be edited by hand
 

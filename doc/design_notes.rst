@@ -797,3 +797,27 @@ Benches
        the second circuit in the same matrix most likely moved its operating
        point off the trip (not examined further).
      - The chain has its own deck, ``benches/noise_chain.sp``.
+   * - The clean-clone ``.ci/run`` of 82159e2 took 67 minutes against the
+       60 of its aim (spec 3466 s, faults 496 s).
+     - The power-on bench, whose rows follow the locked ones, started only
+       when the wake runs ended (45.8 minutes) and ran to 58.1. Each clock
+       edge costs tens of time points, and the trim bench kept the pin
+       clock running through its 200 us of test ramps a cycle. The model
+       fault reran a bench of 3.8 to 4.4 minutes at three corners in two
+       rounds: its block deck solved the law pair beside the whole chain,
+       with gmin stepping at each of the law sweep's 19 points, and swept
+       the comparator over 601 points.
+     - The trim bench stops the pin clock 156 us after each EN cycle starts
+       (the logic gates it off at CAL_DONE anyway): samples 1 and 2 at tt
+       gave the same threshold errors within 0.03 mV, 5.1 minutes a run on
+       a free core. The power-on bench clocks from 20 us before the
+       expected release (the whole circuit released within 2.6 us of the
+       detector alone at every corner) and from each EN fall until 156 us
+       past the edge: its 1 ms ramp deck at ff_hot took 482 s against 548 s
+       side by side, trip shifts within 2e-6 LSB. The model bench runs the
+       law pair alone, the noise deck beside the chain and comparator
+       decks, the comparator's trip on a 10 mV then a 1 mV grid, and the
+       pattern and quiet slots as runs of their own: every printed figure
+       at tt unchanged, 1.5 minutes on free cores. The clean-clone
+       ``.ci/run`` of f4caac9 took 3127 s (52 minutes: spec 2925 s, faults
+       170 s), trim runs 4.0 to 5.0 and model runs 1.6 to 1.8 minutes.

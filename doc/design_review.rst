@@ -261,8 +261,11 @@ below with its fix and the run that covers it. Runs named here are benches of
        updates (about 5 min a corner with block runs), and the power-on
        bench runs its decks side by side. The ``.ci/run`` of 82159e2 took
        3998 s (67 min): the wake runs take 43 to 45 min each with the
-       quieter front end, and the cores stay full until the faults; open
-       against the 60 min aim.
+       quieter front end, and the cores stay full until the faults. The
+       trim and power-on benches now clock the logic only through each
+       calibration, and the model bench runs its block decks and its
+       pattern side by side; the ``.ci/run`` of f4caac9 took 3127 s
+       (52 min), faults 170 s.
      - CI log and README bench times of the closing run
    * - E4
      - The tank peaked at 858.8 MHz at tt, with 6.34 times the source

@@ -51,64 +51,64 @@ on the wrong side of its limit.
 
 | parameter | limit | typical (tt) | worst | corner of the worst | view | run |
 |---|---|---|---|---|---|---|
-| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
-| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
-| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
-| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
-| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 82159e2, 2026-12-24 19:06 |
-| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
-| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.301 % | 6.582 % | ss_cold | model against the extracted core with its input network | agreement, ci run of 82159e2, 2026-12-24 19:06 |
-| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 82159e2, 2026-12-24 19:06 |
-| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 82159e2, 2026-12-24 19:06 |
-| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.2022 to 2.579 mV | 2.953 mV | ff_hot sample 5 | extracted core with other blocks schematic | trim, ci run of 82159e2, 2026-12-24 19:06 |
-| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 82159e2, 2026-12-24 19:06 |
-| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.3 mV | 187.3 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 82159e2, 2026-12-24 19:06 |
-| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 82159e2, 2026-12-24 19:06 |
-| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 82159e2, 2026-12-24 19:06 |
-| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 82159e2, 2026-12-24 19:06 |
-| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
-| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
-| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
-| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
-| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
-| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
-| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -4.868 to 24.41 mV | 24.41 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of 82159e2, 2026-12-24 19:06 |
-| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 82159e2, 2026-12-24 19:06 |
-| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of 82159e2, 2026-12-24 19:06 |
-| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 4.417e-06 LSB | 1.479e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 82159e2, 2026-12-24 19:06 |
-| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of 82159e2, 2026-12-24 19:06 |
-| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 814.6 uV rms | 834.3 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 82159e2, 2026-12-24 19:06 |
-| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 695.2 uV rms | 696.8 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 82159e2, 2026-12-24 19:06 |
-| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 387.9 pC | 453.6 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of 82159e2, 2026-12-24 19:06 |
-| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.0345 % | 0.0345 % | tt | extracted core with other blocks schematic | match, ci run of 82159e2, 2026-12-24 19:06 |
-| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.134 | 6.206 | ss_cold | extracted core with other blocks schematic | match, ci run of 82159e2, 2026-12-24 19:06 |
-| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.94 dB | -12.94 dB | tt | extracted core with other blocks schematic | match, ci run of 82159e2, 2026-12-24 19:06 |
-| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 4.17 mV | open, 4.247 mV | ff_hot | model | model, ci run of 82159e2, 2026-12-24 19:06 |
-| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 5.247 mV | open, 5.247 mV | tt | model | model, ci run of 82159e2, 2026-12-24 19:06 |
-| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of 82159e2, 2026-12-24 19:06 |
+| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
+| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
+| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
+| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
+| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of f4caac9, 2026-12-24 22:46 |
+| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
+| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.301 % | 6.582 % | ss_cold | model against the extracted core with its input network | agreement, ci run of f4caac9, 2026-12-24 22:46 |
+| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of f4caac9, 2026-12-24 22:46 |
+| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of f4caac9, 2026-12-24 22:46 |
+| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.2022 to 2.579 mV | 2.953 mV | ff_hot sample 5 | extracted core with other blocks schematic | trim, ci run of f4caac9, 2026-12-24 22:46 |
+| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of f4caac9, 2026-12-24 22:46 |
+| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.3 mV | 187.3 mV | ss_cold | extracted core with other blocks schematic | range, ci run of f4caac9, 2026-12-24 22:46 |
+| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of f4caac9, 2026-12-24 22:46 |
+| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of f4caac9, 2026-12-24 22:46 |
+| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of f4caac9, 2026-12-24 22:46 |
+| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
+| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
+| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
+| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
+| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
+| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
+| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -4.868 to 24.41 mV | 24.41 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of f4caac9, 2026-12-24 22:46 |
+| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of f4caac9, 2026-12-24 22:46 |
+| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
+| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 3.377e-06 LSB | 1.276e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of f4caac9, 2026-12-24 22:46 |
+| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of f4caac9, 2026-12-24 22:46 |
+| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 814.6 uV rms | 834.3 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of f4caac9, 2026-12-24 22:46 |
+| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 695.2 uV rms | 696.8 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of f4caac9, 2026-12-24 22:46 |
+| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 387.9 pC | 453.6 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
+| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.0345 % | 0.0345 % | tt | extracted core with other blocks schematic | match, ci run of f4caac9, 2026-12-24 22:46 |
+| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.134 | 6.206 | ss_cold | extracted core with other blocks schematic | match, ci run of f4caac9, 2026-12-24 22:46 |
+| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.94 dB | -12.94 dB | tt | extracted core with other blocks schematic | match, ci run of f4caac9, 2026-12-24 22:46 |
+| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 4.17 mV | open, 4.247 mV | ff_hot | model | model, ci run of f4caac9, 2026-12-24 22:46 |
+| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 5.247 mV | open, 5.247 mV | tt | model | model, ci run of f4caac9, 2026-12-24 22:46 |
+| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of f4caac9, 2026-12-24 22:46 |
 
 <!-- end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand -->
 
 <!-- begin of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
 
-Bench run times of the ci run of 82159e2, 2026-12-24 19:06, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
+Bench run times of the ci run of f4caac9, 2026-12-24 22:46, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
 
 | bench | runs | least, min | greatest, min |
 |---|---|---|---|
-| wake | 3 | 42.8 | 45.3 |
-| wake50 | 1 | 44.3 | 44.3 |
-| por | 3 | 7.6 | 11.9 |
-| agreement | 3 | 10.7 | 11.1 |
-| trim | 24 | 5.0 | 7.1 |
-| model | 3 | 3.8 | 4.4 |
-| flow | 1 | 2.9 | 2.9 |
-| noise | 3 | 0.1 | 1.4 |
-| noise_chain | 3 | 0.3 | 1.2 |
-| startup | 3 | 1.0 | 1.2 |
-| range | 3 | 0.6 | 0.8 |
-| match | 3 | 0.2 | 0.3 |
-| logic_tb | 1 | 0.2 | 0.2 |
-| core_range | 3 | 0.0 | 0.1 |
+| wake | 3 | 44.9 | 46.5 |
+| wake50 | 1 | 45.8 | 45.8 |
+| por | 3 | 8.0 | 11.6 |
+| agreement | 3 | 9.4 | 9.6 |
+| trim | 24 | 4.0 | 5.0 |
+| flow | 1 | 2.4 | 2.4 |
+| model | 3 | 1.6 | 1.8 |
+| noise_chain | 3 | 0.3 | 1.1 |
+| noise | 3 | 0.1 | 1.0 |
+| startup | 3 | 0.7 | 0.9 |
+| range | 3 | 0.5 | 0.6 |
+| match | 3 | 0.2 | 0.2 |
+| logic_tb | 1 | 0.1 | 0.1 |
+| core_range | 3 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
 
 <!-- end of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
@@ -180,16 +180,15 @@ flow`) gave setup slack of 7.59 ns (slow) and 9.14 ns (fast), hold slack of
 0.32 and 0.15 ns with a 5 % derate, no routing violation and 3,620 um2 of
 cells.
 
-The whole `.ci/run` on a clean clone of 82159e2 with an empty HOME took
-3998 s, 67 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3963 s:
-spec 3466 s, faults 496 s; `signoff/wurx_core.toml` 14 s), over the 60
-minutes it aims at. The wake runs, 43 to 45 minutes each with the cores
-shared (39 before the front end changed), start first, since the lock lists
-the whole-circuit rows first; the 24 trim runs and the power-on bench fill
-the other cores until about 58 minutes, and the model fault's reruns take
-the rest. The bench times above are each run folder's first to last file.
-The model fault reruns only the model bench, and the agreement bench holds
-the 12 ps transient.
+The whole `.ci/run` on a clean clone of f4caac9 with an empty HOME took
+3127 s, 52 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3096 s:
+spec 2925 s, faults 170 s; `signoff/wurx_core.toml` 12 s), within the 60
+minutes it aims at. The wake runs, 45 to 47 minutes each with the cores
+shared, start first, since the lock lists the whole-circuit rows first. The
+24 trim runs fill the other cores until 37 minutes, and the power-on bench
+then runs to 49 minutes. The model fault reruns only the model bench, 1.6 to
+1.8 minutes a corner, and the agreement bench holds the 12 ps transient.
+The bench times above are each run folder's first to last file.
 
 ## Use
 
