@@ -405,23 +405,24 @@ def corner_parameters(header, netlist, supply, temp, folder, workers=1):
 
     With workers above 1 the noise and law decks run beside the chain and comparator decks."""
     folder = Path(folder)
-    noise = noise_deck(header, netlist, supply, temp, folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        running = [pool.submit(run_ngspice, folder, "model_noise", noise)] if workers > 1 else []
+        def start(name, text):
+            if workers > 1:
+                return pool.submit(run_ngspice, folder, name, text)
+            run_ngspice(folder, name, text)
+            return None
+
+        running = [start("model_noise", noise_deck(header, netlist, supply, temp, folder))]
         run_ngspice(folder, "model_blocks", chain_deck(header, netlist, supply, folder))
         block = model.figures((folder / "model_blocks.log").read_text(), CHAIN_NAMES)
-        law = law_deck(header, netlist, supply, folder, block["sig_quiet"])
-        if workers > 1:
-            running.append(pool.submit(run_ngspice, folder, "model_law", law))
+        running.append(start("model_law", law_deck(header, netlist, supply, folder, block["sig_quiet"])))
         sig = measure.read_wrdata(folder / "model_sig.txt", ["zsig", "chain_mag", "chain_real"])
         overdrive = abs(sig["chain_real"][0]) * OVERDRIVE_AT_SIG
         run_ngspice(folder, "model_comparator",
                     comparator_deck(header, netlist, supply, folder, block["sig_quiet"], overdrive))
         for done in running:
-            done.result()
-    if workers <= 1:
-        run_ngspice(folder, "model_law", law)
-        run_ngspice(folder, "model_noise", noise)
+            if done is not None:
+                done.result()
     block.update(model.figures((folder / "model_noise.log").read_text(), ["noise_check"]))
     parameters = block_parameters(block, folder, temp)
 

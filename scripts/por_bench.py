@@ -64,8 +64,8 @@ def schedule(ramp, release, third):
     bursts = [(clock, round((release + CLOCK_RUN - clock) * 1e6))]
     for low in (first_low, second_low) if third else (first_low,):
         bursts.append((low, round((EN_LOW + CLOCK_RUN) * 1e6)))
-    return {"ramp": ramp, "clock": clock, "bursts": bursts, "first_low": first_low, "second_low": second_low,
-            "stop": stop, "third": third}
+    return {"ramp": ramp, "bursts": bursts, "first_low": first_low, "second_low": second_low, "stop": stop,
+            "third": third}
 
 
 def stimulus(supply, times):

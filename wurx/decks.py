@@ -26,14 +26,11 @@ ribias ibias 0 100meg"""
 
 def clock_bursts(supply, bursts, node="clksource"):
     """Series pulse sources giving the 1 MHz clock at node in bursts of (start in s, cycles), low between them."""
-    if not bursts:
-        raise ValueError("no clock burst")
-    ends = [start + cycles * 1e-6 for start, cycles in bursts]
-    for (start, cycles), end in zip(bursts[1:], ends):
-        if cycles < 1 or start < end:
+    if not bursts or any(cycles < 1 for _, cycles in bursts):
+        raise ValueError("no clock burst, or a burst without a cycle")
+    for (start, _), (before, cycles) in zip(bursts[1:], bursts):
+        if start < before + cycles * 1e-6:
             raise ValueError(f"clock burst at {start * 1e6:.6g} us starts before the one ahead ends")
-    if bursts[0][1] < 1:
-        raise ValueError("a clock burst has no cycle")
     lines, below = [], "0"
     for index, (start, cycles) in enumerate(bursts):
         above = node if index == len(bursts) - 1 else f"{node}_{index + 1}"
