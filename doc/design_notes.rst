@@ -809,15 +809,18 @@ Benches
        the comparator over 601 points.
      - The trim bench stops the pin clock 156 us after each EN cycle starts
        (the logic gates it off at CAL_DONE anyway): samples 1 and 2 at tt
-       gave the same threshold errors within 0.03 mV, 5.1 minutes a run on
-       a free core. The power-on bench clocks from 20 us before the
-       expected release (the whole circuit released within 2.6 us of the
-       detector alone at every corner) and from each EN fall until 156 us
-       past the edge: its 1 ms ramp deck at ff_hot took 482 s against 548 s
-       side by side, trip shifts within 2e-6 LSB. The model bench runs the
-       law pair alone, the noise deck beside the chain and comparator
-       decks, the comparator's trip on a 10 mV then a 1 mV grid, and the
-       pattern and quiet slots as runs of their own: every printed figure
-       at tt unchanged, 1.5 minutes on free cores. The clean-clone
+       (``signoff sim``, extracted core with other blocks schematic) gave
+       the same threshold errors within 0.03 mV, 5.1 minutes a run on a
+       free core. The power-on bench clocks from 20 us before the expected
+       release (in the ci run of 82159e2 the whole circuit released within
+       2.6 us of the detector alone at every corner) and from each EN fall
+       until 156 us past the edge: its 1 ms ramp deck at ff_hot (extracted
+       core with other blocks schematic) took 482 s against 548 s side by
+       side, trip shifts within 2e-6 LSB. The model bench runs the law pair
+       alone, the noise deck beside the chain and comparator decks, the
+       comparator's trip on a 10 mV then a 1 mV grid, and the pattern and
+       quiet slots as runs of their own: every printed figure at tt
+       unchanged (block runs on the extracted core, then the model), 1.5
+       minutes on free cores. The clean-clone
        ``.ci/run`` of f4caac9 took 3127 s (52 minutes: spec 2925 s, faults
        170 s), trim runs 4.0 to 5.0 and model runs 1.6 to 1.8 minutes.
