@@ -1,4 +1,4 @@
-.subckt wurx_core VDD VSS RFG REPG SIG REPD IDET IDAC S4 S3 S2 S1 S0 R4 R3 R2 R1 R0 D4 D3 D2 D1 D0 HS HR HD
+.subckt wurx_core VDD VSS RFG REPG SIG REPD IDET IDAC S4 S3 S2 S1 S0 R4 R3 R2 R1 R0 D4 D3 D2 D1 D0 HS HR HD QS QR QD
 
 * detector bias
 * diode at the pair's length, 0.1 uA gives 0.5 uA each side
@@ -106,8 +106,13 @@ xu4_29 u4 IDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 
 xu4_30 u4 IDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu4_31 u4 IDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* half unit, one device of an lsb pair
+* half unit, one device of an lsb pair, the code's least bit
 xuh uh IDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* quarter unit for the search's rounding, a stack worth half a device
+* an equal stack gives 0.53 to 0.55 of a device, so the lower one is w 1.8 (0.50 to 0.52)
+xuq_0 uqm IDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.38 ps=4.38
+xuq_1 uq IDAC uqm VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steering, sig side, replica drain side, dump
 * replica side units sink ahead of the filter so both signs see the same load
@@ -130,5 +135,8 @@ xd4 u4 D4 VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 xhs uh HS SIG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhr uh HR REPD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhd uh HD VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqs uq QS SIG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqr uq QR REPD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqd uq QD VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends wurx_core
