@@ -26,7 +26,7 @@ cwrfin rfin 0 200f
 * receive state: EN high, bypass open, dac dumped
 vhigh high 0 {vdd}
 vlow low 0 0
-xana vdd 0 rfin ibias high low low low low low low low low low low low high high high high high low low high comp wurx_analog
+xana vdd 0 rfin ibias high low low low low low low low low low low low high high high high high low low high low low high comp wurx_analog
 xload comp 0 0 vdd vdd compb sky130_fd_sc_hd__buf_1
 
 .control

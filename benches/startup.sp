@@ -26,7 +26,7 @@ xcomp ICOMP ICOMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * UNITS is the dump rail, so its current is the sum of the array's unit currents
 .subckt array UNITS GATEHI IDET IDAC IGAIN ICOMP VSS
 xcore UNITS VSS VSS VSS sig repd IDET IDAC VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ GATEHI GATEHI GATEHI GATEHI GATEHI VSS VSS GATEHI wurx_core
++ GATEHI GATEHI GATEHI GATEHI GATEHI VSS VSS GATEHI VSS VSS GATEHI wurx_core
 xgain IGAIN IGAIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp ICOMP ICOMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends array

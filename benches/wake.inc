@@ -26,7 +26,7 @@ vthr2 thr2 0 {vdd}
 vthr1 thr1 0 0
 vthr0 thr0 0 0
 
-xdut vdd 0 rfin ibias clk en thr2 thr1 thr0 data cal_done trim5 trim4 trim3 trim2 trim1 trim0 wurx_top
+xdut vdd 0 rfin ibias clk en thr2 thr1 thr0 data cal_done trim5 trim4 trim3 trim2 trim1 trim0 trim_h wurx_top
 
 * output loads
 xld_data data 0 0 vdd vdd data_l sky130_fd_sc_hd__inv_1
@@ -37,6 +37,7 @@ xld_t3 trim3 0 0 vdd vdd t3_l sky130_fd_sc_hd__inv_1
 xld_t2 trim2 0 0 vdd vdd t2_l sky130_fd_sc_hd__inv_1
 xld_t1 trim1 0 0 vdd vdd t1_l sky130_fd_sc_hd__inv_1
 xld_t0 trim0 0 0 vdd vdd t0_l sky130_fd_sc_hd__inv_1
+xld_th trim_h 0 0 vdd vdd th_l sky130_fd_sc_hd__inv_1
 
 * newton tolerance 1e-5, else the rf gate's mean drifts and the step reads high
 * truncation tolerance near the header's with trtol 20, over the bridges' forced 1
@@ -46,9 +47,9 @@ set num_threads=1
 set xtrtol=20
 set wr_singlescale
 set wr_vecnames
-save v(data) v(cal_done) v(en) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(data) v(cal_done) v(en) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_h)
 tran 100n 340u 0 200n
 linearize
-wrdata wake.txt v(en) v(cal_done) v(data) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata wake.txt v(en) v(cal_done) v(data) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_h)
 echo "source_amplitude_mv = $&source_amplitude"
 .endc

@@ -1,4 +1,4 @@
-"""Mismatch run of the trim DAC: bit, half-unit and reference currents over fixed seeds."""
+"""Mismatch run of the trim DAC: bit, half-unit, quarter-unit and reference currents over fixed seeds."""
 import argparse
 import math
 import os
@@ -15,7 +15,8 @@ DECK = ROOT / "benches/dac_mismatch.sp"
 OUT = ROOT / "build/dac_mismatch"
 
 BITS = 5
-NAMES = ["idac_first_na", "idac_second_na", "bit0_na", "bit1_na", "bit2_na", "bit3_na", "bit4_na", "half_na"]
+NAMES = ["idac_first_na", "idac_second_na", "bit0_na", "bit1_na", "bit2_na", "bit3_na", "bit4_na", "half_na",
+         "idac_third_na", "quarter_na"]
 FIRST_WINDOW = (0, 1, 2)
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
@@ -89,12 +90,13 @@ def run_sample(seed, mismatch):
 
 
 def ratios(figures):
-    """Bit and half-unit currents over the reference current of their own window."""
+    """Bit, half-unit and quarter-unit currents over the reference current of their own window."""
     values = []
     for bit in range(BITS):
         window = "idac_first_na" if bit in FIRST_WINDOW else "idac_second_na"
         values.append(figures[f"bit{bit}_na"] / figures[window])
     values.append(figures["half_na"] / figures["idac_second_na"])
+    values.append(figures["quarter_na"] / figures["idac_third_na"])
     values = np.array(values)
     if np.any(values <= 0):
         raise DacMismatchError("a bit or reference current is not positive")
@@ -118,8 +120,10 @@ def summarize(nominal, samples):
     lsb_unit = table[:, 0] / units / (nominal_ratios[0] / nominal_unit) - 1
     gain = units / nominal_unit - 1
     half_ratio = table[:, BITS] / (units / 2)
+    quarter_ratio = table[:, BITS + 1] / (units / 4)
 
-    idac = np.array([(sample["idac_first_na"] + sample["idac_second_na"]) / 2 for sample in samples])
+    idac = np.array([(sample["idac_first_na"] + sample["idac_second_na"] + sample["idac_third_na"]) / 3
+                     for sample in samples])
     return {
         "samples": len(samples),
         "bit_sigma_pct": bit_sigma,
@@ -127,6 +131,8 @@ def summarize(nominal, samples):
         "gain_sigma_pct": float(gain.std(ddof=1) * 100),
         "half_ratio_mean": float(np.mean(half_ratio)),
         "half_ratio_sigma": float(np.std(half_ratio, ddof=1)),
+        "quarter_ratio_mean": float(np.mean(quarter_ratio)),
+        "quarter_ratio_sigma": float(np.std(quarter_ratio, ddof=1)),
         "idac_mean_na": float(np.mean(idac)),
         "idac_sigma_pct": float(np.std(idac, ddof=1) / np.mean(idac) * 100),
         "idac_min_pct": float((idac.min() / idac.mean() - 1) * 100),
@@ -139,7 +145,7 @@ def report(summary):
     for bit, sigma in enumerate(summary["bit_sigma_pct"]):
         lines.append(f"bit{bit}_sigma_pct = {sigma:.3f}")
     for name in ["lsb_unit_sigma_pct", "gain_sigma_pct", "half_ratio_mean",
-                 "half_ratio_sigma", "idac_mean_na", "idac_sigma_pct", "idac_min_pct", "idac_max_pct"]:
+                 "half_ratio_sigma", "quarter_ratio_mean", "quarter_ratio_sigma", "idac_mean_na", "idac_sigma_pct", "idac_min_pct", "idac_max_pct"]:
         lines.append(f"{name} = {summary[name]:.4g}")
     return "\n".join(lines) + "\n"
 

@@ -27,7 +27,7 @@ AVAILABLE_POWER = 1.0 / (8 * PORT_RESISTANCE)
 # receive state: EN high, bypass open, dac dumped
 RECEIVE = ("vhigh high 0 {supply}\nvlow low 0 0\n"
            "xana vdd 0 rfchip ibias high low " + " ".join(["low"] * 10) + " " + " ".join(["high"] * 5)
-           + " low low high comp wurx_analog\n"
+           + " low low high low low high comp wurx_analog\n"
            "xload comp 0 0 vdd vdd compb sky130_fd_sc_hd__buf_1\n"
            "* wire load that wurx_top adds on rfin\n"
            "cwrfin rfchip 0 200f")

@@ -36,11 +36,18 @@ NOISE_SPLIT = 7.2e3
 # untrimmed offsets of the eight trim samples at tt (ci run of 78114d5), SIG - REF in mV
 TRIM_OFFSETS_MV = (-4.72933, 6.76009, -0.281212, -11.3028, -8.98168, 65.4833, 14.1496, -21.5444)
 
+# relative sigma of one lsb unit, the half unit and the quarter unit against the array's mean unit
+# (make dac-mismatch, 30 samples, tt, schematic core, run of 2026-12-25)
+LSB_UNIT_SIGMA = 0.00989
+HALF_SIGMA = 0.0153
+QUARTER_SIGMA = 0.0117
+MISMATCH_SEED = 11
+
 # figures of the run that only the python side reads
-REPORT_ONLY = ("half_ratio_ref", "noise_rms", "noise_median", "noise_misfit_db")
+REPORT_ONLY = ("half_ratio_ref", "quarter_ratio_ref", "noise_rms", "noise_median", "noise_misfit_db")
 
 CHAIN_NAMES = ["sig_quiet", "ref_quiet", "gate_quiet", "sig_loaded", "sig_dac", "ref_dac", "sig_half", "ref_half",
-               "gate_ratio"]
+               "sig_quarter", "ref_quarter", "gate_ratio"]
 COMPARATOR_NAMES = ["gain_offset", "comp_trip", "output_mode", "delay_rise", "delay_fall"]
 MODEL_NAMES = ["model_step_mv", "cal_time_us", "trim_code", "bits", "bit_errors", "missed_ones", "extra_ones",
                "quiet_slots", "false_ones"]
@@ -60,13 +67,17 @@ vd d 0 {supply}
 vhs hs 0 0
 vhr hr 0 0
 vhd hd 0 {supply}
-xana vdd 0 rfin ibias en byp s s s s s r r r r r d d d d d hs hr hd comp wurx_analog
+vqs qs 0 0
+vqr qr 0 0
+vqd qd 0 {supply}
+xana vdd 0 rfin ibias en byp s s s s s r r r r r d d d d d hs hr hd qs qr qd comp wurx_analog
 xload comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__inv_1"""
 
 
 # each case turns one group of dac switches on, its dump group off, and reads one node
 DAC_CASES = [("sig_dac", "vs", "vd", "sig"), ("ref_dac", "vr", "vd", "ref"),
-             ("sig_half", "vhs", "vhd", "sig"), ("ref_half", "vhr", "vhd", "ref")]
+             ("sig_half", "vhs", "vhd", "sig"), ("ref_half", "vhr", "vhd", "ref"),
+             ("sig_quarter", "vqs", "vqd", "sig"), ("ref_quarter", "vqr", "vqd", "ref")]
 
 
 def dac_points(supply):
@@ -131,7 +142,7 @@ xinput_law 0 law_rfin law_idet law_pre law_rfg law_repg law_sig law_repd law_ref
 * dac units without current and dumping, so the pair's supply carries only the two strings
 vidac_law law_idac 0 0
 vdump_law law_dump 0 {supply}
-xcore_law law_vdd 0 law_rfg law_repg law_sig law_repd law_idet law_idac {" ".join(["law_pre"] * 10 + ["law_dump"] * 5 + ["law_pre"] * 3)} wurx_core
+xcore_law law_vdd 0 law_rfg law_repg law_sig law_repd law_idet law_idac {" ".join(["law_pre"] * 10 + ["law_dump"] * 5 + ["law_pre"] * 6)} wurx_core
 vhold law_sig 0 {sig_quiet:.9g}
 itune vdd law_idet dc 0
 
@@ -361,6 +372,8 @@ def block_parameters(block, folder, temp):
         "lsb_ref": lsb_ref,
         "half_ratio": (block["sig_quiet"] - block["sig_half"]) / lsb_sig,
         "half_ratio_ref": (block["ref_quiet"] - block["ref_half"]) / lsb_ref,
+        "quarter_ratio": (block["sig_quiet"] - block["sig_quarter"]) / lsb_sig,
+        "quarter_ratio_ref": (block["ref_quiet"] - block["ref_quarter"]) / lsb_ref,
         "gain": sig["chain_real"][0],
         "tau_gain": 1 / (2 * math.pi * model.corner_frequency(frequency, sig["chain_mag"])),
         "noise_rms": noise_rms,
@@ -436,7 +449,7 @@ def corner_parameters(header, netlist, supply, temp, folder, workers=1):
 
 
 CALIBRATION_LINE = re.compile(
-    r"^calibration (\d+): threshold = (\d+) offset_mv = (\S+) code = (-?\d+) cal_time_us = (\S+) "
+    r"^calibration (\d+): threshold = (\d+) offset_mv = (\S+) code = (-?\d+(?:\.\d)?) cal_time_us = (\S+) "
     r"error_mv = (\S+) held_error_mv = (\S+)$")
 
 
@@ -464,14 +477,18 @@ def calibration_records(text, count):
     return records
 
 
-def calibration_options(count, hold_window, noise_off=False):
-    """Plusargs of a run of calibrations from offsets spread as the trim samples'."""
+def calibration_options(count, hold_window, noise_off=False, mismatch=True):
+    """Plusargs of a run of calibrations from offsets spread as the trim samples', each a part of its own
+    with unit, half and quarter currents drawn from the dac's mismatch."""
     offsets = np.array(TRIM_OFFSETS_MV) * 1e-3
     options = {"calibrations": count, "hold_window": f"{hold_window:.9g}", "noise_split": f"{NOISE_SPLIT:.9g}",
                "noise_low": f"{0.01 / hold_window:.9g}", "offset_mean": f"{offsets.mean():.9g}",
                "offset_sigma": f"{offsets.std(ddof=1):.9g}", "bits": 0, "slots": 0, "seed": SEED}
     if noise_off:
         options["noise_off"] = None
+    if mismatch:
+        options.update({"lsb_unit_sigma": LSB_UNIT_SIGMA, "half_sigma": HALF_SIGMA, "quarter_sigma": QUARTER_SIGMA,
+                        "mismatch_seed": MISMATCH_SEED})
     return options
 
 

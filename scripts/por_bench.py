@@ -21,8 +21,7 @@ CLOCK_RUN = 156e-6
 LONGEST_RAMP = 1e-3
 IDD_WINDOW = (100e-6, 200e-6)
 NAMES = ["v(vdd)", "v(en)", "v(cal_done)", "v(xdut.por_i)", "v(xdut.xpor.below)",
-         "v(xdut.xana.sig)", "v(xdut.xana.ref)",
-         "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+         "v(xdut.xana.sig)", "v(xdut.xana.ref)"] + measure.TRIM_PINS
 ALONE = ["v(vdd)", "v(por)", "i(vpor)", "v(xpor.below)"]
 LEVEL_RAMP = 20e-3
 
@@ -105,7 +104,7 @@ vthr2 thr2 0 {supply_wave}
 vthr1 thr1 0 {low_bits}
 vthr0 thr0 0 {low_bits}
 
-xdut vdd 0 rfin ibias clk en thr2 thr1 thr0 data cal_done trim5 trim4 trim3 trim2 trim1 trim0 wurx_top
+xdut vdd 0 rfin ibias clk en thr2 thr1 thr0 data cal_done trim5 trim4 trim3 trim2 trim1 trim0 trim_h wurx_top
 xld_data data 0 0 vdd vdd data_l sky130_fd_sc_hd__inv_1
 xld_cal cal_done 0 0 vdd vdd cal_l sky130_fd_sc_hd__inv_1
 
@@ -146,18 +145,13 @@ def level_alone(path):
     return float(np.interp(level, time, vdd))
 
 
-def signed_code(wave, time, start, stop, half):
-    bits = "".join("1" if measure.average(time, wave[f"v(trim{bit})"], start, stop) > half else "0" for bit in range(5, -1, -1))
-    return int(bits[1:], 2) * (1 if bits[0] == "1" else -1)
-
-
 def calibration(wave, time, half, edge, window):
     calibrated = measure.crossing(time, wave["v(cal_done)"] - wave["v(vdd)"] / 2, 0.0, "rising", edge)
     if calibrated > window[0]:
         raise measure.MeasurementError(f"calibration from {edge * 1e6:.1f} us ended at {calibrated * 1e6:.1f} us")
     difference = wave["v(xdut.xana.sig)"] - wave["v(xdut.xana.ref)"]
     return {
-        "code": signed_code(wave, time, *window, half),
+        "code": measure.window_code(time, wave, *window, 2 * half),
         "quiet": measure.average(time, difference, *window),
         "cal_time": calibrated - edge,
     }

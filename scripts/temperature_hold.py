@@ -12,7 +12,7 @@ from wurx.decks import BENCH_BIAS, QUIET_PORT, pwl, run_ngspice  # noqa: E402
 THRESHOLD = 4
 TEMPERATURE_STEP = 20.0
 MAGNITUDE_BITS = 5
-FULL_SCALE = 31
+FULL_SCALE = 31.5
 
 # code windows of the first run: 0, one unit on the replica side, one unit on sig
 PROBE_WINDOWS = {"zero": (40e-6, 55e-6), "ref_one": (75e-6, 90e-6), "sig_one": (110e-6, 125e-6)}
@@ -30,13 +30,13 @@ NAMES = ["v(xana.sig)", "v(xana.ref)", "v(comp)"]
 
 
 def search_code(offset, lsb_ref, lsb_sig):
-    """Code the search rounds to: offset is SIG-REF at code 0, each lsb a positive step."""
+    """Code in LSB the search rounds to, to the nearest half: offset is SIG-REF at code 0, each lsb a positive step."""
     if lsb_ref <= 0 or lsb_sig <= 0:
         raise measure.MeasurementError(f"lsb steps {lsb_ref * 1e3:.3f} and {lsb_sig * 1e3:.3f} mV must be positive")
     if offset <= 0:
-        code = int(-offset / lsb_ref + 0.5)
+        code = int(-2 * offset / lsb_ref + 0.5) / 2
     else:
-        code = -int(offset / lsb_sig + 0.5)
+        code = -int(2 * offset / lsb_sig + 0.5) / 2
     return max(-FULL_SCALE, min(FULL_SCALE, code))
 
 
@@ -45,9 +45,10 @@ def held_code(code, threshold):
 
 
 def gate_levels(code):
-    """Static select levels (0 or 1) for a signed code, replica side positive."""
-    magnitude = abs(code)
-    levels = {}
+    """Static select levels (0 or 1) for a signed code in LSB, replica side positive, half unit as its least bit."""
+    magnitude = int(abs(code))
+    half = 1 if abs(code) > magnitude else 0
+    levels = {"hs": half if code < 0 else 0, "hr": half if code > 0 else 0, "hd": 1 - half}
     for bit in range(MAGNITUDE_BITS):
         on = magnitude >> bit & 1
         levels[f"s{bit}"] = on if code < 0 else 0
@@ -69,7 +70,7 @@ def select_sources(codes, supply):
     """One pwl a select line, stepping through the codes at the window starts."""
     window_levels = [gate_levels(code) for _, code in codes]
     lines = []
-    for name in [f"{side}{bit}" for side in "srd" for bit in range(MAGNITUDE_BITS)]:
+    for name in [f"{side}{bit}" for side in "srd" for bit in range(MAGNITUDE_BITS)] + ["hs", "hr", "hd"]:
         points = []
         for (start, _), levels in zip(codes, window_levels):
             level = levels[name] * supply
@@ -100,15 +101,15 @@ vvdd vdd 0 {supply}
 ven ensource 0 pwl(0 0 2u 0 2.1u {supply})
 ren ensource en 50
 vbyp byp 0 pwl(0 0 4u 0 4.1u {supply} 20u {supply} 20.1u 0)
-vhs hs 0 0
-vhr hr 0 0
-vhd hd 0 {supply}
+vqs qs 0 0
+vqr qr 0 0
+vqd qd 0 {supply}
 {select_sources(codes, supply)}
 
 * test current pulls sig down slowly, then releases it
 itest xana.sig 0 {current}
 
-xana vdd 0 rfin ibias en byp s4 s3 s2 s1 s0 r4 r3 r2 r1 r0 d4 d3 d2 d1 d0 hs hr hd comp wurx_analog
+xana vdd 0 rfin ibias en byp s4 s3 s2 s1 s0 r4 r3 r2 r1 r0 d4 d3 d2 d1 d0 hs hr hd qs qr qd comp wurx_analog
 xload comp 0 0 vdd vdd compb sky130_fd_sc_hd__buf_1
 
 .control

@@ -17,8 +17,7 @@ RAMP = 100e-6
 RAMP_CURRENT = 45e-9
 SIGN_WINDOW = (38e-6, 41e-6)
 CLOCK_CYCLES = 156
-NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)",
-         "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)"] + measure.TRIM_PINS
 
 
 # the power-on detector, idle at a steady supply, gives way to a bench reset (por bench judges it)
@@ -75,7 +74,7 @@ vthr0 thr0 0 {pwl(thr[0])}
 * test current pulls sig down slowly, then releases it
 itest xdut.xana.sig 0 {pwl(ramp)}
 
-xdut vdd 0 rfin ibias clk en thr2 thr1 thr0 data cal_done trim5 trim4 trim3 trim2 trim1 trim0 wurx_top
+xdut vdd 0 rfin ibias clk en thr2 thr1 thr0 data cal_done trim5 trim4 trim3 trim2 trim1 trim0 trim_h wurx_top
 xld_data data 0 0 vdd vdd data_l sky130_fd_sc_hd__inv_1
 xld_cal cal_done 0 0 vdd vdd cal_l sky130_fd_sc_hd__inv_1
 
@@ -90,11 +89,6 @@ wrdata {folder}/trim.txt {" ".join(NAMES)}
 .endc
 .end
 """
-
-
-def signed_code(wave, time, start, stop, half):
-    bits = "".join("1" if measure.average(time, wave[f"v(trim{bit})"], start, stop) > half else "0" for bit in range(5, -1, -1))
-    return int(bits[1:], 2) * (1 if bits[0] == "1" else -1)
 
 
 def figures(path, supply):
@@ -119,7 +113,7 @@ def figures(path, supply):
             raise measure.MeasurementError(f"data did not return low in cycle {index + 1}")
         cycles.append({
             "threshold": threshold,
-            "code": signed_code(wave, time, *quiet_window, half),
+            "code": measure.window_code(time, wave, *quiet_window, supply),
             "quiet": measure.average(time, difference, *quiet_window),
             "trip": sum(drops) / 2,
             "spread": drops[0] - drops[1],

@@ -13,8 +13,7 @@ FIRST_BIT = 250e-6
 BIT = 10e-6
 IDLE_WINDOW = (220e-6, 240e-6)
 NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)",
-         "v(xdut.xana.rfg)", "i(vvdd)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)",
-         "v(trim1)", "v(trim0)"]
+         "v(xdut.xana.rfg)", "i(vvdd)"] + measure.TRIM_PINS
 
 
 def figures(path, supply):
@@ -37,8 +36,6 @@ def figures(path, supply):
     first_one = FIRST_BIT + PATTERN.index("1") * BIT
     step = measure.step_height(time, sig, (first_one - 5e-6, first_one - 0.5e-6), (first_one + 5e-6, first_one + BIT - 0.5e-6))
 
-    code = "".join("1" if measure.average(time, wave[f"v(trim{bit})"], *IDLE_WINDOW) > half else "0" for bit in range(5, -1, -1))
-    magnitude = int(code[1:], 2)
     leakage = logic_leakage.main()
     supply_current = -measure.average(time, wave["i(vvdd)"], *IDLE_WINDOW) * 1e6
     # vdd pin and logic leakage, enable to cal_done
@@ -56,7 +53,7 @@ def figures(path, supply):
         "quiet_drift_mv": (late - early) * 1e3,
         "gate_dc_v": measure.average(time, wave["v(xdut.xana.rfg)"], *IDLE_WINDOW),
         "sig_step_mv": -step * 1e3,
-        "trim_code": magnitude if code[0] == "1" else -magnitude,
+        "trim_code": measure.window_code(time, wave, *IDLE_WINDOW, supply),
     }
 
 

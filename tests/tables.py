@@ -11,7 +11,10 @@ def write_table(path, columns):
             out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def code_bits(code):
-    """TRIM[5:0] levels of a signed code, sign first."""
-    magnitude = abs(code)
-    return [1 if code > 0 else 0] + [magnitude >> bit & 1 for bit in range(4, -1, -1)]
+def trim_levels(code):
+    """Levels, 0 or 1, of the trim pins for a signed code in LSB, its half LSB on trim_h."""
+    magnitude = int(abs(code))
+    levels = {"v(trim5)": 1 if code > 0 else 0, "v(trim_h)": 1 if abs(code) > magnitude else 0}
+    for bit in range(5):
+        levels[f"v(trim{bit})"] = magnitude >> bit & 1
+    return levels

@@ -14,7 +14,7 @@ import wake_post  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
-from tables import code_bits, write_table  # noqa: E402
+from tables import trim_levels, write_table  # noqa: E402
 
 SUPPLY = 1.8
 STEP = 0.1e-6
@@ -76,15 +76,15 @@ def trim_waveform(path, lsb=6e-3, residual=0.5e-3, errors=(0.2e-3, 1.0e-3, 0.2e-
     data = np.zeros_like(time)
     sig = np.full_like(time, 1.0)
     ref = np.full_like(time, 1.0)
-    bits = np.zeros((6, time.size))
+    pins = {name: np.zeros_like(time) for name in trim_levels(0)}
     for index, (threshold, error, code) in enumerate(zip(trim_bench.THRESHOLDS, errors, codes)):
         start = index * trim_bench.CYCLE
         inside = (time >= start + trim_bench.ENABLE_AT) & (time < start + trim_bench.CYCLE - 5e-6)
         enable[inside] = SUPPLY
         done = inside & (time >= start + 145e-6)
         calibrated[done] = SUPPLY
-        for bit, level in enumerate(code_bits(code)):
-            bits[bit, done] = SUPPLY * level
+        for name, level in trim_levels(code).items():
+            pins[name][done] = SUPPLY * level
         quiet = code * lsb + residual
         ref[done] = 1.0 - quiet
         since = time - (start + trim_bench.RAMP_START)
@@ -95,8 +95,7 @@ def trim_waveform(path, lsb=6e-3, residual=0.5e-3, errors=(0.2e-3, 1.0e-3, 0.2e-
         ref[enable_edge] = 1.0 + 2e-3
     columns.update({"v(en)": enable, "v(cal_done)": calibrated, "v(data)": data, "v(xdut.xana.sig)": sig,
                     "v(xdut.xana.ref)": ref})
-    for bit in range(6):
-        columns[f"v(trim{5 - bit})"] = bits[bit]
+    columns.update(pins)
     write_table(path, columns)
     return path
 
@@ -121,6 +120,14 @@ def test_trim_sig_side_codes(tmp_path):
     result = trim_bench.figures(trim_waveform(tmp_path / "trim.txt", codes=(-3, 0, 3)), SUPPLY)
     assert result["local_lsb_mv"] == pytest.approx(6.0, abs=0.01)
     assert result["code_n1"] == -3
+
+
+def test_trim_half_lsb_codes(tmp_path):
+    result = trim_bench.figures(trim_waveform(tmp_path / "trim.txt", codes=(-2.5, 0.5, 3.5)), SUPPLY)
+    assert result["local_lsb_mv"] == pytest.approx(6.0, abs=0.01)
+    assert result["code_n1"] == -2.5
+    assert result["code_n7"] == 3.5
+    assert result["threshold_error_mv"] == pytest.approx(1.0, abs=0.1)
 
 
 def test_trim_truncated_fails(tmp_path):
@@ -151,8 +158,8 @@ def wake_waveform(path, pattern=wake_post.PATTERN, cal_at=144e-6, idle_ua=2.5, c
                "v(xdut.xana.rfg)": np.full_like(time, 0.5), "i(vvdd)": np.full_like(time, -idle_ua * 1e-6)}
     if cal_ua is not None:
         columns["i(vvdd)"] = np.where((time > 5e-6) & (time < cal_at), -cal_ua * 1e-6, columns["i(vvdd)"])
-    for bit, level in enumerate(code_bits(4)):
-        columns[f"v(trim{5 - bit})"] = calibrated * level
+    for name, level in trim_levels(4.5).items():
+        columns[name] = calibrated * level
     write_table(path, columns)
     return path
 
@@ -164,7 +171,7 @@ def test_wake_known_answer(tmp_path, monkeypatch):
     assert result["cal_time_us"] == pytest.approx(139.0, abs=0.2)
     assert result["idd_rx_ua"] == pytest.approx(2.501, abs=1e-3)
     assert result["sig_step_mv"] == pytest.approx(50.0, abs=0.5)
-    assert result["trim_code"] == 4
+    assert result["trim_code"] == 4.5
 
 
 def test_wake_calibration_charge(tmp_path, monkeypatch):

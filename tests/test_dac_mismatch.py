@@ -12,8 +12,9 @@ UNIT = 4.0
 IDAC = 70.0
 
 
-def figures(scale=(1, 1, 1, 1, 1), half=0.5, idac=IDAC):
-    sample = {"idac_first_na": idac, "idac_second_na": idac, "half_na": half * UNIT * idac / IDAC}
+def figures(scale=(1, 1, 1, 1, 1), half=0.5, quarter=0.25, idac=IDAC):
+    sample = {"idac_first_na": idac, "idac_second_na": idac, "half_na": half * UNIT * idac / IDAC,
+              "idac_third_na": idac, "quarter_na": quarter * UNIT * idac / IDAC}
     for bit in range(5):
         sample[f"bit{bit}_na"] = 2 ** bit * UNIT * scale[bit] * idac / IDAC
     return sample
@@ -57,6 +58,23 @@ def test_half_ratio_known_answer():
     summary = summarize(figures(), samples)
     assert summary["half_ratio_mean"] == pytest.approx(1.0, rel=1e-9)
     assert summary["half_ratio_sigma"] == pytest.approx(0.1 * 2 ** 0.5, rel=1e-6)
+
+
+def test_quarter_ratio_known_answer():
+    samples = [figures(quarter=0.225), figures(quarter=0.275)]
+    summary = summarize(figures(), samples)
+    assert summary["quarter_ratio_mean"] == pytest.approx(1.0, rel=1e-9)
+    assert summary["quarter_ratio_sigma"] == pytest.approx(0.1 * 2 ** 0.5, rel=1e-6)
+    assert summary["half_ratio_mean"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_quarter_follows_its_own_reference():
+    # the third window's reference 10 % high carries the quarter with it
+    sample = figures(quarter=0.25 * 1.1)
+    sample["idac_third_na"] = IDAC * 1.1
+    summary = summarize(figures(), [sample, figures()])
+    assert summary["quarter_ratio_mean"] == pytest.approx(1.0, rel=1e-9)
+    assert summary["quarter_ratio_sigma"] == pytest.approx(0, abs=1e-9)
 
 
 def test_half_on_the_wrong_scale_reads_low():

@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 from datasheet_plots import (BLOCK_SUPPLIES, PlotError, block_currents, code_levels, error_free_span,  # noqa: E402
-                             parameters, printed, signed_code, threshold_power, wake_points)
-from tables import code_bits, write_table  # noqa: E402
+                             parameters, printed, threshold_power, wake_points)
+from tables import write_table  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
 
 POWERS = np.array([-50.0, -45.0, -40.0])
@@ -74,14 +74,6 @@ def test_wake_points_missing_corner_fails(tmp_path):
         wake_points(tmp_path, ["tt", "ss_cold"])
 
 
-# trim code on the pins
-@pytest.mark.parametrize("code", [-21, -1, 0, 4, 31])
-def test_signed_code_known_answer(code):
-    levels = code_bits(code)
-    wave = {f"v(trim{bit})": np.full(3, 1.8 * level) for bit, level in zip(range(5, -1, -1), levels)}
-    assert list(signed_code(wave, 1.8)) == [code] * 3
-
-
 @pytest.mark.parametrize("code, side, other", [(5, "r", "s"), (-5, "s", "r")])
 def test_code_levels_steer_magnitude(code, side, other):
     levels = code_levels(code)
@@ -89,7 +81,21 @@ def test_code_levels_steer_magnitude(code, side, other):
     assert [levels[f"{other}{bit}_l"] for bit in range(4, -1, -1)] == [0] * 5
     assert [levels[f"d{bit}_l"] for bit in range(4, -1, -1)] == [1, 1, 0, 1, 0]
     assert levels["t5_l"] == (1 if code > 0 else 0)
-    assert (levels["hs_l"], levels["hr_l"], levels["hd_l"]) == (0, 0, 1)
+    assert (levels["hs_l"], levels["hr_l"], levels["hd_l"], levels["th_l"]) == (0, 0, 1, 0)
+    assert (levels["qs_l"], levels["qr_l"], levels["qd_l"]) == (0, 0, 1)
+
+
+@pytest.mark.parametrize("code, half_side", [(2.5, "hr_l"), (-2.5, "hs_l"), (-0.5, "hs_l")])
+def test_code_levels_put_the_half_unit_beside_the_magnitude(code, half_side):
+    levels = code_levels(code)
+    other = "hs_l" if half_side == "hr_l" else "hr_l"
+    assert (levels[half_side], levels[other], levels["hd_l"], levels["th_l"]) == (1, 0, 0, 1)
+    assert levels["t1_l"] == (1 if abs(code) >= 2 else 0)
+
+
+def test_code_levels_reject_a_quarter_code():
+    with pytest.raises(PlotError):
+        code_levels(1.25)
 
 
 # block currents

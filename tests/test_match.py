@@ -15,7 +15,7 @@ from wurx.decks import PORT_NETWORK, port_network  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
 from wurx.model import figures  # noqa: E402
 
-PORTS = "VDD VSS RFIN IBIAS EN BYP S4 S3 S2 S1 S0 R4 R3 R2 R1 R0 D4 D3 D2 D1 D0 HS HR HD COMP"
+PORTS = "VDD VSS RFIN IBIAS EN BYP S4 S3 S2 S1 S0 R4 R3 R2 R1 R0 D4 D3 D2 D1 D0 HS HR HD QS QR QD COMP"
 COUPLING = 1e-12
 GATE_RESISTANCE = 100e3
 PAD = 200e-15

@@ -15,7 +15,9 @@ from wurx.measure import (
     require_span,
     step_height,
     time_above,
+    trim_code,
     trip_drops,
+    window_code,
     worst,
 )
 
@@ -293,3 +295,38 @@ def test_post_figures_print_each_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     print_post_figures(lambda path, supply: {"seen_v": supply, "name_ok": float(path.name == "a.txt")}, "a.txt")
     assert capsys.readouterr().out == "seen_v = 1.8\nname_ok = 1\n"
+
+
+def pin_levels(sign, magnitude, half, supply=1.8):
+    levels = {"v(trim5)": supply * sign, "v(trim_h)": supply * half}
+    for bit in range(5):
+        levels[f"v(trim{bit})"] = supply * (magnitude >> bit & 1)
+    return levels
+
+
+@pytest.mark.parametrize("sign, magnitude, half, expected", [
+    (1, 0, 0, 0.0), (1, 0, 1, 0.5), (0, 0, 1, -0.5), (1, 19, 0, 19.0), (0, 19, 1, -19.5),
+    (1, 31, 1, 31.5), (0, 31, 1, -31.5), (1, 1, 0, 1.0), (1, 16, 0, 16.0)])
+def test_trim_code_known_answers(sign, magnitude, half, expected):
+    assert trim_code(pin_levels(sign, magnitude, half), 1.8) == expected
+
+
+def test_trim_code_of_arrays():
+    levels = {name: np.array([a, b]) for (name, a), b in
+              zip(pin_levels(1, 3, 1).items(), pin_levels(0, 12, 0).values())}
+    assert list(trim_code(levels, 1.8)) == [3.5, -12.0]
+
+
+def test_trim_code_without_half_pin_fails():
+    levels = pin_levels(1, 3, 1)
+    del levels["v(trim_h)"]
+    with pytest.raises(MeasurementError):
+        trim_code(levels, 1.8)
+
+
+def test_window_code_averages_each_pin():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = {name: np.full(3, level) for name, level in pin_levels(0, 5, 1).items()}
+    wave["v(trim4)"] = np.array([1.8, 1.8, 0.0])
+    assert window_code(time, wave, 0.0, 0.9, 1.8) == -21.5
+    assert window_code(time, wave, 1.5, 2.0, 1.8) == -5.5

@@ -162,28 +162,46 @@ def test_tail_of_magnitudes():
         model.tail(np.append(values, np.nan), 99.9, 1000)
 
 
-SEARCH_PARAMETERS = {"lsb_sig": 6.1e-3, "lsb_ref": 6.0e-3, "half_ratio": 0.5, "sig_quiet": 1.05, "ref_quiet": 1.05,
+SEARCH_PARAMETERS = {"lsb_sig": 6.1e-3, "lsb_ref": 6.0e-3, "half_ratio": 0.5, "quarter_ratio": 0.25, "sig_quiet": 1.05, "ref_quiet": 1.05,
                      "comp_trip": 0.0, "gain_offset": 0.0, "gain": -13.0}
 
 
-def test_search_rounds_to_the_nearest_code():
-    # 1.3 lsb of offset rounds to 1, 1.7 to 2, both signs
+def test_search_rounds_to_the_nearest_half_code():
+    # 1.2 lsb of offset rounds to 1, 1.3 to 1.5, 1.7 to 1.5 and 1.8 to 2, both signs
     lsb = 6.05e-3
     parameters = dict(SEARCH_PARAMETERS, lsb_sig=lsb, lsb_ref=lsb)
-    assert model.search_trip_error(1.3 * lsb, 4, parameters) == pytest.approx(0.3 * lsb, abs=1e-9)
-    assert model.search_trip_error(1.7 * lsb, 4, parameters) == pytest.approx(-0.3 * lsb, abs=1e-9)
-    assert model.search_trip_error(-1.3 * lsb, 4, parameters) == pytest.approx(-0.3 * lsb, abs=1e-9)
-    assert model.search_trip_error(-1.7 * lsb, 1, parameters) == pytest.approx(0.3 * lsb, abs=1e-9)
+    assert model.search_trip_error(1.2 * lsb, 4, parameters) == pytest.approx(0.2 * lsb, abs=1e-9)
+    assert model.search_trip_error(1.3 * lsb, 4, parameters) == pytest.approx(-0.2 * lsb, abs=1e-9)
+    assert model.search_trip_error(1.7 * lsb, 4, parameters) == pytest.approx(0.2 * lsb, abs=1e-9)
+    assert model.search_trip_error(1.8 * lsb, 4, parameters) == pytest.approx(-0.2 * lsb, abs=1e-9)
+    assert model.search_trip_error(-1.3 * lsb, 4, parameters) == pytest.approx(0.2 * lsb, abs=1e-9)
+    assert model.search_trip_error(-1.7 * lsb, 1, parameters) == pytest.approx(-0.2 * lsb, abs=1e-9)
+
+
+def test_search_half_unit_error_shows_across_zero():
+    # searched -2.5 with N = 4 ends at +1.5: the half unit leaves the sig side 0.05 lsb short and lands
+    # on the replica side 0.05 lsb long, and the quarter unit, off by then, only moved the rounding edges
+    lsb = 6.0e-3
+    parameters = dict(SEARCH_PARAMETERS, lsb_sig=lsb, lsb_ref=lsb, half_ratio=0.55, quarter_ratio=0.3)
+    assert model.search_trip_error(2.5 * lsb, 4, parameters) == pytest.approx(0.05 * lsb, abs=1e-9)
+
+
+def test_search_saturates_at_the_top_code():
+    lsb = 6.0e-3
+    parameters = dict(SEARCH_PARAMETERS, lsb_sig=lsb, lsb_ref=lsb)
+    # searched +30 with N = 4 stops at +31.5; searched -31.5 with N = 1 ends at -30.5
+    assert model.search_trip_error(-29.9 * lsb, 4, parameters) == pytest.approx(-2.4 * lsb, abs=1e-9)
+    assert model.search_trip_error(40.0 * lsb, 1, parameters) == pytest.approx(8.5 * lsb, abs=1e-9)
 
 
 def test_model_without_noise_equals_the_noiseless_search(tmp_path):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
     import model_blocks
 
-    parameters = dict(SEARCH_PARAMETERS, comp_trip=3e-3, gain_offset=1e-4, half_ratio=0.51,
+    parameters = dict(SEARCH_PARAMETERS, comp_trip=3e-3, gain_offset=1e-4, half_ratio=0.51, quarter_ratio=0.27,
                       noise_white=6e-12, noise_flicker=3e-8, noise_corner=80e3)
     program = model_blocks.compile_model(tmp_path)
-    options = model_blocks.calibration_options(12, 0.1, noise_off=True)
+    options = model_blocks.calibration_options(12, 0.1, noise_off=True, mismatch=False)
     records = model_blocks.calibration_records(model_blocks.run_model(program, parameters, **options), 12)
     assert [record["threshold"] for record in records[:3]] == [1, 4, 7]
     for record in records:
@@ -210,7 +228,7 @@ def test_calibration_records_fail_on_garbage():
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
     import model_blocks
 
-    line = ("calibration 0: threshold = 1 offset_mv = 2.5 code = -3 cal_time_us = 139 error_mv = 1.25 "
+    line = ("calibration 0: threshold = 1 offset_mv = 2.5 code = -3.5 cal_time_us = 139 error_mv = 1.25 "
             "held_error_mv = -1.5")
     assert model_blocks.calibration_records(line, 1)[0]["held_error_mv"] == -1.5
     with pytest.raises(MeasurementError):

@@ -11,7 +11,7 @@ import por_bench  # noqa: E402
 from wurx.measure import MeasurementError  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
-from tables import code_bits, write_table  # noqa: E402
+from tables import trim_levels, write_table  # noqa: E402
 
 SUPPLY = 1.8
 STEP = 0.5e-6
@@ -42,19 +42,18 @@ def ramp_waveform(path, ramp, quiet, codes, release_at=None, calibrates=True, st
     ends = lows + [times["stop"]]
     calibrated = np.zeros_like(time)
     ref = np.full_like(time, 1.0)
-    bits = np.zeros((6, time.size))
+    pins = {name: np.zeros_like(time) for name in trim_levels(0)}
     for start, end, level, code in zip(starts, ends, quiet, codes):
         done = (time >= start + CAL) & (time < end) if calibrates else np.zeros_like(time, dtype=bool)
         calibrated[done] = SUPPLY
         ref[done] = 1.0 - level
-        for bit, value in enumerate(code_bits(code)):
-            bits[bit, done] = SUPPLY * value
+        for name, value in trim_levels(code).items():
+            pins[name][done] = SUPPLY * value
 
     columns = {"time": time, "v(vdd)": vdd, "v(en)": enable, "v(cal_done)": calibrated, "v(xdut.por_i)": por,
                "v(xdut.xpor.below)": below, "v(xdut.xana.sig)": np.full_like(time, 1.0),
                "v(xdut.xana.ref)": ref}
-    for bit in range(6):
-        columns[f"v(trim{5 - bit})"] = bits[bit]
+    columns.update(pins)
     write_table(path, columns)
     return path, times
 

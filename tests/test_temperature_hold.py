@@ -16,13 +16,15 @@ LSB = 6.1e-3
 # searched code
 
 def test_negative_offset_rounds_to_the_replica_side():
-    assert temperature_hold.search_code(-2.6 * LSB, LSB, LSB) == 3
-    assert temperature_hold.search_code(-2.4 * LSB, LSB, LSB) == 2
+    assert temperature_hold.search_code(-2.8 * LSB, LSB, LSB) == 3
+    assert temperature_hold.search_code(-2.7 * LSB, LSB, LSB) == 2.5
+    assert temperature_hold.search_code(-2.2 * LSB, LSB, LSB) == 2
 
 
 def test_positive_offset_rounds_to_the_sig_side():
-    assert temperature_hold.search_code(2.6 * LSB, LSB, LSB) == -3
-    assert temperature_hold.search_code(2.4 * LSB, LSB, LSB) == -2
+    assert temperature_hold.search_code(2.8 * LSB, LSB, LSB) == -3
+    assert temperature_hold.search_code(2.3 * LSB, LSB, LSB) == -2.5
+    assert temperature_hold.search_code(2.2 * LSB, LSB, LSB) == -2
 
 
 def test_each_side_uses_its_own_lsb():
@@ -31,10 +33,10 @@ def test_each_side_uses_its_own_lsb():
 
 
 def test_code_saturates_at_full_scale():
-    assert temperature_hold.search_code(-40 * LSB, LSB, LSB) == 31
-    assert temperature_hold.search_code(40 * LSB, LSB, LSB) == -31
-    assert temperature_hold.held_code(29, 4) == 31
-    assert temperature_hold.held_code(-2, 4) == 2
+    assert temperature_hold.search_code(-40 * LSB, LSB, LSB) == 31.5
+    assert temperature_hold.search_code(40 * LSB, LSB, LSB) == -31.5
+    assert temperature_hold.held_code(29, 4) == 31.5
+    assert temperature_hold.held_code(-2.5, 4) == 1.5
 
 
 def test_lsb_that_is_not_positive_fails():
@@ -49,12 +51,14 @@ def test_gate_levels_of_a_replica_side_code():
     assert [levels[f"r{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0]
     assert [levels[f"s{bit}"] for bit in range(5)] == [0] * 5
     assert [levels[f"d{bit}"] for bit in range(5)] == [0, 1, 0, 1, 1]
+    assert (levels["hs"], levels["hr"], levels["hd"]) == (0, 0, 1)
 
 
 def test_gate_levels_of_a_sig_side_code():
-    levels = temperature_hold.gate_levels(-18)
+    levels = temperature_hold.gate_levels(-18.5)
     assert [levels[f"s{bit}"] for bit in range(5)] == [0, 1, 0, 0, 1]
     assert [levels[f"r{bit}"] for bit in range(5)] == [0] * 5
+    assert (levels["hs"], levels["hr"], levels["hd"]) == (1, 0, 0)
 
 
 # errors over temperature

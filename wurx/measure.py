@@ -192,6 +192,26 @@ def time_above(time, value, threshold, start, stop):
     return float(np.sum(total))
 
 
+# trim readback pins, sign first, then the magnitude from its msb, then the half bit
+TRIM_PINS = ["v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(trim_h)"]
+
+
+def trim_code(levels, supply):
+    """Signed code in LSB from the trim pins' levels (scalars or arrays), half LSBs from trim_h."""
+    missing = [name for name in TRIM_PINS if name not in levels]
+    if missing:
+        raise MeasurementError(f"no level for {', '.join(missing)}")
+    bits = [np.asarray(levels[name], dtype=float) > supply / 2 for name in TRIM_PINS]
+    magnitude = sum(bit.astype(int) << (4 - index) for index, bit in enumerate(bits[1:6])) + 0.5 * bits[6]
+    code = np.where(bits[0], magnitude, -magnitude)
+    return float(code) if code.ndim == 0 else code
+
+
+def window_code(time, wave, start, stop, supply):
+    """Signed code in LSB from the trim pins averaged over a window."""
+    return trim_code({name: average(time, wave[name], start, stop) for name in TRIM_PINS}, supply)
+
+
 def print_post_figures(figures, file_name):
     """Run a bench's post step: figures(path, supply) on a file of the run folder, printed for signoff."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -144,27 +144,31 @@ def tail(values, percent, least):
 
 
 def search_trip_error(offset, threshold, parameters):
-    """Trip point error at SIG after a noiseless search: sign, five bits with the half unit
-    on the other side, then code + threshold, limited to 31, applied without the half unit."""
-    lsb_sig, lsb_ref, half = parameters["lsb_sig"], parameters["lsb_ref"], parameters["half_ratio"]
+    """Trip point error at SIG after a noiseless search: sign, five bits and the half bit with the
+    quarter unit on the other side, then code + threshold, limited to 31.5 LSB, applied without the quarter unit."""
+    lsb_sig, lsb_ref = parameters["lsb_sig"], parameters["lsb_ref"]
+    half, quarter = parameters["half_ratio"], parameters["quarter_ratio"]
     base = (parameters["sig_quiet"] + offset - parameters["ref_quiet"]
             - (parameters["comp_trip"] - parameters["gain_offset"]) / parameters["gain"])
+
+    def units(halves):
+        return halves // 2 + half * (halves % 2)
 
     def drop(sig_units, ref_units):
         return base - lsb_sig * sig_units + lsb_ref * ref_units
 
     sign = drop(0.0, 0.0) < 0
-    magnitude = 0
-    for bit in range(4, -1, -1):
-        trial = magnitude | (1 << bit)
+    halves = 0
+    for step in (32, 16, 8, 4, 2, 1):
+        trial = halves + step
         if sign:
-            tripped = drop(half, trial) < 0
+            tripped = drop(quarter, units(trial)) < 0
         else:
-            tripped = drop(trial, half) < 0
+            tripped = drop(units(trial), quarter) < 0
         if tripped == sign:
-            magnitude = trial
-    shifted = min((magnitude if sign else -magnitude) + threshold, 31)
-    final = drop(0.0, shifted) if shifted > 0 else drop(-shifted, 0.0)
+            halves = trial
+    shifted = min((halves if sign else -halves) + 2 * threshold, 63)
+    final = drop(0.0, units(shifted)) if shifted > 0 else drop(units(-shifted), 0.0)
     return final - threshold * lsb_sig
 
 
