@@ -9,9 +9,9 @@ iibias ibias 0 100n
 ribias ibias 0 100meg
 
 * ook source, open-circuit amplitude from available power
-* rf only inside the one bits: 01100000 from 250 us, 10 us a bit
+* rf only inside the one bits: 01100000 from 260 us, 10 us a bit
 * a run of two ones, then zeros for the recovery; every carrier microsecond costs minutes of simulation
-venv envelope 0 pwl(0 0 260u 0 260.02u 1 280u 1 280.02u 0)
+venv envelope 0 pwl(0 0 270u 0 270.02u 1 290u 1 290.02u 0)
 brf rfsource 0 v = {rf_amplitude}*v(envelope)*sin(6.283185307*868e6*time)
 * port and off-chip network
 .include port_network.inc
@@ -48,7 +48,7 @@ set xtrtol=20
 set wr_singlescale
 set wr_vecnames
 save v(data) v(cal_done) v(en) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_h)
-tran 100n 340u 0 200n
+tran 100n 350u 0 200n
 linearize
 wrdata wake.txt v(en) v(cal_done) v(data) v(xdut.xana.sig) v(xdut.xana.ref) v(xdut.xana.rfg) i(vvdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_h)
 echo "source_amplitude_mv = $&source_amplitude"

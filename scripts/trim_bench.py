@@ -16,7 +16,7 @@ RAMP_START = 170e-6
 RAMP = 100e-6
 RAMP_CURRENT = 45e-9
 SIGN_WINDOW = (38e-6, 41e-6)
-CLOCK_CYCLES = 156
+CLOCK_CYCLES = 165
 NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)"] + measure.TRIM_PINS
 
 

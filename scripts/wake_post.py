@@ -9,7 +9,7 @@ from wurx import measure  # noqa: E402
 import logic_leakage  # noqa: E402
 
 PATTERN = "01100000"
-FIRST_BIT = 250e-6
+FIRST_BIT = 260e-6
 BIT = 10e-6
 IDLE_WINDOW = (220e-6, 240e-6)
 NAMES = ["v(en)", "v(cal_done)", "v(data)", "v(xdut.xana.sig)", "v(xdut.xana.ref)",

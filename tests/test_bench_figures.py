@@ -143,7 +143,7 @@ def test_trim_missing_fails(tmp_path):
 
 # wake
 
-def wake_waveform(path, pattern=wake_post.PATTERN, cal_at=144e-6, idle_ua=2.5, cal_ua=None, stop=340e-6):
+def wake_waveform(path, pattern=wake_post.PATTERN, cal_at=153e-6, idle_ua=2.5, cal_ua=None, stop=350e-6):
     time = np.arange(0, stop, STEP)
     enable = np.where(time > 5e-6, SUPPLY, 0.0)
     calibrated = np.where(time > cal_at, SUPPLY, 0.0)
@@ -168,7 +168,7 @@ def test_wake_known_answer(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_leakage, "main", lambda: 0.001)
     result = wake_post.figures(wake_waveform(tmp_path / "wake.txt"), SUPPLY)
     assert result["bit_errors"] == 0
-    assert result["cal_time_us"] == pytest.approx(139.0, abs=0.2)
+    assert result["cal_time_us"] == pytest.approx(148.0, abs=0.2)
     assert result["idd_rx_ua"] == pytest.approx(2.501, abs=1e-3)
     assert result["sig_step_mv"] == pytest.approx(50.0, abs=0.5)
     assert result["trim_code"] == 4.5
@@ -178,7 +178,7 @@ def test_wake_calibration_charge(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_leakage, "main", lambda: 0.001)
     result = wake_post.figures(wake_waveform(tmp_path / "wake.txt", idle_ua=2.5, cal_ua=6.0), SUPPLY)
     assert result["cal_current_ua"] == pytest.approx(6.001, abs=0.02)
-    assert result["cal_charge_pc"] == pytest.approx(6.001 * 139.0, rel=0.01)
+    assert result["cal_charge_pc"] == pytest.approx(6.001 * 148.0, rel=0.01)
     assert result["idd_rx_ua"] == pytest.approx(2.501, abs=1e-3)
 
 
