@@ -6,6 +6,8 @@ module wurx_model (
   input  logic [4:0] ref_on,
   input  logic       half_sig,
   input  logic       half_ref,
+  input  logic       quarter_sig,
+  input  logic       quarter_ref,
   output logic       comp,
   output real        sig,
   output real        reference
@@ -34,6 +36,7 @@ module wurx_model (
   real lsb_sig = 6.0e-3;
   real lsb_ref = 6.0e-3;
   real half_ratio = 0.5;
+  real quarter_ratio = 0.25;
   real gain = -10.0;
   real tau_gain = 0.3e-6;
   real gain_offset = 0.0;
@@ -48,8 +51,10 @@ module wurx_model (
   real noise_split = 7e3;
   integer seed = 1;
 
-  // the testbench may add a pair offset (V at SIG) and mute the noise
+  // the testbench may add a pair offset (V at SIG), scale each magnitude bit's
+  // units for mismatch and mute the noise
   real pair_offset = 0.0;
+  real bit_scale [0:4] = '{1.0, 1.0, 1.0, 1.0, 1.0};
   bit  noise_on = 1'b1;
 
   real thermal_voltage, rise, drop, sig_target, replica_target;
@@ -80,10 +85,11 @@ module wurx_model (
     return sum;
   endfunction
 
-  function automatic real units(input logic [4:0] bits, input logic half);
+  // the same units are steered to either side, so both sides share the scales
+  function automatic real units(input logic [4:0] bits, input logic half, input logic quarter);
     real count;
-    count = half ? half_ratio : 0.0;
-    for (int i = 0; i < 5; i++) if (bits[i]) count += real'(1 << i);
+    count = (half ? half_ratio : 0.0) + (quarter ? quarter_ratio : 0.0);
+    for (int i = 0; i < 5; i++) if (bits[i]) count += bit_scale[i] * real'(1 << i);
     return count;
   endfunction
 
@@ -126,8 +132,8 @@ module wurx_model (
 
   // sig drop below its quiet level at which comp trips, dac as now, noise left out
   function automatic real trip_drop();
-    return sig_quiet + pair_offset - lsb_sig * units(sig_on, half_sig)
-         - ref_quiet + lsb_ref * units(ref_on, half_ref) - (comp_trip - gain_offset) / gain;
+    return sig_quiet + pair_offset - lsb_sig * units(sig_on, half_sig, quarter_sig)
+         - ref_quiet + lsb_ref * units(ref_on, half_ref, quarter_ref) - (comp_trip - gain_offset) / gain;
   endfunction
 
   task automatic take(input string name, inout real value);
@@ -149,6 +155,7 @@ module wurx_model (
     take("lsb_sig", lsb_sig);
     take("lsb_ref", lsb_ref);
     take("half_ratio", half_ratio);
+    take("quarter_ratio", quarter_ratio);
     take("gain", gain);
     take("tau_gain", tau_gain);
     take("gain_offset", gain_offset);
@@ -197,8 +204,8 @@ module wurx_model (
   // detector: mean drain current rise for gate amplitude A
   always @* begin
     rise = bias_current * (bessel_i0(gate_gain * rf_amplitude / (slope * thermal_voltage)) - 1.0);
-    sig_target = sig_quiet + pair_offset - load * rise - lsb_sig * units(sig_on, half_sig);
-    replica_target = ref_quiet - lsb_ref * units(ref_on, half_ref);
+    sig_target = sig_quiet + pair_offset - load * rise - lsb_sig * units(sig_on, half_sig, quarter_sig);
+    replica_target = ref_quiet - lsb_ref * units(ref_on, half_ref, quarter_ref);
   end
 
   always #(STEP) begin

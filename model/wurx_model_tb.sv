@@ -12,18 +12,21 @@ module wurx_model_tb;
   logic [2:0] thr = 3'd4;
   logic       comp, cal_done, data;
   logic [5:0] trim;
+  logic       trim_h;
   logic [4:0] sig_on, ref_on, dump;
   logic       half_sig, half_ref, half_dump, bypass;
+  logic       quarter_sig, quarter_ref, quarter_dump;
   real        rf_amplitude = 0.0;
   real        sig, reference;
 
   wurx_ctrl ctrl (
-    .clk, .en, .por, .comp, .thr, .cal_done, .trim, .sig_on, .ref_on, .dump,
-    .half_sig, .half_ref, .half_dump, .bypass
+    .clk, .en, .por, .comp, .thr, .cal_done, .trim, .trim_h, .sig_on, .ref_on, .dump,
+    .half_sig, .half_ref, .half_dump, .quarter_sig, .quarter_ref, .quarter_dump, .bypass
   );
 
   wurx_model chain (
-    .rf_amplitude, .sig_on, .ref_on, .half_sig, .half_ref, .comp, .sig, .reference
+    .rf_amplitude, .sig_on, .ref_on, .half_sig, .half_ref, .quarter_sig, .quarter_ref,
+    .comp, .sig, .reference
   );
 
   assign data = comp & cal_done;
@@ -46,6 +49,10 @@ module wurx_model_tb;
   integer offset_seed = 7;
   real    offset_mean = 0.0, offset_sigma = 0.0;
   real    hold_window = 1.0;
+
+  // unit mismatch drawn per calibration, as relative sigmas (none by default)
+  integer mismatch_seed = 11;
+  real    lsb_unit_sigma = 0.0, half_sigma = 0.0, quarter_sigma = 0.0;
 
   // sig averaged over a window, sampled every 10 ns
   task automatic sig_average(input real from_ns, input real to_ns, input realtime origin, output real mean);
@@ -86,6 +93,18 @@ module wurx_model_tb;
     took = $realtime - enabled;
   endtask
 
+  // code in lsb, the half bit included
+  function automatic real trim_lsb();
+    int halves;
+    halves = 2 * int'(trim[4:0]) + int'(trim_h);
+    return real'(trim[5] ? halves : -halves) / 2.0;
+  endfunction
+
+  // one standard normal draw from the mismatch seed
+  function automatic real mismatch_draw();
+    return real'($dist_normal(mismatch_seed, 0, 1000000)) / 1.0e6;
+  endfunction
+
   // trip point error at sig against N lsb, with the flicker that moves slower than a calibration
   function automatic real threshold_error();
     return chain.trip_drop() + (noise_off ? 0.0 : chain.wander()) - real'(thr) * chain.lsb_sig;
@@ -96,11 +115,20 @@ module wurx_model_tb;
   task automatic judge_calibrations();
     realtime took;
     real done_error, held_error, error, elapsed, reading;
+    real half_mean, quarter_mean;
+    half_mean = chain.half_ratio;
+    quarter_mean = chain.quarter_ratio;
     for (int i = 0; i < calibrations; i++) begin
       en = 1'b0;
       // thresholds 1, 4 and 7 in turn, as the trim bench
       thr = 3'(1 + 3 * (i % 3));
       chain.pair_offset = offset_mean + offset_sigma * real'($dist_normal(offset_seed, 0, 1000000)) / 1.0e6;
+
+      // bit k is 2^k units, so its relative spread is the unit's over sqrt(2^k)
+      for (int k = 0; k < 5; k++)
+        chain.bit_scale[k] = 1.0 + lsb_unit_sigma / $sqrt(real'(1 << k)) * mismatch_draw();
+      chain.half_ratio = half_mean * (1.0 + half_sigma * mismatch_draw());
+      chain.quarter_ratio = quarter_mean * (1.0 + quarter_sigma * mismatch_draw());
       chain.restart_noise();
       #30us;
       calibrate(took);
@@ -117,11 +145,14 @@ module wurx_model_tb;
         if ((error < 0.0 ? -error : error) > (held_error < 0.0 ? -held_error : held_error)) held_error = error;
         reading = reading * $sqrt(10.0);
       end
-      $display("calibration %0d: threshold = %0d offset_mv = %0.6g code = %0d cal_time_us = %0.6g error_mv = %0.6g held_error_mv = %0.6g",
-               i, thr, chain.pair_offset * 1e3, trim[5] ? int'(trim[4:0]) : -int'(trim[4:0]), took / 1us,
+      $display("calibration %0d: threshold = %0d offset_mv = %0.6g code = %0.1f cal_time_us = %0.6g error_mv = %0.6g held_error_mv = %0.6g",
+               i, thr, chain.pair_offset * 1e3, trim_lsb(), took / 1us,
                done_error * 1e3, held_error * 1e3);
     end
     en = 1'b0;
+    for (int k = 0; k < 5; k++) chain.bit_scale[k] = 1.0;
+    chain.half_ratio = half_mean;
+    chain.quarter_ratio = quarter_mean;
     thr = 3'(threshold);
     chain.pair_offset = 0.0;
     chain.restart_noise();
@@ -149,6 +180,10 @@ module wurx_model_tb;
     void'($value$plusargs("offset_mean=%f", offset_mean));
     void'($value$plusargs("offset_sigma=%f", offset_sigma));
     void'($value$plusargs("hold_window=%f", hold_window));
+    void'($value$plusargs("mismatch_seed=%d", mismatch_seed));
+    void'($value$plusargs("lsb_unit_sigma=%f", lsb_unit_sigma));
+    void'($value$plusargs("half_sigma=%f", half_sigma));
+    void'($value$plusargs("quarter_sigma=%f", quarter_sigma));
     noise_off = $test$plusargs("noise_off");
     if (threshold < 1 || threshold > 7) $fatal(1, "threshold %0d outside 1 to 7", threshold);
     thr = 3'(threshold);
@@ -178,7 +213,7 @@ module wurx_model_tb;
     // calibration with the port quiet
     calibrate(took);
     $display("cal_time_us = %0.6g", took / 1us);
-    $display("trim_code = %0d", trim[5] ? int'(trim[4:0]) : -int'(trim[4:0]));
+    $display("trim_code = %0.1f", trim_lsb());
     #20us;
 
     // long pattern, decided at each bit centre
