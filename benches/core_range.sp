@@ -35,13 +35,16 @@ rd2 dumpsrc d2 50
 rd1 dumpsrc d1 50
 rd0 dumpsrc d0 50
 
-* half unit stays on the dump
+* half and quarter units stay on the dump
 vhalf halfsrc 0 {vdd}
 rhs 0 hs 50
 rhr 0 hr 50
 rhd halfsrc hd 50
+rqs 0 qs 50
+rqr 0 qr 50
+rqd halfsrc qd 50
 
-xcore vdd 0 idet idet sig repd idet idac s4 s3 s2 s1 s0 r4 r3 r2 r1 r0 d4 d3 d2 d1 d0 hs hr hd wurx_core
+xcore vdd 0 idet idet sig repd idet idac s4 s3 s2 s1 s0 r4 r3 r2 r1 r0 d4 d3 d2 d1 d0 hs hr hd qs qr qd wurx_core
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ set bit_count 5
 set lsb_devices 2
 set dac_w 2
 set dac_l 20
+set quarter_w 1.8
 set switch_w 0.42
 set switch_l 0.5
 set det_w 7
@@ -23,6 +24,7 @@ set gate_clearance 0.6
 set gate_offset -2.0
 set ground_offset 2.5
 set dac_row_gap 0.45
+set stack_drop 0.6
 set det_pitch 2.8
 set switch_pitch 2.0
 set bus_pitch 1.2
@@ -140,6 +142,7 @@ proc diff_box {geometry} {
 
 # devices
 set unit [device sky130_fd_pr__nfet_01v8 w $dac_w l $dac_l nf 1 guard 0 topc 1 botc 0]
+set quarter [device sky130_fd_pr__nfet_01v8 w $quarter_w l $dac_l nf 1 guard 0 topc 1 botc 0]
 set ref [device sky130_fd_pr__nfet_01v8 w $ref_w l $ref_l nf 1 guard 0 topc 1 botc 0]
 set detector [device sky130_fd_pr__nfet_01v8 w $det_w l $det_l nf 1 guard 0 topc 0 botc 1]
 set bias [device sky130_fd_pr__nfet_01v8 w $bias_w l $bias_l nf 1 guard 0 topc 0 botc 1]
@@ -152,19 +155,24 @@ select top cell
 set load_box [lmap v [box values] {expr {$v * 0.005}}]
 select clear
 
-# the dac unit keeps only local interconnect on its drain strip
+# dac devices keep only local interconnect on their drain strip
 # metal1 there doubles the drain to gate fringe, which couples the unit drains into IDAC
-load [dict get $unit name]
-flatten wurx_core_unit
-load wurx_core_unit
-set strip [contact_x $unit drain]
-set contact_y0 [lindex [diff_box $unit] 1]
-set contact_y1 [lindex [diff_box $unit] 3]
-setbox [expr {$strip - 0.15}] [expr {$contact_y0 - 0.05}] [expr {$strip + 0.15}] [expr {$contact_y1 + 0.05}]
-erase m1
-erase mcon
-rect li [expr {$strip - 0.085}] [expr {$contact_y0 - 0.02}] [expr {$strip + 0.085}] [expr {$contact_y1 + 0.02}]
-dict set unit name wurx_core_unit
+proc bare_drain {geometry cell} {
+    load [dict get $geometry name]
+    flatten $cell
+    load $cell
+    set strip [contact_x $geometry drain]
+    set contact_y0 [lindex [diff_box $geometry] 1]
+    set contact_y1 [lindex [diff_box $geometry] 3]
+    setbox [expr {$strip - 0.15}] [expr {$contact_y0 - 0.05}] [expr {$strip + 0.15}] [expr {$contact_y1 + 0.05}]
+    erase m1
+    erase mcon
+    rect li [expr {$strip - 0.085}] [expr {$contact_y0 - 0.02}] [expr {$strip + 0.085}] [expr {$contact_y1 + 0.02}]
+    dict set geometry name $cell
+    return $geometry
+}
+set unit [bare_drain $unit wurx_core_unit]
+set quarter [bare_drain $quarter wurx_core_quarter]
 
 cellname create wurx_core
 load wurx_core
@@ -172,7 +180,7 @@ box values 0 0 0 0
 
 # dac array slots
 set lsb_count [expr {(1 << $bit_count) - 1}]
-set active [expr {$ref_count + $lsb_devices * $lsb_count + 1}]
+set active [expr {$ref_count + $lsb_devices * $lsb_count + 3}]
 set rows [expr {int(ceil(double($active) / $dac_columns))}]
 if {$rows % 2 == 0} {incr rows}
 set centre_row [expr {($rows - 1) / 2}]
@@ -191,6 +199,7 @@ for {set k 0} {$k < $bit_count} {incr k} {
     lappend unit_nets u$k
 }
 lappend unit_nets uh
+set quarter_nets {uqm uq}
 set unit_poly_half [lindex $unit_poly 2]
 set first_track [expr {-($unit_poly_half + $gate_clearance + 0.19)}]
 array set track_offset {}
@@ -263,6 +272,16 @@ for {set step 1} {$step <= $lsb_count} {incr step} {
         foreach slot [lrange $pair 2 3] {set role([join $slot ,]) u$best}
     }
 }
+
+# the quarter stack takes the next pair, the upper device on uq and the lower on uqm
+if {$next >= [llength $pairs]} {
+    error "no pair left in the dac array for the quarter unit"
+}
+set pair [lindex $pairs $next]
+incr next
+set role([join [lindex $pair 2] ,]) uq
+set role([join [lindex $pair 3] ,]) uqm
+
 while {$next < [llength $pairs]} {
     set pair [lindex $pairs $next]
     incr next
@@ -274,7 +293,7 @@ set bus_nets [list VSS]
 for {set k [expr {$bit_count - 1}]} {$k >= 0} {incr k -1} {
     lappend bus_nets u$k
 }
-lappend bus_nets uh SIG REPD VDD RFG REPG IDET
+lappend bus_nets uh uq uqm SIG REPD VDD RFG REPG IDET
 set bus_bottom 0.6
 array set bus_y {}
 set count [llength $bus_nets]
@@ -329,6 +348,30 @@ for {set j 0} {$j < $grid_columns} {incr j} {
     set vss_x [expr {$x + $ground_offset}]
     array unset track_top
     set gate_bottom {}
+
+    # the quarter nets take the tracks of unit nets missing from their column, nearest the devices first
+    set column_nets {}
+    set c [expr {$j - 1}]
+    for {set r 0} {$r < $rows} {incr r} {
+        if {![info exists role($r,$c)]} continue
+        lappend column_nets $role($r,$c)
+        if {$role($r,$c) eq "uq"} {lappend column_nets uqm}
+    }
+    array unset column_track
+    set free {}
+    foreach net $unit_nets {
+        set column_track($net) $track_offset($net)
+        if {$net ni $column_nets} {lappend free $track_offset($net)}
+    }
+    foreach net $quarter_nets {
+        if {$net ni $column_nets} continue
+        if {[llength $free] == 0} {
+            error "no free drain track for $net in dac column $j"
+        }
+        set column_track($net) [lindex $free 0]
+        set free [lrange $free 1 end]
+    }
+
     for {set i 0} {$i < $grid_rows} {incr i} {
         set y [expr {$dac_y0 + $i * $row_pitch}]
         set r [expr {$i - 1}]
@@ -340,6 +383,8 @@ for {set j 0} {$j < $grid_columns} {incr j} {
         }
         if {$net eq "IDAC"} {
             set geometry $ref
+        } elseif {$net eq "uqm"} {
+            set geometry $quarter
         } else {
             set geometry $unit
         }
@@ -368,7 +413,7 @@ for {set j 0} {$j < $grid_columns} {incr j} {
             via1 $gate_x $sy
         } else {
             # the drain leaves sideways into the gap and climbs through a hole in the plane
-            set drain_x [expr {$x + $track_offset($net)}]
+            set drain_x [expr {$x + $column_track($net)}]
             set mcon_x [expr {$drain_strip - 0.45}]
             rect li [expr {$mcon_x - 0.085}] [expr {$sy - 0.085}] \
                 [expr {$drain_strip + 0.085}] [expr {$sy + 0.085}]
@@ -383,16 +428,29 @@ for {set j 0} {$j < $grid_columns} {incr j} {
             via2 $drain_x $sy
             set track_top($net) [expr {$sy + 0.165}]
         }
-        rect m1 [expr {$vss_x - 0.18}] [expr {$sy - 0.15}] \
-            [expr {$source_strip + 0.115}] [expr {$sy + 0.15}]
-        via1 $vss_x $sy
+        if {$net eq "uq"} {
+            # the upper device's source goes to the uqm track, below its own drain strap
+            set source_y [expr {$sy - $stack_drop}]
+            set source_x [expr {$x + $column_track(uqm)}]
+            clear m2 [expr {$source_x - 0.45}] [expr {$source_y - 0.5}] \
+                [expr {$source_x + 0.45}] [expr {$source_y + 0.5}]
+            rect m1 [expr {$source_x - 0.18}] [expr {$source_y - 0.15}] \
+                [expr {$source_strip + 0.115}] [expr {$source_y + 0.15}]
+            via1 $source_x $source_y
+            via2 $source_x $source_y
+            set track_top(uqm) [expr {$source_y + 0.165}]
+        } else {
+            rect m1 [expr {$vss_x - 0.18}] [expr {$sy - 0.15}] \
+                [expr {$source_strip + 0.115}] [expr {$sy + 0.15}]
+            via1 $vss_x $sy
+        }
         via1 $gate_x $gy
     }
 
     # unit tracks turn down to metal2 under the array, the gate track climbs to the strap
-    foreach net $unit_nets {
+    foreach net [concat $unit_nets $quarter_nets] {
         if {![info exists track_top($net)]} continue
-        set drain_x [expr {$x + $track_offset($net)}]
+        set drain_x [expr {$x + $column_track($net)}]
         vtrack m3 $drain_x $turn_y $track_top($net)
         via2 $drain_x $turn_y
         drop $net $drain_x $turn_y
@@ -484,6 +542,7 @@ for {set k 0} {$k < $bit_count} {incr k} {
     lappend switch_list [list u$k S$k SIG] [list u$k R$k REPD] [list u$k D$k VDD]
 }
 lappend switch_list {uh HS SIG} {uh HR REPD} {uh HD VDD}
+lappend switch_list {uq QS SIG} {uq QR REPD} {uq QD VDD}
 set sw_count [llength $switch_list]
 set sw_ring_x0 [expr {$sw_x0 + [lindex $sw_diff 0] - $ring_clearance - $ring_width}]
 set sw_ring_x1 [expr {$sw_x0 + ($sw_count - 1) * $switch_pitch + [lindex $sw_diff 2] + $ring_clearance + $ring_width}]
