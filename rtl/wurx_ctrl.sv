@@ -30,8 +30,8 @@ module wurx_ctrl (
   localparam int DECISIONS = 7;
 
   // vote schedule, one row a decision
-  // first is the time from the dac step to the first comparator sample and
-  // spacing the time between samples, both in us; a decision ends with its last vote
+  // first is the time in us from the dac step to the first comparator sample,
+  // spacing the time between samples. A decision ends with its last vote.
   localparam int SIGN_FIRST = 10, SIGN_SPACING = 1;
   localparam int BIT4_FIRST = 10, BIT4_SPACING = 1;
   localparam int BIT3_FIRST = 10, BIT3_SPACING = 1;
