@@ -28,13 +28,15 @@ amplifies SIG against REF, and a continuous-time comparator (``wurx_comp``)
 goes high when SIG is below REF. DATA is the comparator's output gated by
 CAL_DONE in a kit AND cell, so no bit reaches the pin during calibration.
 
-The trim DAC is sign and 5-bit magnitude, with a half unit used only during the
-search. Its unit current comes from a self-biased reference (``wurx_iref``) as
+The trim DAC is sign, 5-bit magnitude and a half unit as the code's least bit,
+so a code reaches +-31.5 LSB in half-LSB steps. A quarter unit, used only
+during the search on the side opposite the sign, makes each trial compare at
+a quarter point, so the search rounds to the nearest half LSB. Its unit current comes from a self-biased reference (``wurx_iref``) as
 V/R with R matched to the detector loads, so the LSB at SIG holds near 6.1 mV
 over the corners. On every rising edge of EN, the search logic (``wurx_ctrl``,
 SystemVerilog, kit cells) nulls the pair's offset by successive approximation
-through the whole chain, adds THR LSBs as the threshold, applies the code and
-raises CAL_DONE. The logic clock is then gated off at the pin. The gain stage
+through the whole chain in seven decisions, adds THR whole LSBs as the
+threshold, applies the code and raises CAL_DONE. The logic clock is then gated off at the pin. The gain stage
 and comparator currents are mirrored from IBIAS (``wurx_bias``), and a
 supply-level power-on detector (``wurx_por``) holds the logic in reset until
 the supply can run the chain.
@@ -80,6 +82,10 @@ Pins
      - out
      - final code for readback. TRIM[5] high puts the magnitude TRIM[4:0] on
        the REF side.
+   * - TRIM_H
+     - out
+     - half bit of the final code, on the same side as the magnitude. The code
+       in LSB is (TRIM[4:0] + TRIM_H / 2), positive when TRIM[5] is high.
 
 Operating conditions
 --------------------
@@ -577,34 +583,42 @@ sequence below is counted in cycles of the 1 MHz clock from EN rising.
    * - sign decision
      - 16
      - 27 to 43
-     - magnitude 0, sign from a majority of 5 comparator votes in the last 5
-       cycles
+     - magnitude 0, sign from a majority of 5 comparator votes
    * - magnitude trials
      - 5 x 16
      - 43 to 123
-     - bits 4 to 0, each kept or cleared by 5 votes, with the half unit on
-       the side opposite the sign so that the search rounds
+     - bits 4 to 0, each kept or cleared by a majority of 5 votes, with the
+       quarter unit on the side opposite the sign so that the search rounds
+   * - half trial
+     - 12
+     - 123 to 135
+     - the half unit beside the magnitude, kept or cleared by 5 votes, the
+       quarter unit still opposite
    * - settle
-     - 16
-     - 123 to 139
-     - final code (search result plus N, saturated at 31) applied, half unit
-       off
+     - 13
+     - 135 to 148
+     - final code (search result plus N whole LSBs, saturated at +-31.5)
+       applied, quarter unit off
    * - CAL_DONE
      - \-
-     - 139
+     - 148
      - CAL_DONE rises, DATA is enabled and the clock stops at the pin
 
-Each vote reads the comparator through a two-stage synchroniser, so the first
-vote samples 10 us after the DAC moved. The times hold to within one clock
-period, depending on the phase of EN against CLK. The simulated ``cal_time``
-is 139 us at every corner (wake bench, extracted core with other blocks
-schematic).
+Each vote reads the comparator through a two-stage synchroniser. The votes
+of the sign decision and of bits 4 to 2 sample the comparator 10 to 14 us
+after the DAC moved, 1 us apart. The steps of bits 1 and 0 (2 and 1 LSB)
+settle sooner, so their votes sample at 6, 8, 10, 12 and 14 us, 2 us apart,
+which makes them nearly independent at the chain's correlation time of about
+2 us. The half trial's votes sample at 6 to 10 us, where its half-LSB step
+has settled to about 0.2 mV. The times hold to within one clock period,
+depending on the phase of EN against CLK. The simulated ``cal_time`` is in
+the table above (wake bench, extracted core with other blocks schematic).
 
 .. figure:: datasheet_calibration.png
 
-   SIG, REF, the signed trim code on TRIM[5:0] and CAL_DONE over the first
-   160 us after EN rising, wake bench at tt with THR = 4 (extracted core with
-   other blocks schematic). The start-up swing of SIG and REF from the rail
+   SIG, REF, the signed trim code in LSB (TRIM[5:0] with TRIM_H) and
+   CAL_DONE over the first 160 us after EN rising, wake bench at tt with
+   THR = 4 (extracted core with other blocks schematic). The start-up swing of SIG and REF from the rail
    runs off the scale. The title names the run.
 
 Receive window

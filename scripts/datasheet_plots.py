@@ -304,7 +304,7 @@ def calibration_plot(root, signoff, run, out):
     top.set_ylabel("V")
     top.legend(fontsize=8, loc="lower left")
     middle.step(micro, measure.trim_code(wave, supply)[shown], where="post", color="tab:green")
-    middle.set_ylabel("trim code")
+    middle.set_ylabel("trim code (LSB)")
     bottom.plot(micro, wave["v(cal_done)"][shown], color="black", linewidth=0.9)
     bottom.set_ylabel("CAL_DONE (V)")
     bottom.set_xlabel("time after EN rising (us)")

@@ -17,9 +17,9 @@ a continuous-time comparator follow. The logic clock stops after calibration.
  RF 50 ohm ─ L network ─ RFIN ─┬─ M_RF ── R_L ─ VDD ── SIG ─┐
   (off chip, Q 30)              │                            ├─ wurx_gain ─ wurx_comp ─┬─ and2 ─ DATA
                replica M_REP ── R_L ── R_F/C_F ──────── REF ─┘                         │
-               trim DAC: sign + 5-bit magnitude + half unit, on SIG or replica drain    │
+               trim DAC: sign + 5-bit magnitude + half bit, quarter unit in the search │
  IBIAS ─ wurx_bias ─ gain, comparator        wurx_iref ─ DAC unit (V/R), detectors (PTAT/R)
- EN, CLK, THR[2:0] ─ kit buffers ─ wurx_ctrl (SystemVerilog) ─ TRIM[5:0], CAL_DONE ─┘
+ EN, CLK, THR[2:0] ─ buffers ─ wurx_ctrl (SystemVerilog) ─ TRIM[5:0], TRIM_H, CAL_DONE ─┘
 ```
 
 ## Pins
@@ -34,7 +34,8 @@ a continuous-time comparator follow. The logic clock stops after calibration.
 | THR[2:0] | in | threshold N in LSBs, read at the end of calibration (0 gives 1) |
 | DATA | out | demodulated bits, held low until CAL_DONE |
 | CAL_DONE | out | high once the trim code and threshold are applied |
-| TRIM[5:0] | out | final code: TRIM[5] selects the REF side, TRIM[4:0] is the magnitude |
+| TRIM[5:0] | out | final code: TRIM[5] selects the REF side, TRIM[4:0] is the magnitude in LSBs |
+| TRIM_H | out | half bit of the final code, on the magnitude's side: the code is TRIM[4:0] + TRIM_H / 2 LSB |
 
 ## Results
 
