@@ -244,6 +244,17 @@ Trim DAC and drawn core
      - The off-chip network was retuned on the extracted RFIN load (see
        Detector and input network): the wake step at tt is 52.8 mV in the ci
        run of 78114d5, at the converged wake settings.
+   * - A quarter unit as a stack of two unit devices (w 2 l 20) carried
+       0.539, 0.533 and 0.546 of a unit device at tt, ss and ff, 7 to 9 %
+       above a quarter LSB, close to the +-10 % it may miss by. A single
+       device of half the width carried 0.440, 0.420 and 0.456 (DC operating
+       points on a bank fed 64 nA, schematic, 2026-12-25).
+     - The stack's lower device works at about 20 mV of drain voltage, where
+       the kit's model gives more current than the series law of two equal
+       long devices. The narrow device loses threshold voltage to its width.
+     - The stack's lower device at w 1.8: 0.507, 0.500 and 0.516 of a unit
+       device at tt, ss and ff. The range bench reads a quarter-unit ratio
+       of 0.2545 of the LSB on both sides at tt (schematic core).
 
 Threshold budget
 ----------------
@@ -824,3 +835,11 @@ Benches
        minutes on free cores. The clean-clone
        ``.ci/run`` of f4caac9 took 3127 s (52 minutes: spec 2925 s, faults
        170 s), trim runs 4.0 to 5.0 and model runs 1.6 to 1.8 minutes.
+   * - With the half-LSB code the wake bench's quiet-drift window, which
+       reads SIG - REF 100 us after CAL_DONE, reached past the first bit of
+       the pattern at 250 us.
+     - CAL_DONE now rises 148 us after EN (EN at 5 us), 9 us later than
+       with whole-LSB codes.
+     - The pattern starts at 260 us and the run stops at 350 us. The trim
+       bench's clock bursts run 165 cycles from each EN cycle's start, past
+       the later CAL_DONE.
