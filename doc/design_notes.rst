@@ -835,9 +835,10 @@ Benches
        minutes on free cores. The clean-clone
        ``.ci/run`` of f4caac9 took 3127 s (52 minutes: spec 2925 s, faults
        170 s), trim runs 4.0 to 5.0 and model runs 1.6 to 1.8 minutes.
-   * - With the half-LSB code the wake bench's quiet-drift window, which
-       reads SIG - REF 100 us after CAL_DONE, reached past the first bit of
-       the pattern at 250 us.
+   * - With the half-LSB code the wake bench's post step would stop with an
+       error, because its quiet-drift window, which reads SIG - REF 100 us
+       after CAL_DONE, would reach past the first bit of the pattern at
+       250 us.
      - CAL_DONE now rises 148 us after EN (EN at 5 us), 9 us later than
        with whole-LSB codes.
      - The pattern starts at 260 us and the run stops at 350 us. The trim
