@@ -261,9 +261,10 @@ Threshold budget
 
 The threshold error is judged as a tail, the 99.9th percentile over many
 calibrations, because a part whose offset sits a distance d from a rounding
-edge ends at half an LSB plus d (3.05 mV plus d) once noise flips the vote
-that decides between the two codes. Rounding alone stays within 3.12 mV
-(model with the noise off, tt). The rest of the 4 mV goes to three terms:
+edge ends at the rounding step plus d once noise flips the vote that decides
+between the two codes. The code counts half LSBs, so rounding alone stays
+within a quarter LSB, about 1.6 mV, where whole-LSB codes took 3.1 mV of the
+4 mV. The rest goes to four terms:
 
 .. list-table::
    :header-rows: 1
@@ -271,31 +272,75 @@ that decides between the two codes. Rounding alone stays within 3.12 mV
    * - term
      - measured by
      - figure
-   * - static errors (unit and half-unit mismatch, settling at the votes,
-       comparator trip spread)
-     - trim, 24 runs with mismatch, extracted core
-     - noiseless; the sign-off table's ``threshold_error``
+   * - static errors (unit, half-unit and quarter-unit mismatch, settling at
+       the votes, comparator trip spread)
+     - trim, 24 runs with mismatch, extracted core; the model draws each
+       part's unit, half and quarter currents (below)
+     - noiseless in trim: the sign-off table's ``threshold_error``
    * - noise at the deciding vote (flicker faster than a calibration, white
        noise of the gate networks and the pair)
-     - ``cal_error_p999``, 1,200 modelled calibrations
-     - 4.17 mV at tt, 4.10 at ss_cold, 4.25 at ff_hot (model bench,
-       ``signoff sim`` runs of 2026-12-24 16:42)
+     - ``cal_error_p999``, 1,200 modelled calibrations a corner
+     - 3.13 mV at tt, 2.84 at ss_cold, 2.83 at ff_hot (model bench on the
+       extracted core, ``signoff sim`` run of 2026-12-25 03:22)
    * - drift of the trip point after CAL_DONE (flicker below 7.2 kHz)
      - ``hold_error_p999``, the same calibrations held for 0.1 s
-     - 5.25, 5.04 and 4.99 mV (same runs)
+     - 3.58, 3.35 and 3.37 mV (same run)
 
-Noise slower than a calibration (about 139 us, 7.2 kHz) is nulled with the
-offset at CAL_DONE but then moves the trip point; noise faster than that
-reaches the votes. The model splits its flicker sections there. Five votes
-1 us apart average little of a white noise whose corner is near 80 kHz
-(correlation time 2 us). From 1,200 calibrations the 99.9th percentile lies
-between the largest and the second largest error, so it scatters: three
-other seeds at tt gave 4.28, 4.38 and 4.21 mV at CAL_DONE and 4.82, 5.01
-and 4.87 mV held (0.25 to 0.33 % and 2.2 to 2.4 % of calibrations above
-4 mV). The noiseless trim bench does not contain the two noise terms.
+Each modelled calibration is a part of its own. Bit k's current is drawn
+with a relative sigma of 0.989 % / sqrt(2^k), the half unit with 1.53 % and
+the quarter unit with 1.17 % (``make dac-mismatch``, 30 samples, tt,
+schematic core, run of 2026-12-25; LSB-unit sigma 0.99 %, half-unit ratio
+1.012 and quarter-unit ratio 0.990 of their nominal shares of the array's
+mean unit). N = 1, 4 and 7 come in turn, so codes that cross zero move
+bit 1, bit 0 and the half unit to the other side and count their errors
+twice.
 
-Attempts on the two tail rows, all at tt in the model with 1,200
-calibrations unless named:
+In a binary search each quarter-point edge is the comparison level of one
+trial: the half trial decides half of the edges, bit 0 a quarter, bit 1 an
+eighth and so on. Bits 1 and 0 step by 2 and 1 LSB and settle sooner than
+the large trials, so their votes sample 6 to 14 us after the step, 2 us
+apart, nearly independent at the chain's correlation time of about 2 us.
+The half trial has 12 cycles and samples at 6 to 10 us. Noise slower than a
+calibration (148 us, 7.2 kHz) is nulled with the offset at CAL_DONE but
+then moves the trip point; the model splits its flicker sections there.
+From 1,200 calibrations the 99.9th percentile lies between the largest and
+the second largest error, so it scatters with the seeds: three other sets
+of noise, offset and mismatch seeds at tt gave 2.72, 2.75 and 2.69 mV at
+CAL_DONE and 3.58, 3.70 and 3.36 mV held (model bench, schematic core,
+``signoff sim`` runs of 2026-12-25, scratch copies of the seeds).
+
+Vote schedules tried with the half-LSB code (model bench, schematic core,
+``signoff sim`` runs of 2026-12-25, scratch copies of the logic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - schedule
+     - cal_error_p999
+     - hold_error_p999 (0.1 s)
+   * - bits 1 and 0 at 6 to 14 us, 2 us apart, the half trial at 6 to
+       10 us (the product)
+     - 3.13, 2.90, 2.83 mV (tt, ss_cold, ff_hot)
+     - 3.58, 3.35, 3.37 mV
+   * - every trial of 16 cycles at 10 to 14 us, 1 us apart, the half trial
+       at 6 to 10 us
+     - 3.13 mV (tt)
+     - 3.58 mV
+   * - the product with the half trial at 2 to 10 us, 2 us apart
+     - 2.90, 2.85, 2.83 mV
+     - 3.56, 3.35, 3.70 mV
+
+The spread votes of bits 1 and 0 leave the tail where it was at tt, because
+its largest errors came from edges that other trials decide; they are kept,
+since they cost nothing in time. Half-trial votes from 2 us see about
+1.3 mV of the half step still settling (tau_ref near 2.2 us) and moved the
+held tail at ff_hot up by 0.3 mV, so the half trial keeps its votes from
+6 us.
+
+Before the half-LSB code, with whole-LSB codes, the two rows missed at
+every corner (4.10 to 4.25 mV and 4.99 to 5.25 mV in the ci run of
+f4caac9). Attempts then, all at tt in the model with 1,200 calibrations
+unless named:
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +358,7 @@ calibrations unless named:
      - 5.51 mV
    * - 2: 62.5 kohm gate resistors, pair halves w 7 l 1.4 with the bias
        diode at w 3.15 l 1.4, network retuned (the product; model bench,
-       ``signoff sim`` run of 16:42)
+       ``signoff sim`` run of 2026-12-24 16:42)
      - 4.17 mV
      - 5.25 mV
    * - 3: white power x 0.55, flicker x 0.25 on the 0.25 Mohm fit, the
@@ -326,30 +371,18 @@ calibrations unless named:
      - 4.51 and 4.14 mV
      - 5.29 and 4.69 mV
 
-Spreading the votes let the first ones see the DAC step still settling
-(tau_ref near 2.1 us), which cost what the averaging gained, so the logic
-keeps five votes 1 us apart. The quieter front end gives vote_noise of 0.68
-to 0.70 mV and drift_noise (1 Hz to 1 kHz) of 0.32 to 0.39 mV over the
-three corners (noise_chain, extracted core), a gate gain of 6.13 against
-7.06 (match, tt) and so about three quarters of the step (41.6 mV at -45 dBm
-in the agreement bench's transistor run at tt, against the N = 4 threshold
-of 25 mV). A pair of four times the gate area halves the flicker but keeps
-0.57 to 0.61 of the step, which leaves the -45 dBm step near the N = 4
-threshold at ff_hot. The pair's channel noise (0.41 mV between 7 kHz and
-1 MHz, set by the 0.7 V load drop on the 0.7 pF signal pole) and the rest
-of the chain leave a floor near 0.47 mV with no gate-resistor and no flicker
-noise, so the 0.4 mV aim of the votes' band is out of reach of the detector
-alone.
-
-Both rows stay open with these figures. The window enters the drift only
-through its logarithm (0.36 mV rms from 1 Hz to 1 kHz at tt), so even a
-1 ms window leaves the held tail at 4.7 mV. What would close both is the
-rounding: the search rounds to whole LSBs, which takes 3.1 mV of the 4 mV
-before any noise. A final trial of the half unit, kept in the code, would
-halve it to 1.6 mV, but needs a sixth 16 us decision: CAL_DONE at 155 us
-against the 150 us of ``cal_time``, unless the 24-cycle WAIT shrinks, which
-the DAC precharge (``idac_release``, 4.2 array time constants against 6)
-cannot give.
+Spreading every trial's votes then let the first votes of the large trials
+see the DAC step still settling, which cost what the averaging gained. The
+quieter front end gives vote_noise of 0.68 to 0.70 mV and drift_noise
+(1 Hz to 1 kHz) of 0.32 to 0.39 mV over the three corners (noise_chain,
+extracted core), a gate gain of 6.13 against 7.06 (match, tt) and so about
+three quarters of the step. A pair of four times the gate area halves the
+flicker but keeps 0.57 to 0.61 of the step. The pair's channel noise
+(0.41 mV between 7 kHz and 1 MHz, set by the 0.7 V load drop on the 0.7 pF
+signal pole) and the rest of the chain leave a floor near 0.47 mV with no
+gate-resistor and no flicker noise, so no noise cut within reach closed the
+rows while rounding took 3.1 mV; the half-LSB code halved the rounding
+instead.
 
 Model
 -----
