@@ -57,6 +57,13 @@ def gate_levels(code):
     return levels
 
 
+def chain_offset(trip, difference):
+    """Gain stage and comparator offset referred to SIG: the trip point's drop less SIG - REF at the same code.
+
+    The search runs through the chain, so it nulls SIG - REF plus this offset."""
+    return trip - difference
+
+
 def hold_errors(trips, lsbs, threshold, reference):
     """Threshold error at each temperature and its move from the reference temperature."""
     if set(trips) != set(lsbs) or reference not in trips:
@@ -150,23 +157,39 @@ def main():
     probe_codes = [(0, 0), (60e-6, 1), (95e-6, -1)]
     run_ngspice(folder, "probe", deck(header, netlist, supply, folder, "probe", probe_codes, [reference], False, PROBE_STOP))
     _, probe = window_differences(folder / "probe_0.txt", PROBE_WINDOWS, PROBE_STOP)
-    searched = search_code(probe["zero"], probe["ref_one"] - probe["zero"], probe["zero"] - probe["sig_one"])
-    held = held_code(searched, THRESHOLD)
-    if held == searched:
-        raise measure.MeasurementError("held code equals the searched code, no local lsb")
 
     # same netlist and seed, so the same mismatch draw, at three temperatures
     temperatures = [reference - TEMPERATURE_STEP, reference, reference + TEMPERATURE_STEP]
-    hold_codes = [(0, 0), (60e-6, searched), (95e-6, held)]
-    run_ngspice(folder, "hold", deck(header, netlist, supply, folder, "hold", hold_codes, temperatures, True, HOLD_STOP))
-    trips, lsbs = {}, {}
-    for index, temp in enumerate(temperatures):
-        wave, windows = window_differences(folder / f"hold_{index}.txt", HOLD_WINDOWS, HOLD_STOP)
-        if temp == reference and abs(windows["zero"] - probe["zero"]) > AGREEMENT:
-            raise measure.MeasurementError(
-                f"offset {windows['zero'] * 1e3:.3f} mV in the hold run against {probe['zero'] * 1e3:.3f} mV: not the same draw")
-        lsbs[temp] = (windows["held"] - windows["searched"]) / (held - searched)
-        trips[temp] = trip_point(wave, supply)
+
+    def hold(searched):
+        held = held_code(searched, THRESHOLD)
+        if held == searched:
+            raise measure.MeasurementError("held code equals the searched code, no local lsb")
+        hold_codes = [(0, 0), (60e-6, searched), (95e-6, held)]
+        run_ngspice(folder, "hold", deck(header, netlist, supply, folder, "hold", hold_codes, temperatures, True, HOLD_STOP))
+        trips, lsbs = {}, {}
+        for index, temp in enumerate(temperatures):
+            wave, windows = window_differences(folder / f"hold_{index}.txt", HOLD_WINDOWS, HOLD_STOP)
+            if temp == reference:
+                if abs(windows["zero"] - probe["zero"]) > AGREEMENT:
+                    raise measure.MeasurementError(
+                        f"offset {windows['zero'] * 1e3:.3f} mV in the hold run against {probe['zero'] * 1e3:.3f} mV: "
+                        "not the same draw")
+                held_difference = windows["held"]
+            lsbs[temp] = (windows["held"] - windows["searched"]) / (held - searched)
+            trips[temp] = trip_point(wave, supply)
+        return held, trips, lsbs, chain_offset(trips[reference], held_difference)
+
+    # the probe sees SIG - REF alone, so a second pass counts the chain's offset as the search does
+    lsb_ref, lsb_sig = probe["ref_one"] - probe["zero"], probe["zero"] - probe["sig_one"]
+    searched = search_code(probe["zero"], lsb_ref, lsb_sig)
+    held, trips, lsbs, offset = hold(searched)
+    counted = search_code(probe["zero"] + offset, lsb_ref, lsb_sig)
+    passes = 1
+    if counted != searched:
+        searched = counted
+        held, trips, lsbs, offset = hold(searched)
+        passes = 2
     errors, moves = hold_errors(trips, lsbs, THRESHOLD, reference)
 
     figures = {
@@ -178,6 +201,8 @@ def main():
         "temperature_step_c": TEMPERATURE_STEP,
         "untrimmed_offset_mv": probe["zero"] * 1e3,
         "held_code": held,
+        "chain_offset_mv": offset * 1e3,
+        "passes": passes,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -44,6 +44,15 @@ def test_lsb_that_is_not_positive_fails():
         temperature_hold.search_code(LSB, -LSB, LSB)
 
 
+def test_chain_offset_moves_the_searched_code():
+    # sig 2 lsb below ref needs 2 lsb on the replica side, but a chain that trips 0.6 lsb late needs 1.5
+    offset = temperature_hold.chain_offset(4.6 * LSB, 4.0 * LSB)
+    assert offset == pytest.approx(0.6 * LSB)
+    assert temperature_hold.search_code(-2.0 * LSB, LSB, LSB) == 2
+    assert temperature_hold.search_code(-2.0 * LSB + offset, LSB, LSB) == 1.5
+    assert temperature_hold.chain_offset(3.4 * LSB, 4.0 * LSB) == pytest.approx(-0.6 * LSB)
+
+
 # select levels
 
 def test_gate_levels_of_a_replica_side_code():
