@@ -211,6 +211,23 @@ def test_model_without_noise_equals_the_noiseless_search(tmp_path):
         assert record["cal_time_us"] < 150
 
 
+def test_model_draws_unit_mismatch_per_calibration(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import model_blocks
+
+    parameters = dict(SEARCH_PARAMETERS, noise_white=6e-12, noise_flicker=3e-8, noise_corner=80e3)
+    program = model_blocks.compile_model(tmp_path)
+    options = model_blocks.calibration_options(12, 0.1, noise_off=True, mismatch=False)
+    options.update(lsb_unit_sigma=0.05, half_sigma=0.1, quarter_sigma=0.1)
+    records = model_blocks.calibration_records(model_blocks.run_model(program, parameters, **options), 12)
+    moved = [abs(record["error_mv"] - 1e3 * model.search_trip_error(record["offset_mv"] * 1e-3,
+                                                                     int(record["threshold"]), parameters))
+             for record in records]
+    # 5 % units move a code of a few lsb by tenths of a millivolt, never by an lsb
+    assert max(moved) > 0.05
+    assert max(moved) < 6.0
+
+
 def test_model_noise_moves_the_trip_point_after_calibration(tmp_path):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
     import model_blocks
