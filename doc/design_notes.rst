@@ -513,13 +513,27 @@ Temperature hold
 
 The calibration is done once, at enable, and its code is then held while the
 temperature may move. ``make temperature-hold`` finds the code that the
-search rounds to at 27 C (from the offset and LSB of the same sample), holds
-it with N = 4, and measures the trip point of the comparator at 7 C, 27 C and
-47 C in one ngspice run, so the mismatch draw stays the same. Over 8 samples
-at tt the threshold error was 0.38 to 2.14 mV at the worst of the three
-temperatures, and it moved by at most 0.56 mV from its value at 27 C
-(schematic blocks around the extracted core). The search itself is not run
-in this bench; its rounding is taken from the logic's rule.
+search rounds to at 27 C (from the offset and LSB of the same sample, to the
+nearest half LSB), holds it with N = 4, and measures the trip point of the
+comparator at 7 C, 27 C and 47 C in one ngspice run, so the mismatch draw
+stays the same. The search itself is not run in this bench; its rounding is
+taken from the logic's rule. With whole-LSB codes and the former front end,
+8 samples at tt gave a threshold error of 0.38 to 2.14 mV at the worst of
+the three temperatures, moving by at most 0.56 mV from its value at 27 C
+(schematic blocks around the extracted core).
+
+With the half-LSB code the bench's first sample gave 3.98 mV at 27 C
+itself, where a quarter LSB (1.6 mV) was due. The bench rounded SIG - REF
+alone, while the search runs through the chain and so also nulls the gain
+stage's and comparator's offset, 4.17 mV at SIG in that sample; with
+whole-LSB codes the same omission had been hidden in the larger rounding.
+The bench now takes that offset from the held code's trip point at 27 C
+(the trip point's drop less SIG - REF at the same code) and, where the
+counted offset moves the searched code, runs the hold again with the
+corrected code. Two samples at tt then gave 0.80 and 1.01 mV, moving by
+0.08 and 0.09 mV over 20 C each way (``signoff sim`` run of 2026-12-25,
+schematic blocks around the extracted core); the 8-sample record has not
+been rerun on this design.
 
 Crossings
 ---------
