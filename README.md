@@ -134,13 +134,17 @@ times the source voltage on the RF gate at 868 MHz, a peak 0.10 % below to
 tau_ref 2.04 to 2.32 us (range); IDAC within 0.010 to 0.060 % at the first
 MSB vote (startup); noise at SIG of 0.78 to 0.83 mV rms from 10 Hz to 1 MHz
 and 0.68 to 0.70 mV from 7 kHz to 1 MHz, the band of the calibration's votes
-(noise_chain, estimates from .noise). Outside CI, `make dac-mismatch` gave an
-LSB-unit sigma of 0.98 % and a reference spread of -7.6 % to +4.8 %
-(30 samples, tt, schematic core), and `make temperature-hold` a threshold
-error of at most 2.14 mV with the code held from 7 C to 47 C (8 samples,
-tt, extracted core); both were run before the gate resistors changed to
-0.25 Mohm and then 62.5 kohm, and were not rerun. The crossings, rerun
-after the front end changed, are in the design notes.
+(noise_chain, estimates from .noise). Outside CI, `make dac-mismatch` (run
+of 2026-12-25, 30 samples, tt, schematic core) gave an LSB-unit sigma of
+0.99 %, the half and quarter units at 1.012 and 0.990 of their shares of
+the array's mean unit with sigmas of 1.5 % and 1.2 %, and a reference
+spread of -7.6 % to +4.8 %; the model draws each part's units from these.
+`make temperature-hold` was last run in full with whole-LSB codes and the
+former front end (at most 2.14 mV from 7 C to 47 C, 8 samples, tt,
+extracted core); its bench now counts the chain's offset in the searched
+code, and two samples on this design gave 0.80 and 1.01 mV (design notes,
+Temperature hold). The crossings, rerun after the front end changed and not
+since, are in the design notes.
 
 The front end has 62.5 kohm gate resistors and detector pair halves of
 w 7 l 1.4 (twice the former gate area), with the off-chip network retuned
