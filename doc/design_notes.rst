@@ -891,3 +891,20 @@ Benches
      - The pattern starts at 260 us and the run stops at 350 us. The trim
        bench's clock bursts run 165 cycles from each EN cycle's start, past
        the later CAL_DONE.
+   * - The clean-clone ``.ci/run`` of eaefc85 took 64 minutes against the
+       60 of its aim (``signoff run signoff/wurx.toml`` 3632 s: spec 3484 s,
+       faults 148 s), with SIGNOFF PASS on both configurations.
+     - The wake runs took 51 to 55 minutes against 45 to 47 in the run of
+       f4caac9, and every other bench ran 10 to 20 % longer on the same
+       host, so the power-on bench, which starts after the 24 trim runs,
+       ended 58 minutes in. The trim and power-on decks ran at a truncation
+       tolerance of 1, which ngspice forces whenever an XSPICE device is in
+       the netlist; a first calibration alone took 17,600 accepted time
+       points and 87 s.
+     - Both decks restore ngspice's default truncation tolerance of 7 with
+       ``set xtrtol``. A trim deck at tt then took 177 s against 283 s with
+       36,500 against 58,800 accepted time points (ngspice alone, the same
+       deck), and samples 1 and 2 at tt gave the same figures within 0.1 uV
+       (``signoff sim``, extracted core with other blocks schematic). The
+       power-on bench at tt took 4.3 against 8.0 minutes, with the trip
+       shifts within 3e-8 LSB and the quiet levels unchanged.

@@ -110,6 +110,8 @@ xld_cal cal_done 0 0 vdd vdd cal_l sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* the bridges force trtol to 1, far tighter than the port-quiet levels need, so the default 7 is restored
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {" ".join(NAMES)}
