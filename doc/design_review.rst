@@ -381,6 +381,16 @@ below with its fix and the run that covers it. Runs named here are benches of
        cases on both sides of every quarter-point edge, across zero with
        N = 1, 4 and 7, at both saturations; faults ``half_unit_side`` and
        ``quarter_unit_side``
+   * - G5
+     - No room in the current budget: ``idd_rx`` was 2.443 uA at tt against
+       the 2.5 uA stretch, and every addition draws from it.
+     - stretch row at risk
+     - The quarter unit is the only added current: about 1.1 nA at tt, a
+       quarter of an LSB unit's current, which stays on its dump after
+       CAL_DONE so that IDAC's load never changes. The TRIM_H pin buffer
+       adds its leakage. ``idd_rx`` is 2.444 uA at tt (wake, ci run of
+       eaefc85, extracted core with other blocks schematic).
+     - ``idd_rx`` and ``idd_rx_stretch`` (wake at tt)
    * - H1
      - The half-LSB plan counted no unit mismatch in the model, and 8 trim
        samples cannot show a 99.9th percentile. With N across zero, bit 1,
