@@ -10,7 +10,7 @@ Every figure below names the view it was simulated in and the run that made
 it. The views are the real-number model, the schematic, the extracted core with
 the other blocks as schematics (the whole macro in ngspice), the extracted core
 alone, the RTL in Icarus, and the routed search logic. Figures quoted in the
-text without another name come from the ci run of 93c8a85, 2026-12-23 21:19.
+text without another name come from the ci run of 0786f7b, 2026-12-25 05:04.
 
 Function
 --------
@@ -128,7 +128,7 @@ then switched off, and a drop of VDD of about an LVT threshold below its
 recent peak clears the latch. The por bench gave a release at 1.487 to
 1.524 V, a hold-off of 1.33 to 1.73 ms (0.33 ms longer than the 1 ms ramp at
 ff_hot) and a current of 0.8 to 5.9 nA once released, over the three corners
-(ci run of f4caac9, 2026-12-24 22:46, extracted core with other blocks schematic). A
+(ci run of 0786f7b, 2026-12-25 05:04, extracted core with other blocks schematic). A
 calibration that starts at the power-on release with EN already high ends on
 the same code as one started by an EN edge in the same run, which
 the ``por_trip_shift`` row below holds to 0.5 LSB after both ramps.
@@ -159,249 +159,249 @@ Known limits. Stretch rows are printed and gate nothing.
      - run
    * - ``cal_time`` enable rising to calibration-done rising, whole circuit on transistors, every corner
      - at most 150 us
-     - 139 us
-     - 139 us
+     - 148 us
+     - 148 us
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of f4caac9, 2026-12-24 22:46
+     - wake, ci run of 0786f7b, 2026-12-25 05:04
    * - ``decode`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of f4caac9, 2026-12-24 22:46
+     - wake, ci run of 0786f7b, 2026-12-25 05:04
    * - ``decode_typical`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of f4caac9, 2026-12-24 22:46
+     - wake, ci run of 0786f7b, 2026-12-25 05:04
    * - ``idd_rx`` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors)
      - at most 4 uA
-     - 2.443 uA
-     - 2.443 uA
+     - 2.444 uA
+     - 2.444 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of f4caac9, 2026-12-24 22:46
+     - wake, ci run of 0786f7b, 2026-12-25 05:04
    * - ``decode_50dbm`` 8-bit pattern at -50 dBm decoded without error, typical
      - at most 0 bits (stretch)
      - 2 bits
      - 2 bits
      - tt
      - extracted core with other blocks schematic
-     - wake50, ci run of f4caac9, 2026-12-24 22:46
+     - wake50, ci run of 0786f7b, 2026-12-25 05:04
    * - ``idd_rx_stretch``
      - at most 2.5 uA (stretch)
-     - 2.443 uA
-     - 2.443 uA
+     - 2.444 uA
+     - 2.444 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of f4caac9, 2026-12-24 22:46
+     - wake, ci run of 0786f7b, 2026-12-25 05:04
    * - ``model_agreement`` model's detected step at -45 dBm against the transistors at the same corner
      - at most 15 %
-     - 6.301 %
-     - 6.582 %
+     - 6.314 %
+     - 6.611 %
      - ss\_cold
      - model against the extracted core with its input network
-     - agreement, ci run of f4caac9, 2026-12-24 22:46
+     - agreement, ci run of 0786f7b, 2026-12-25 05:04
    * - ``missed_bits`` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner
      - at most 0.000999
      - 0
      - 0
      - tt
      - model
-     - model, ci run of f4caac9, 2026-12-24 22:46
+     - model, ci run of 0786f7b, 2026-12-25 05:04
    * - ``false_ones`` ones decoded while the port is quiet, over a long window (model), every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - model
-     - model, ci run of f4caac9, 2026-12-24 22:46
+     - model, ci run of 0786f7b, 2026-12-25 05:04
    * - ``threshold_error`` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core)
      - at most 4 mV
-     - 0.2022 to 2.579 mV
-     - 2.953 mV
-     - ff\_hot sample 5
+     - 0.04646 to 1.552 mV
+     - 1.703 mV
+     - ff\_hot sample 3
      - extracted core with other blocks schematic
-     - trim, ci run of f4caac9, 2026-12-24 22:46
+     - trim, ci run of 0786f7b, 2026-12-25 05:04
    * - ``trim_range_pos`` trim DAC reach above its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 190.1 mV
      - 187.2 mV
      - ss\_cold
      - extracted core with other blocks schematic
-     - range, ci run of f4caac9, 2026-12-24 22:46
+     - range, ci run of 0786f7b, 2026-12-25 05:04
    * - ``trim_range_neg`` trim DAC reach below its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 190.3 mV
      - 187.3 mV
      - ss\_cold
      - extracted core with other blocks schematic
-     - range, ci run of f4caac9, 2026-12-24 22:46
+     - range, ci run of 0786f7b, 2026-12-25 05:04
    * - ``iref_startup`` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner
      - at most 20 us
      - 11.95 us
      - 14.63 us
      - ss\_cold
      - extracted core with other blocks schematic
-     - startup, ci run of f4caac9, 2026-12-24 22:46
+     - startup, ci run of 0786f7b, 2026-12-25 05:04
    * - ``logic_bench`` self-checking bench of the search logic around the model
      - at most 0
      - 0
      - 0
      - tt
      - RTL
-     - logic\_tb, ci run of f4caac9, 2026-12-24 22:46
+     - logic\_tb, ci run of 0786f7b, 2026-12-25 05:04
    * - ``logic_reset`` outputs that are X or Z after reset in Icarus
      - at most 0
      - 0
      - 0
      - tt
      - RTL
-     - logic\_reset, ci run of f4caac9, 2026-12-24 22:46
+     - logic\_reset, ci run of 0786f7b, 2026-12-25 05:04
    * - ``flow_setup_slow``
      - at least 0 ns
-     - 7.585 ns
-     - 7.585 ns
+     - 7.614 ns
+     - 7.614 ns
      - tt
      - routed logic
-     - flow, ci run of f4caac9, 2026-12-24 22:46
+     - flow, ci run of 0786f7b, 2026-12-25 05:04
    * - ``flow_hold_slow``
      - at least 0 ns
-     - 0.3176 ns
-     - 0.3176 ns
+     - 0.2883 ns
+     - 0.2883 ns
      - tt
      - routed logic
-     - flow, ci run of f4caac9, 2026-12-24 22:46
+     - flow, ci run of 0786f7b, 2026-12-25 05:04
    * - ``flow_setup_fast``
      - at least 0 ns
-     - 9.145 ns
-     - 9.145 ns
+     - 9.151 ns
+     - 9.151 ns
      - tt
      - routed logic
-     - flow, ci run of f4caac9, 2026-12-24 22:46
+     - flow, ci run of 0786f7b, 2026-12-25 05:04
    * - ``flow_hold_fast``
      - at least 0 ns
-     - 0.145 ns
-     - 0.145 ns
+     - 0.134 ns
+     - 0.134 ns
      - tt
      - routed logic
-     - flow, ci run of f4caac9, 2026-12-24 22:46
+     - flow, ci run of 0786f7b, 2026-12-25 05:04
    * - ``flow_violations`` detailed-route DRC violations, antenna violations and unrouted nets, summed
      - at most 0
      - 0
      - 0
      - tt
      - routed logic
-     - flow, ci run of f4caac9, 2026-12-24 22:46
+     - flow, ci run of 0786f7b, 2026-12-25 05:04
    * - ``flow_derate`` on-chip-variation derate applied to the slack figures above
      - at least 5 %
      - 5 %
      - 5 %
      - tt
      - routed logic
-     - flow, ci run of f4caac9, 2026-12-24 22:46
+     - flow, ci run of 0786f7b, 2026-12-25 05:04
    * - ``untrimmed_offset`` detector-pair offset at the detector output with the trim DAC at its centre, reported only
      - reported (stretch)
-     - -4.868 to 24.41 mV
-     - 24.41 mV
+     - -24.89 to 16.19 mV
+     - -24.89 mV
      - tt sample 1
      - extracted core with other blocks schematic
-     - trim, ci run of f4caac9, 2026-12-24 22:46
+     - trim, ci run of 0786f7b, 2026-12-25 05:04
    * - ``comparator_noise`` gain stage and comparator noise referred to the detector output, an estimate from .noise
      - reported (stretch)
      - 108.5 uV rms
      - 125.6 uV rms
      - ff\_hot
      - schematic
-     - noise, ci run of f4caac9, 2026-12-24 22:46
+     - noise, ci run of 0786f7b, 2026-12-25 05:04
    * - ``logic_area`` core area of the search logic after the stock flow
      - reported (stretch)
-     - 3620 um2
-     - 3620 um2
+     - 3911 um2
+     - 3911 um2
      - tt
      - routed logic
-     - flow, ci run of f4caac9, 2026-12-24 22:46
+     - flow, ci run of 0786f7b, 2026-12-25 05:04
    * - ``por_trip_shift`` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner
      - at most 0.5 LSB
-     - 3.377e-06 LSB
-     - 1.276e-05 LSB
+     - 5.585e-05 LSB
+     - 0.0001521 LSB
      - ff\_hot
      - extracted core with other blocks schematic
-     - por, ci run of f4caac9, 2026-12-24 22:46
+     - por, ci run of 0786f7b, 2026-12-25 05:04
    * - ``chain_delay`` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner
      - at most 1 us
      - 0.3946 us
      - 0.5994 us
      - ff\_hot
      - schematic
-     - noise, ci run of f4caac9, 2026-12-24 22:46
+     - noise, ci run of 0786f7b, 2026-12-25 05:04
    * - ``chain_noise`` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise
      - reported (stretch)
-     - 814.6 uV rms
-     - 834.3 uV rms
+     - 813.3 uV rms
+     - 833.1 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of f4caac9, 2026-12-24 22:46
+     - noise\_chain, ci run of 0786f7b, 2026-12-25 05:04
    * - ``vote_noise`` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise
      - reported (stretch)
-     - 695.2 uV rms
-     - 696.8 uV rms
+     - 693.7 uV rms
+     - 695.4 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of f4caac9, 2026-12-24 22:46
+     - noise\_chain, ci run of 0786f7b, 2026-12-25 05:04
    * - ``cal_charge`` charge drawn through the VDD pin from EN rising to CAL\_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run)
      - reported (stretch)
-     - 387.9 pC
-     - 453.6 pC
+     - 409.5 pC
+     - 480 pC
      - ff\_hot
      - extracted core with other blocks schematic
-     - wake, ci run of f4caac9, 2026-12-24 22:46
+     - wake, ci run of 0786f7b, 2026-12-25 05:04
    * - ``match_peak`` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC
      - at least -0.5 % and at most 0.5 %
-     - 0.0345 %
-     - 0.0345 %
+     - -0.01836 %
+     - -0.01836 %
      - tt
      - extracted core with other blocks schematic
-     - match, ci run of f4caac9, 2026-12-24 22:46
+     - match, ci run of 0786f7b, 2026-12-25 05:04
    * - ``match_gain`` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner
      - reported (stretch)
-     - 6.134
-     - 6.206
+     - 6.127
+     - 6.195
      - ss\_cold
      - extracted core with other blocks schematic
-     - match, ci run of f4caac9, 2026-12-24 22:46
+     - match, ci run of 0786f7b, 2026-12-25 05:04
    * - ``match_s11`` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner
      - reported (stretch)
-     - -12.94 dB
-     - -12.94 dB
-     - tt
+     - -12.85 dB
+     - -12.85 dB
+     - ff\_hot
      - extracted core with other blocks schematic
-     - match, ci run of f4caac9, 2026-12-24 22:46
+     - match, ci run of 0786f7b, 2026-12-25 05:04
    * - ``cal_error_p999`` 99.9th percentile of \|trip point - N x LSB\| at CAL\_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn
      - at most 4 mV
-     - 4.17 mV
-     - open, 4.247 mV
-     - ff\_hot
-     - model
-     - model, ci run of f4caac9, 2026-12-24 22:46
-   * - ``hold_error_p999`` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point
-     - at most 4 mV
-     - 5.247 mV
-     - open, 5.247 mV
+     - 3.126 mV
+     - 3.126 mV
      - tt
      - model
-     - model, ci run of f4caac9, 2026-12-24 22:46
+     - model, ci run of 0786f7b, 2026-12-25 05:04
+   * - ``hold_error_p999`` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point
+     - at most 4 mV
+     - 3.579 mV
+     - 3.579 mV
+     - tt
+     - model
+     - model, ci run of 0786f7b, 2026-12-25 05:04
    * - ``core_trim_range`` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner
      - at least 170 mV
      - 194.2 mV
      - 184.7 mV
      - ss\_cold
      - extracted core alone
-     - core\_range, ci run of f4caac9, 2026-12-24 22:46
+     - core\_range, ci run of 0786f7b, 2026-12-25 05:04
 
 .. end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand
 
@@ -511,7 +511,7 @@ threshold.
      - -45 to -40
    * - 4
      - -47.5
-     - -48.1
+     - -48.0
      - -46.7
      - -45 to -40
      - -47.5 to -40
@@ -532,26 +532,27 @@ threshold.
      - -42.5 to -40
    * - 7
      - -45.1
-     - -45.7
+     - -45.6
      - -44.3
      - -42.5 to -40
      - -45 to -40
      - -42.5 to -40
 
-Model with the parameters of ci run of f4caac9, 2026-12-24 22:46 at each corner, LSB 6.14 mV at tt, 6.04 mV at ss_cold, 6.19 mV at ff_hot (``lsb_sig``); the step column has no noise, the error column has noise on and a sweep step of 2.5 dB.
+Model with the parameters of ci run of 0786f7b, 2026-12-25 05:04 at each corner, LSB 6.14 mV at tt, 6.04 mV at ss_cold, 6.19 mV at ff_hot (``lsb_sig``); the step column has no noise, the error column has noise on and a sweep step of 2.5 dB.
 
 .. end of the sensitivity table generated by scripts/datasheet_plots.py from the model bench's parameters, not to be edited by hand
 
 The gap between the model line and the agreement bench's transistor marker
 at -45 dBm is the ``model_agreement`` row (model 6.3 % above the transistors
-at tt). With the extracted core, the wake bench's step at -45 dBm (41.3 mV at
-tt) is about 1.7 times the N = 4 threshold, and wake50's at
--50 dBm (13.0 mV) is below it. The largest input run, -20 dBm at tt
+at tt). With the extracted core, the wake bench's step at -45 dBm (41.0 mV at
+tt) is about 1.6 times the N = 4 threshold, and wake50's at
+-50 dBm (12.9 mV) is below it. The largest input run, -20 dBm at tt
 (``make strong-input``, extracted core with other blocks schematic, run of
-2026-12-24 17:01), decodes the pattern with one extra one: DATA falls 5.1 us
-after the burst, 0.1 us after the next bit's centre, because the replica's
-REF is still 8 mV above its quiet level (Known limits). The largest power
-decoded without error is not yet known for this front end.
+2026-12-24 17:01 with whole-LSB codes, not rerun with the half-LSB code),
+decoded the pattern with one extra one: DATA fell 5.1 us after the burst,
+0.1 us after the next bit's centre, because the replica's REF was still
+8 mV above its quiet level (Known limits). The largest power decoded
+without error is not yet known for this front end.
 
 Calibration
 -----------
@@ -631,9 +632,9 @@ flicker noise slower than a calibration moves it. After the window, EN is
 cycled low and high again to recalibrate (the model bench holds it low for
 30 us between calibrations; no transistor run has a second enable), and the
 clock must run again until CAL_DONE rises. Each enable costs the
-calibration's charge, the ``cal_charge`` row (388 pC at tt in the wake
-bench, ``signoff sim`` run of 2026-12-24 16:42, extracted core with other
-blocks schematic: 2.79 uA for 139 us, beside the receive current of
+calibration's charge, the ``cal_charge`` row (409 pC at tt in the wake
+bench, ci run of 0786f7b, 2026-12-25 05:04, extracted core with other
+blocks schematic: 2.77 uA for 148 us, beside the receive current of
 2.44 uA). At one enable each 0.1 s that adds about 4 nA to the receive
 current. The logic's switching runs in the Icarus bridge and draws no
 current in the run, so it is not in the figure.
@@ -693,8 +694,8 @@ Drawn core
 .. figure:: wurx_core_layout.png
 
    ``wurx_core`` as drawn: detector pair, loads, trim DAC and dummies
-   (layout). It is 22,454 um2 and passes DRC and LVS in the ci run of
-   93c8a85, 2026-12-23 21:19.
+   (layout). It is 23,317 um2 and passes DRC and LVS in the ci run of
+   0786f7b, 2026-12-25 05:04.
 
 Area
 ----
@@ -769,7 +770,7 @@ The open items of the sign-off at the time of the run shown are listed here
 with their figures.
 
 - The -50 dBm stretch row is missed at tt with 2 bit errors, because the SIG
-  step of 13.0 mV is below the threshold of N = 4 (about 25 mV). THR = 2
+  step of 12.9 mV is below the threshold of N = 4 (about 25 mV). THR = 2
   puts the threshold (about 12.5 mV) just below that step, but no transistor
   run has been made at THR = 2.
 - The noise at SIG in the votes' band (7 kHz to 1 MHz) is 0.68 to 0.70 mV
@@ -779,9 +780,9 @@ with their figures.
 - At -20 dBm (tt) the pattern decodes with one extra one after the burst
   (Sensitivity).
 - The DAC precharge is released 4.2 array time constants (7.8 us) before the
-  first MSB vote, not 6. The unit current is then within 0.06 % of final
+  first MSB vote, not 6. The unit current is then within 0.07 % of final
   (aim 0.2 %).
-- The replica-side DAC step reaches 63 % in 2.18 us at tt on the extracted
+- The replica-side DAC step reaches 63 % in 2.19 us at tt on the extracted
   core, against an aim of 1.9 us.
 - The power-on detector is estimated at 22,500 um2, 13.2 % of the macro's
   estimate (Area), against an aim of about 10 %.

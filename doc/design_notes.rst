@@ -276,12 +276,13 @@ within a quarter LSB, about 1.6 mV, where whole-LSB codes took 3.1 mV of the
        the votes, comparator trip spread)
      - trim, 24 runs with mismatch, extracted core; the model draws each
        part's unit, half and quarter currents (below)
-     - noiseless in trim: the sign-off table's ``threshold_error``
+     - noiseless in trim: at most 1.70 mV (ff_hot sample 3, ci run of
+       0786f7b), against 2.95 mV with whole-LSB codes
    * - noise at the deciding vote (flicker faster than a calibration, white
        noise of the gate networks and the pair)
      - ``cal_error_p999``, 1,200 modelled calibrations a corner
      - 3.13 mV at tt, 2.84 at ss_cold, 2.83 at ff_hot (model bench on the
-       extracted core, ``signoff sim`` run of 2026-12-25 03:22)
+       extracted core, ci run of 0786f7b)
    * - drift of the trip point after CAL_DONE (flicker below 7.2 kHz)
      - ``hold_error_p999``, the same calibrations held for 0.1 s
      - 3.58, 3.35 and 3.37 mV (same run)
@@ -907,4 +908,8 @@ Benches
        deck), and samples 1 and 2 at tt gave the same figures within 0.1 uV
        (``signoff sim``, extracted core with other blocks schematic). The
        power-on bench at tt took 4.3 against 8.0 minutes, with the trip
-       shifts within 3e-8 LSB and the quiet levels unchanged.
+       shifts within 3e-8 LSB and the quiet levels unchanged. The
+       clean-clone ``.ci/run`` of 0786f7b then took 3325 s (55 minutes:
+       spec 3111 s, faults 171 s), with trim runs ending 33 minutes in, the
+       power-on bench 41 minutes in and the wake runs, 50 to 52 minutes
+       each, ending the spec part.

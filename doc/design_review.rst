@@ -371,11 +371,11 @@ below with its fix and the run that covers it. Runs named here are benches of
        the five magnitude trials and the half trial, and a seventh decision
        of 12 cycles decides the half bit. SETTLE 13, CAL_DONE 148 us after
        EN. Bits 1 and 0 vote 2 us apart from 6 us, the half trial from
-       6 us. In the model bench on the extracted core (``signoff sim`` run
-       of 2026-12-25 03:22) ``cal_error_p999`` is 2.83 to 3.13 mV and
+       6 us. In the model bench on the extracted core (ci run of 0786f7b)
+       ``cal_error_p999`` is 2.83 to 3.13 mV and
        ``hold_error_p999`` 3.35 to 3.58 mV over the three corners; three
        other seeds at tt gave 2.69 to 2.75 and 3.36 to 3.70 mV (schematic
-       core).
+       core). ``threshold_error`` is at most 1.70 mV (trim, same run).
      - ``cal_error_p999`` and ``hold_error_p999`` (model bench, every
        corner); ``threshold_error`` (trim, 8 samples a corner); logic_tb
        cases on both sides of every quarter-point edge, across zero with
@@ -389,7 +389,7 @@ below with its fix and the run that covers it. Runs named here are benches of
        quarter of an LSB unit's current, which stays on its dump after
        CAL_DONE so that IDAC's load never changes. The TRIM_H pin buffer
        adds its leakage. ``idd_rx`` is 2.444 uA at tt (wake, ci run of
-       eaefc85, extracted core with other blocks schematic).
+       0786f7b, extracted core with other blocks schematic).
      - ``idd_rx`` and ``idd_rx_stretch`` (wake at tt)
    * - H1
      - The half-LSB plan counted no unit mismatch in the model, and 8 trim

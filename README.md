@@ -52,87 +52,88 @@ on the wrong side of its limit.
 
 | parameter | limit | typical (tt) | worst | corner of the worst | view | run |
 |---|---|---|---|---|---|---|
-| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 139 us | 139 us | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
-| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
-| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
-| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
-| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of f4caac9, 2026-12-24 22:46 |
-| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.443 uA | 2.443 uA | tt | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
-| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.301 % | 6.582 % | ss_cold | model against the extracted core with its input network | agreement, ci run of f4caac9, 2026-12-24 22:46 |
-| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of f4caac9, 2026-12-24 22:46 |
-| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of f4caac9, 2026-12-24 22:46 |
-| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.2022 to 2.579 mV | 2.953 mV | ff_hot sample 5 | extracted core with other blocks schematic | trim, ci run of f4caac9, 2026-12-24 22:46 |
-| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of f4caac9, 2026-12-24 22:46 |
-| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.3 mV | 187.3 mV | ss_cold | extracted core with other blocks schematic | range, ci run of f4caac9, 2026-12-24 22:46 |
-| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of f4caac9, 2026-12-24 22:46 |
-| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of f4caac9, 2026-12-24 22:46 |
-| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of f4caac9, 2026-12-24 22:46 |
-| `flow_setup_slow` | at least 0 ns | 7.585 ns | 7.585 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
-| `flow_hold_slow` | at least 0 ns | 0.3176 ns | 0.3176 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
-| `flow_setup_fast` | at least 0 ns | 9.145 ns | 9.145 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
-| `flow_hold_fast` | at least 0 ns | 0.145 ns | 0.145 ns | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
-| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
-| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
-| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -4.868 to 24.41 mV | 24.41 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of f4caac9, 2026-12-24 22:46 |
-| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of f4caac9, 2026-12-24 22:46 |
-| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3620 um2 | 3620 um2 | tt | routed logic | flow, ci run of f4caac9, 2026-12-24 22:46 |
-| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 3.377e-06 LSB | 1.276e-05 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of f4caac9, 2026-12-24 22:46 |
-| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of f4caac9, 2026-12-24 22:46 |
-| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 814.6 uV rms | 834.3 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of f4caac9, 2026-12-24 22:46 |
-| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 695.2 uV rms | 696.8 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of f4caac9, 2026-12-24 22:46 |
-| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 387.9 pC | 453.6 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of f4caac9, 2026-12-24 22:46 |
-| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.0345 % | 0.0345 % | tt | extracted core with other blocks schematic | match, ci run of f4caac9, 2026-12-24 22:46 |
-| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.134 | 6.206 | ss_cold | extracted core with other blocks schematic | match, ci run of f4caac9, 2026-12-24 22:46 |
-| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.94 dB | -12.94 dB | tt | extracted core with other blocks schematic | match, ci run of f4caac9, 2026-12-24 22:46 |
-| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 4.17 mV | open, 4.247 mV | ff_hot | model | model, ci run of f4caac9, 2026-12-24 22:46 |
-| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 5.247 mV | open, 5.247 mV | tt | model | model, ci run of f4caac9, 2026-12-24 22:46 |
-| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of f4caac9, 2026-12-24 22:46 |
+| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 148 us | 148 us | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
+| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
+| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
+| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
+| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 0786f7b, 2026-12-25 05:04 |
+| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
+| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.314 % | 6.611 % | ss_cold | model against the extracted core with its input network | agreement, ci run of 0786f7b, 2026-12-25 05:04 |
+| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
+| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
+| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.04646 to 1.552 mV | 1.703 mV | ff_hot sample 3 | extracted core with other blocks schematic | trim, ci run of 0786f7b, 2026-12-25 05:04 |
+| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 0786f7b, 2026-12-25 05:04 |
+| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.3 mV | 187.3 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 0786f7b, 2026-12-25 05:04 |
+| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 0786f7b, 2026-12-25 05:04 |
+| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 0786f7b, 2026-12-25 05:04 |
+| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 0786f7b, 2026-12-25 05:04 |
+| `flow_setup_slow` | at least 0 ns | 7.614 ns | 7.614 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
+| `flow_hold_slow` | at least 0 ns | 0.2883 ns | 0.2883 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
+| `flow_setup_fast` | at least 0 ns | 9.151 ns | 9.151 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
+| `flow_hold_fast` | at least 0 ns | 0.134 ns | 0.134 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
+| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
+| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
+| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -24.89 to 16.19 mV | -24.89 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of 0786f7b, 2026-12-25 05:04 |
+| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 0786f7b, 2026-12-25 05:04 |
+| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3911 um2 | 3911 um2 | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
+| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 5.585e-05 LSB | 0.0001521 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 0786f7b, 2026-12-25 05:04 |
+| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of 0786f7b, 2026-12-25 05:04 |
+| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 813.3 uV rms | 833.1 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 0786f7b, 2026-12-25 05:04 |
+| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 693.7 uV rms | 695.4 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 0786f7b, 2026-12-25 05:04 |
+| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 409.5 pC | 480 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
+| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | -0.01836 % | -0.01836 % | tt | extracted core with other blocks schematic | match, ci run of 0786f7b, 2026-12-25 05:04 |
+| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.127 | 6.195 | ss_cold | extracted core with other blocks schematic | match, ci run of 0786f7b, 2026-12-25 05:04 |
+| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.85 dB | -12.85 dB | ff_hot | extracted core with other blocks schematic | match, ci run of 0786f7b, 2026-12-25 05:04 |
+| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 3.126 mV | 3.126 mV | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
+| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 3.579 mV | 3.579 mV | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
+| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of 0786f7b, 2026-12-25 05:04 |
 
 <!-- end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand -->
 
 <!-- begin of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
 
-Bench run times of the ci run of f4caac9, 2026-12-24 22:46, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
+Bench run times of the ci run of 0786f7b, 2026-12-25 05:04, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
 
 | bench | runs | least, min | greatest, min |
 |---|---|---|---|
-| wake | 3 | 44.9 | 46.5 |
-| wake50 | 1 | 45.8 | 45.8 |
-| por | 3 | 8.0 | 11.6 |
-| agreement | 3 | 9.4 | 9.6 |
-| trim | 24 | 4.0 | 5.0 |
-| flow | 1 | 2.4 | 2.4 |
-| model | 3 | 1.6 | 1.8 |
-| noise_chain | 3 | 0.3 | 1.1 |
+| wake | 3 | 49.9 | 51.8 |
+| wake50 | 1 | 51.6 | 51.6 |
+| agreement | 3 | 10.7 | 11.1 |
+| por | 3 | 5.9 | 6.9 |
+| trim | 24 | 2.9 | 4.5 |
+| flow | 1 | 2.9 | 2.9 |
+| model | 3 | 1.7 | 1.8 |
+| startup | 3 | 1.0 | 1.3 |
+| noise_chain | 3 | 0.3 | 1.3 |
 | noise | 3 | 0.1 | 1.0 |
-| startup | 3 | 0.7 | 0.9 |
-| range | 3 | 0.5 | 0.6 |
+| range | 3 | 0.8 | 1.0 |
+| logic_tb | 1 | 0.3 | 0.3 |
 | match | 3 | 0.2 | 0.2 |
-| logic_tb | 1 | 0.1 | 0.1 |
 | core_range | 3 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
 
 <!-- end of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
 
 `signoff run signoff/wurx_core.toml` found 0 DRC errors (KLayout deck and
-Magic) and an LVS match on a core of 22,454 um2.
+Magic) and an LVS match on a core of 23,317 um2.
 
 Other printed figures of the same run (extracted core with other blocks
 schematic): the pattern 01100000 at -45 dBm decoded with a SIG step of
-41.3 mV at tt, 45.4 mV at ss_cold and 35.1 mV at ff_hot, trim code 4, and
-a receive current of 2.19 uA at ss_cold and 2.83 uA at ff_hot, each with
-the logic's leakage of 0.5 nA from the typical Liberty; the calibration
-drew 334 to 454 pC from EN rising to CAL_DONE (2.41 to 3.26 uA for 139 us,
+41.0 mV at tt, 45.0 mV at ss_cold and 34.9 mV at ff_hot, trim code 4, and
+a receive current of 2.19 uA at ss_cold and 2.84 uA at ff_hot, each with
+the logic's leakage of 0.6 nA from the typical Liberty; the calibration
+drew 355 to 480 pC from EN rising to CAL_DONE (2.40 to 3.24 uA for 148 us,
 the logic's switching not in the run) (wake); at -50 dBm a SIG step of
-13.0 mV at tt, below the N = 4 threshold, and 2 bit errors (wake50); the
+12.9 mV at tt, below the N = 4 threshold, and 2 bit errors (wake50); the
 power-on detector releasing at 1.487 to 1.524 V after a hold-off of 1.33 to
 1.73 ms and drawing 0.8 to 5.9 nA once released, with power-on and EN-edge
-calibrations both at code 4 (por); the off-chip network giving 6.03 to 6.21
-times the source voltage on the RF gate at 868 MHz, a peak 0.10 % below to
-0.19 % above 868 MHz and S11 of -12.7 to -12.9 dB (match); LSB 6.15 to
-6.29 mV, half-unit ratio 0.500 to 0.501, tau_sig 0.33 to 1.18 us and
-tau_ref 2.04 to 2.32 us (range); IDAC within 0.010 to 0.060 % at the first
-MSB vote (startup); noise at SIG of 0.78 to 0.83 mV rms from 10 Hz to 1 MHz
+calibrations both at code 4 (por); the off-chip network giving 6.03 to 6.19
+times the source voltage on the RF gate at 868 MHz, a peak 0.16 % below to
+0.14 % above 868 MHz and S11 of -12.5 to -12.9 dB (match); LSB 6.15 to
+6.29 mV, half-unit ratio 0.500 to 0.501 and quarter-unit ratio 0.253 to
+0.258 of the LSB, tau_sig 0.33 to 1.14 us and tau_ref 2.06 to 2.33 us
+(range); IDAC within 0.019 to 0.068 % at the first MSB vote (startup);
+noise at SIG of 0.78 to 0.83 mV rms from 10 Hz to 1 MHz
 and 0.68 to 0.70 mV from 7 kHz to 1 MHz, the band of the calibration's votes
 (noise_chain, estimates from .noise). Outside CI, `make dac-mismatch` (run
 of 2026-12-25, 30 samples, tt, schematic core) gave an LSB-unit sigma of
@@ -158,19 +159,23 @@ settings read the detected step 0.27 % above a reference at reltol 1e-6 and
 a largest step of 6 ps, where the header's reltol 1e-4 read it 9 % high
 (`make convergence`, extracted core with other blocks schematic, design
 notes, Convergence; run before the front end changed and not rerun); the
-wake step at tt (41.3 mV) is 0.8 % below the agreement bench's 41.6 mV. At
--20 dBm the pattern decodes at tt with one extra one (`make strong-input`,
-one run outside CI on the same design, extracted core with other blocks
-schematic): DATA falls 5.1 us after the burst, 0.1 us after the next bit's
-centre, with REF still 8 mV above its quiet level; open in the pending list.
+wake step at tt (41.0 mV) is 1.3 % below the agreement bench's 41.5 mV. At
+-20 dBm the pattern decoded at tt with one extra one (`make strong-input`,
+one run outside CI with the quieter front end and whole-LSB codes, extracted
+core with other blocks schematic, not rerun with the half-LSB code): DATA
+fell 5.1 us after the burst, 0.1 us after the next bit's centre, with REF
+still 8 mV above its quiet level; open in the pending list.
 
-The worst threshold error (2.95 mV, trim) is from a noiseless bench. With
-the chain's noise the model judges the search as a tail: over 1,200
-modelled calibrations a corner the 99.9th percentile is 4.10 to 4.25 mV at
-CAL_DONE (`cal_error_p999`) and 4.99 to 5.25 mV with the code held for the
-0.1 s receive window (`hold_error_p999`), both above their 4 mV and open in
-the pending list (design notes, Threshold budget); rounding to whole LSBs
-takes 3.1 mV of it.
+The search rounds to the nearest half LSB, with a quarter unit on the side
+opposite the sign during the trials, so rounding takes about 1.6 mV of the
+4 mV where whole-LSB codes took 3.1 mV. The worst threshold error (1.70 mV,
+trim, 24 samples) is from a noiseless bench. With the chain's noise and each
+part's unit, half and quarter mismatch the model judges the search as a
+tail: over 1,200 modelled calibrations a corner the 99.9th percentile is
+2.83 to 3.13 mV at CAL_DONE (`cal_error_p999`) and 3.35 to 3.58 mV with the
+code held for the 0.1 s receive window (`hold_error_p999`), both within
+their 4 mV (design notes, Threshold budget), against 4.10 to 4.25 and 4.99
+to 5.25 mV with whole-LSB codes.
 
 The real-number model (`model/wurx_model.sv`) takes its parameters from
 block runs at each corner (the model bench, `scripts/model_bench.py`),
@@ -181,19 +186,21 @@ above the agreement bench's 12 ps transistor transient of the extracted core
 with its input network at tt (6.6 % at ss_cold, 6.2 % at ff_hot), within the
 15 % of model_agreement. The search logic's bench (logic_tb) runs wurx_ctrl
 around the model, and the stock OpenROAD flow on sky130_fd_sc_hd (`make
-flow`) gave setup slack of 7.59 ns (slow) and 9.14 ns (fast), hold slack of
-0.32 and 0.15 ns with a 5 % derate, no routing violation and 3,620 um2 of
+flow`) gave setup slack of 7.61 ns (slow) and 9.15 ns (fast), hold slack of
+0.29 and 0.13 ns with a 5 % derate, no routing violation and 3,911 um2 of
 cells.
 
-The whole `.ci/run` on a clean clone of f4caac9 with an empty HOME took
-3127 s, 52 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3096 s:
-spec 2925 s, faults 170 s; `signoff/wurx_core.toml` 12 s), within the 60
-minutes it aims at. The wake runs, 45 to 47 minutes each with the cores
-shared, start first, since the lock lists the whole-circuit rows first. The
-24 trim runs fill the other cores until 37 minutes, and the power-on bench
-then runs to 49 minutes. The model fault reruns only the model bench, 1.6 to
-1.8 minutes a corner, and the agreement bench holds the 12 ps transient.
-The bench times above are each run folder's first to last file.
+The whole `.ci/run` on a clean clone of 0786f7b with an empty HOME took
+3325 s, 55 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3283 s:
+spec 3111 s, faults 171 s; `signoff/wurx_core.toml` 12 s), within the 60
+minutes it aims at. The wake runs, 50 to 52 minutes each with the cores
+shared, start first, since the lock lists the whole-circuit rows first, and
+end the spec part. The 24 trim runs fill the other cores until 33 minutes,
+and the power-on bench then runs to 41 minutes. The trim and power-on decks
+restore ngspice's default truncation tolerance over the one that its
+bridges force (design notes, Benches). The model fault reruns only the
+model bench, and the agreement bench holds the 12 ps transient. The bench
+times above are each run folder's first to last file.
 
 ## Use
 
