@@ -20,7 +20,7 @@ import datasheet  # noqa: E402
 import model_blocks  # noqa: E402
 import wake_post  # noqa: E402
 from wurx import measure, model  # noqa: E402
-from wurx.decks import QUIET_PORT, RFIN_LOAD, run_ngspice  # noqa: E402
+from wurx.decks import QUIET_PORT, RFIN_LOAD, dac_levels, run_ngspice  # noqa: E402
 
 SWEEP_DBM = np.arange(-60.0, -40.0 + 1e-9, 2.5)
 SWEEP_BITS = 2000
@@ -320,19 +320,15 @@ def code_levels(code):
     """Logic outputs in receive for a signed final code in LSB: sign, magnitude, half bit, steering, dump.
 
     The quarter unit is on its dump, as after every calibration."""
-    if code * 2 != int(code * 2):
-        raise PlotError(f"code {code} is not a whole number of half LSBs")
-    magnitude = int(abs(code))
-    half = 1 if abs(code) - magnitude else 0
-    sign = 1 if code > 0 else 0
-    bits = [magnitude >> bit & 1 for bit in range(4, -1, -1)]
-    levels = {"cal_l": 1, "t5_l": sign, "th_l": half}
-    for index, bit in zip(range(4, -1, -1), bits):
-        levels[f"t{index}_l"] = bit
-        levels[f"s{index}_l"] = bit & (1 - sign)
-        levels[f"r{index}_l"] = bit & sign
-        levels[f"d{index}_l"] = 1 - bit
-    levels.update({"hs_l": half & (1 - sign), "hr_l": half & sign, "hd_l": 1 - half, "qs_l": 0, "qr_l": 0, "qd_l": 1})
+    try:
+        switches = dac_levels(code)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
+    levels = {"cal_l": 1, "t5_l": 1 if code > 0 else 0, "th_l": 1 - switches["hd"]}
+    for bit in range(5):
+        levels[f"t{bit}_l"] = 1 - switches[f"d{bit}"]
+    levels.update({f"{name}_l": level for name, level in switches.items()})
+    levels.update({"qs_l": 0, "qr_l": 0, "qd_l": 1})
     return levels
 
 

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wurx import measure  # noqa: E402
-from wurx.decks import BENCH_BIAS, QUIET_PORT, pwl, run_ngspice  # noqa: E402
+from wurx.decks import BENCH_BIAS, QUIET_PORT, dac_levels, pwl, run_ngspice  # noqa: E402
 
 THRESHOLD = 4
 TEMPERATURE_STEP = 20.0
@@ -44,19 +44,6 @@ def held_code(code, threshold):
     return max(-FULL_SCALE, min(FULL_SCALE, code + threshold))
 
 
-def gate_levels(code):
-    """Static select levels (0 or 1) for a signed code in LSB, replica side positive, half unit as its least bit."""
-    magnitude = int(abs(code))
-    half = 1 if abs(code) > magnitude else 0
-    levels = {"hs": half if code < 0 else 0, "hr": half if code > 0 else 0, "hd": 1 - half}
-    for bit in range(MAGNITUDE_BITS):
-        on = magnitude >> bit & 1
-        levels[f"s{bit}"] = on if code < 0 else 0
-        levels[f"r{bit}"] = on if code > 0 else 0
-        levels[f"d{bit}"] = 1 - on
-    return levels
-
-
 def chain_offset(trip, difference):
     """Gain stage and comparator offset referred to SIG: the trip point's drop less SIG - REF at the same code.
 
@@ -75,7 +62,7 @@ def hold_errors(trips, lsbs, threshold, reference):
 
 def select_sources(codes, supply):
     """One pwl a select line, stepping through the codes at the window starts."""
-    window_levels = [gate_levels(code) for _, code in codes]
+    window_levels = [dac_levels(code) for _, code in codes]
     lines = []
     for name in [f"{side}{bit}" for side in "srd" for bit in range(MAGNITUDE_BITS)] + ["hs", "hr", "hd"]:
         points = []

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from wurx.decks import clock_bursts
+from wurx.decks import clock_bursts, dac_levels
 
 PULSE = re.compile(r"^vclk(\d+) (\S+) (\S+) pulse\(0 1\.8 (\S+)u 5n 5n 495n 1u (\d+)\)$")
 
@@ -25,3 +25,23 @@ def test_one_burst_drives_the_node_from_ground():
 def test_empty_or_overlapping_bursts_fail(bursts):
     with pytest.raises(ValueError):
         clock_bursts(1.8, bursts)
+
+
+def test_dac_levels_of_a_replica_side_code():
+    levels = dac_levels(5)
+    assert [levels[f"r{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0]
+    assert [levels[f"s{bit}"] for bit in range(5)] == [0] * 5
+    assert [levels[f"d{bit}"] for bit in range(5)] == [0, 1, 0, 1, 1]
+    assert (levels["hs"], levels["hr"], levels["hd"]) == (0, 0, 1)
+
+
+def test_dac_levels_of_a_sig_side_code():
+    levels = dac_levels(-18.5)
+    assert [levels[f"s{bit}"] for bit in range(5)] == [0, 1, 0, 0, 1]
+    assert [levels[f"r{bit}"] for bit in range(5)] == [0] * 5
+    assert (levels["hs"], levels["hr"], levels["hd"]) == (1, 0, 0)
+
+
+def test_dac_levels_reject_a_quarter_code():
+    with pytest.raises(ValueError):
+        dac_levels(-0.25)

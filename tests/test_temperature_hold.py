@@ -53,23 +53,6 @@ def test_chain_offset_moves_the_searched_code():
     assert temperature_hold.chain_offset(3.4 * LSB, 4.0 * LSB) == pytest.approx(-0.6 * LSB)
 
 
-# select levels
-
-def test_gate_levels_of_a_replica_side_code():
-    levels = temperature_hold.gate_levels(5)
-    assert [levels[f"r{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0]
-    assert [levels[f"s{bit}"] for bit in range(5)] == [0] * 5
-    assert [levels[f"d{bit}"] for bit in range(5)] == [0, 1, 0, 1, 1]
-    assert (levels["hs"], levels["hr"], levels["hd"]) == (0, 0, 1)
-
-
-def test_gate_levels_of_a_sig_side_code():
-    levels = temperature_hold.gate_levels(-18.5)
-    assert [levels[f"s{bit}"] for bit in range(5)] == [0, 1, 0, 0, 1]
-    assert [levels[f"r{bit}"] for bit in range(5)] == [0] * 5
-    assert (levels["hs"], levels["hr"], levels["hd"]) == (1, 0, 0)
-
-
 # errors over temperature
 
 def test_hold_errors_known_answer_in_both_orders():

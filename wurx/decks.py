@@ -39,6 +39,22 @@ def clock_bursts(supply, bursts, node="clksource"):
     return "\n".join(lines)
 
 
+def dac_levels(code):
+    """Select levels (0 or 1) of the dac switches for a signed code in LSB, replica side positive,
+    the half unit as its least bit; s, r and d name the sig, replica and dump switches of each bit."""
+    if code * 2 != int(code * 2):
+        raise ValueError(f"code {code} is not a whole number of half LSBs")
+    magnitude = int(abs(code))
+    half = 1 if abs(code) > magnitude else 0
+    levels = {"hs": half if code < 0 else 0, "hr": half if code > 0 else 0, "hd": 1 - half}
+    for bit in range(5):
+        on = magnitude >> bit & 1
+        levels[f"s{bit}"] = on if code < 0 else 0
+        levels[f"r{bit}"] = on if code > 0 else 0
+        levels[f"d{bit}"] = 1 - on
+    return levels
+
+
 def pwl(points):
     """An ngspice pwl source from (time in s, value) pairs."""
     return "pwl(" + " ".join(f"{time * 1e6:.6g}u {value:.6g}" for time, value in points) + ")"
