@@ -28,7 +28,7 @@ cpad rfin 0 200f
 * threshold n = 4 on the replica side, as after a calibration with zero offset
 vlow low 0 0
 vhigh high 0 {vdd}
-xinput 0 rfin idet low rfg repg sig repd ref wurx_input
+xinput vdd 0 rfin idet low rfg repg sig repd ref wurx_input
 xcore vdd 0 rfg repg sig repd idet idac low low low low low low low high low low high high low high high low low high low low high wurx_core
 * bench current at SIG sets the trip point and carries the ac test signal
 isig sig 0 dc 0 ac 1

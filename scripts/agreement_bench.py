@@ -35,7 +35,7 @@ brf rfsource 0 v = {open_amplitude(RF_DBM):.6g}*v(envelope)*sin({2 * math.pi * C
 {references}
 vlow low 0 0
 vhigh high 0 {supply}
-xinput 0 rfin idet low rfg repg sig repd ref wurx_input
+xinput vdd 0 rfin idet low rfg repg sig repd ref wurx_input
 xcore vdd 0 rfg repg sig repd idet idac low low low low low low low low low low high high high high high low low high low low high wurx_core
 xgain vdd 0 sig ref igain gainp gainn wurx_gain"""
 

@@ -395,7 +395,7 @@ xenb en_i 0 0 cells cells enb sky130_fd_sc_hd__inv_1
 {buffers}
 xiref viref_sup 0 en_i enb byp_g idet idac wurx_iref
 xbias vbias_sup 0 ibias en_i enb igain icomp wurx_bias
-xinput 0 rfin idet byp_g rfg repg sig repd ref wurx_input
+xinput vcore_sup 0 rfin idet byp_g rfg repg sig repd ref wurx_input
 xcore vcore_sup 0 rfg repg sig repd idet idac s4_g s3_g s2_g s1_g s0_g r4_g r3_g r2_g r1_g r0_g d4_g d3_g d2_g d1_g d0_g hs_g hr_g hd_g qs_g qr_g qd_g wurx_core
 xgain vgain_sup 0 sig ref igain gainp gainn wurx_gain
 xcomp vcomp_sup 0 gainn gainp icomp comp wurx_comp

@@ -138,7 +138,7 @@ venb_law law_enb 0 0
 rrf_law law_rfin 0 50
 xiref_law vdd 0 en law_enb law_pre law_idet law_idac wurx_iref
 vpre_law law_pre 0 0
-xinput_law 0 law_rfin law_idet law_pre law_rfg law_repg law_sig law_repd law_ref wurx_input
+xinput_law vdd 0 law_rfin law_idet law_pre law_rfg law_repg law_sig law_repd law_ref wurx_input
 * dac units without current and dumping, so the pair's supply carries only the two strings
 vidac_law law_idac 0 0
 vdump_law law_dump 0 {supply}

@@ -30,7 +30,7 @@ xdrv_qd QD VSS VSS VDD VDD qd_g sky130_fd_sc_hd__buf_1
 * blocks
 xiref VDD VSS EN enb byp_g idet idac wurx_iref
 xbias VDD VSS IBIAS EN enb igain icomp wurx_bias
-xinput VSS RFIN idet byp_g rfg repg sig repd ref wurx_input
+xinput VDD VSS RFIN idet byp_g rfg repg sig repd ref wurx_input
 xcore VDD VSS rfg repg sig repd idet idac s4_g s3_g s2_g s1_g s0_g r4_g r3_g r2_g r1_g r0_g d4_g d3_g d2_g d1_g d0_g hs_g hr_g hd_g qs_g qr_g qd_g wurx_core
 xgain VDD VSS sig ref igain gainp gainn wurx_gain
 * comparator high when sig is below ref

@@ -1,4 +1,4 @@
-.subckt wurx_input VSS RFIN IDET BYP RFG REPG SIG REPD REF
+.subckt wurx_input VDD VSS RFIN IDET BYP RFG REPG SIG REPD REF
 
 * gate resistors, 62.5 kohm each
 * the kT/C corner with the 1 pF sits near 2.5 MHz, so most of that noise falls above the chain's band
@@ -24,5 +24,10 @@ xcrep REPD VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 * a larger cap loads the replica drain through R_L and slows every replica-side dac step
 xfilt REPD REF VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xcfilt REF VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* sig clamp, referred to ref
+* a native device with its body at VSS sits about 0.35 to 0.4 V below ref at every corner,
+* so a strong burst recovers from there and not from 0 V, with tens of pA at the quiet level
+xclamp VDD REF SIG VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends wurx_input
