@@ -121,8 +121,8 @@ match-tune: layout $(python_packages)
 convergence: layout $(python_packages)
 	signoff sim sweeps/wurx.toml convergence --corner tt --out build/convergence
 
-# the wake pattern at -20 dBm, about an hour on one core
+# the wake pattern at -10 dBm through the whole circuit, about an hour on one core
 strong-input: layout $(python_packages)
-	signoff sim sweeps/wurx.toml strong --corner tt --out build/strong
+	signoff sim sweeps/wurx.toml strong_input --corner tt --out build/strong_input
 
 .PHONY: convergence strong-input area

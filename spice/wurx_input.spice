@@ -25,9 +25,14 @@ xcrep REPD VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 xfilt REPD REF VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xcfilt REF VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
+* bias node shunt at the carrier
+* without it the carrier that leaks through the rf gate resistor rides on IDET, the bias diode
+* rectifies it and drags the replica gate down, so REF rose about 150 mV in a -20 dBm burst
+xcidet IDET VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * sig clamp, referred to ref
 * a native device with its body at VSS sits about 0.35 to 0.4 V below ref at every corner,
 * so a strong burst recovers from there and not from 0 V, with tens of pA at the quiet level
-xclamp VDD REF SIG VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp VDD REF SIG VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends wurx_input

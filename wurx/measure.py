@@ -178,6 +178,23 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def settle_time(time, value, target, band, after):
+    """Time from `after` to the last crossing into target +- band, the value staying inside to the end."""
+    if band <= 0:
+        raise MeasurementError(f"band {band:g} is not positive")
+    window_time, window_value = _window(*_series(time, value), after, np.asarray(time, dtype=float)[-1])
+    outside = np.abs(window_value - target) > band
+    if outside[-1]:
+        raise MeasurementError(f"still outside {target:g} +- {band:g} at {window_time[-1]:g}")
+    if not outside.any():
+        return 0.0
+    index = np.flatnonzero(outside)[-1]
+    t0, t1 = window_time[index], window_time[index + 1]
+    v0, v1 = window_value[index] - target, window_value[index + 1] - target
+    edge = band if v0 > 0 else -band
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - after)
+
+
 def time_above(time, value, threshold, start, stop):
     window_time, window_value = _window(time, value, start, stop)
     t0, t1 = window_time[:-1], window_time[1:]
