@@ -21,6 +21,9 @@ module wurx_model (
   localparam real PER_DECADE = 3.0;
   // a section is held for a power-of-two count of steps within this phase of its corner
   localparam real HOLD_PHASE = 0.05;
+  localparam int FLOOR_POINTS_MAX = 2049;
+  // the signal pole keeps tau_sig while the floor law's conductance stays this close to 1 / load
+  localparam real LINEAR_SPREAD = 0.01;
 
   // typical values, each replaced by a +name=value plusarg from the block runs
   real temp = 27.0;
@@ -52,12 +55,22 @@ module wurx_model (
   integer seed = 1;
 
   // the testbench may add a pair offset (V at SIG), scale each magnitude bit's
-  // units for mismatch and mute the noise
+  // units for mismatch, mute the noise and move the trip point (V at SIG, positive
+  // needs more drop)
   real pair_offset = 0.0;
   real bit_scale [0:4] = '{1.0, 1.0, 1.0, 1.0, 1.0};
   bit  noise_on = 1'b1;
+  real trip_shift = 0.0;
 
-  real thermal_voltage, rise, drop, sig_target, replica_target;
+  // floor law: extra current that holds sig at a drop below its quiet level, on an even
+  // grid of drops up to sig_quiet (sig at 0 V); without a +floor_table the law is load alone
+  real floor_current [0:FLOOR_POINTS_MAX-1];
+  integer floor_points = 0;
+  real floor_step = 0.0;
+  real linear_drop = 0.0;
+
+  real thermal_voltage, rise, sig_current, drop_target, sig_target, replica_target;
+  real sig_linear = 0.0, output_offset = 0.0, output_target;
   real sig_clean, replica, output_level, noise;
   real decay_sig, decay_replica, decay_filter, decay_gain;
   logic comp_now = 1'b0;
@@ -92,6 +105,69 @@ module wurx_model (
     for (int i = 0; i < 5; i++) if (bits[i]) count += bit_scale[i] * real'(1 << i);
     return count;
   endfunction
+
+  function automatic real extra_current(input real drop);
+    real position;
+    int index;
+    if (floor_points == 0 || drop <= 0.0) return drop / load;
+    position = drop / floor_step;
+    if (position >= floor_points - 1) return floor_current[floor_points - 1];
+    index = int'($floor(position));
+    return floor_current[index] + (position - index) * (floor_current[index + 1] - floor_current[index]);
+  endfunction
+
+  // drop held by an extra current, at the 0 V floor past the law's last point
+  function automatic real held_drop(input real current);
+    int low, high, middle;
+    if (floor_points == 0) return current * load < sig_quiet ? current * load : sig_quiet;
+    if (current <= 0.0) return current * load;
+    if (current >= floor_current[floor_points - 1]) return floor_step * (floor_points - 1);
+    low = 0;
+    high = floor_points - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (floor_current[middle] <= current) low = middle;
+      else high = middle;
+    end
+    return floor_step * (low + (current - floor_current[low]) / (floor_current[high] - floor_current[low]));
+  endfunction
+
+  // signal pole over one step as C_S / g, g the law's chord from the present drop to the target,
+  // so the clamp's large conductance recovers sig fast and the pole is tau_sig near the quiet level
+  function automatic real pole_decay(input real drop);
+    real conductance;
+    if (drop == drop_target) return decay_sig;
+    conductance = (extra_current(drop) - sig_current) / (drop - drop_target);
+    if (conductance * load < 1.0) return decay_sig;
+    return $exp(-STEP / 1s * conductance * load / tau_sig);
+  endfunction
+
+  task automatic read_floor(input string path);
+    integer file, count;
+    real drop, current;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "no floor table %s", path);
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%f %f\n", drop, current);
+      if (count != 2) $fatal(1, "unparsed line %0d of floor table %s", floor_points + 1, path);
+      if (floor_points == FLOOR_POINTS_MAX) $fatal(1, "floor table %s longer than %0d points", path, FLOOR_POINTS_MAX);
+      if (floor_points == 1) floor_step = drop;
+      if (floor_points == 0 ? (drop != 0.0 || current != 0.0)
+          : (current <= floor_current[floor_points - 1]
+             || (floor_points > 1 && $abs(drop - floor_step * floor_points) > 1e-6 * floor_step)))
+        $fatal(1, "floor table %s: point %0d not on an even grid from 0 with rising current", path, floor_points);
+      floor_current[floor_points] = current;
+      floor_points++;
+    end
+    $fclose(file);
+    if (floor_points < 3) $fatal(1, "floor table %s has %0d points", path, floor_points);
+    if ($abs(floor_step * (floor_points - 1) - sig_quiet) > 1e-4)
+      $fatal(1, "floor table %s ends at %0.6g V, not at sig_quiet %0.6g V", path, floor_step * (floor_points - 1), sig_quiet);
+    linear_drop = 0.0;
+    for (int k = 1; k < floor_points
+         && $abs((floor_current[k] - floor_current[k - 1]) / floor_step * load - 1.0) <= LINEAR_SPREAD; k++)
+      linear_drop = floor_step * k;
+  endtask
 
   function automatic real gaussian();
     return real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
@@ -132,7 +208,7 @@ module wurx_model (
 
   // sig drop below its quiet level at which comp trips, dac as now, noise left out
   function automatic real trip_drop();
-    return sig_quiet + pair_offset - lsb_sig * units(sig_on, half_sig, quarter_sig)
+    return sig_quiet + pair_offset + trip_shift - lsb_sig * units(sig_on, half_sig, quarter_sig)
          - ref_quiet + lsb_ref * units(ref_on, half_ref, quarter_ref) - (comp_trip - gain_offset) / gain;
   endfunction
 
@@ -142,6 +218,7 @@ module wurx_model (
   endtask
 
   initial begin
+    string floor_table;
     take("temp", temp);
     take("bias_current", bias_current);
     take("slope", slope);
@@ -168,6 +245,8 @@ module wurx_model (
     take("noise_low", noise_low);
     take("noise_split", noise_split);
     void'($value$plusargs("seed=%d", seed));
+    if ($value$plusargs("floor_table=%s", floor_table)) read_floor(floor_table);
+    else linear_drop = sig_quiet;
 
     thermal_voltage = BOLTZMANN * (temp + 273.15) / CHARGE;
     decay_sig = $exp(-STEP / 1s / tau_sig);
@@ -197,20 +276,27 @@ module wurx_model (
     restart_noise();
     noise = 0.0;
     sig = sig_clean;
+    output_offset = gain_offset + gain * trip_shift;
     output_level = gain * (sig - reference) + gain_offset;
     comp = 1'b0;
   end
 
-  // detector: mean drain current rise for gate amplitude A
+  // detector: mean drain current rise for gate amplitude A, added to the dac's current at sig;
+  // sig falls by the drop that the floor law gives for both
   always @* begin
     rise = bias_current * (bessel_i0(gate_gain * rf_amplitude / (slope * thermal_voltage)) - 1.0);
-    sig_target = sig_quiet + pair_offset - load * rise - lsb_sig * units(sig_on, half_sig, quarter_sig);
+    sig_current = rise + extra_current(lsb_sig * units(sig_on, half_sig, quarter_sig));
+    drop_target = held_drop(sig_current);
+    sig_target = sig_quiet + pair_offset - drop_target;
+    // sig_linear bounds the part of the law that keeps tau_sig, out of reach when the target is beyond it
+    sig_linear = drop_target <= linear_drop ? sig_quiet + pair_offset - linear_drop : 1e30;
     replica_target = ref_quiet - lsb_ref * units(ref_on, half_ref, quarter_ref);
   end
 
   always #(STEP) begin
     // signal pole, replica pole and replica filter
-    sig_clean = sig_target + (sig_clean - sig_target) * decay_sig;
+    if (sig_clean >= sig_linear) sig_clean = sig_target + (sig_clean - sig_target) * decay_sig;
+    else sig_clean = sig_target + (sig_clean - sig_target) * pole_decay(sig_quiet + pair_offset - sig_clean);
     replica = replica_target + (replica - replica_target) * decay_replica;
     reference = replica + (reference - replica) * decay_filter;
 
@@ -226,10 +312,12 @@ module wurx_model (
     sig = sig_clean + (noise_on ? noise : 0.0);
 
     // gain stage pole, then comparator trip and delay
-    output_level = gain * (sig - reference) + gain_offset
-                 + (output_level - gain * (sig - reference) - gain_offset) * decay_gain;
+    output_target = gain * (sig - reference) + output_offset;
+    output_level = output_target + (output_level - output_target) * decay_gain;
     comp_now = output_level > comp_trip;
   end
+
+  always @* output_offset = gain_offset + gain * trip_shift;
 
   always @(comp_now)
     if (comp_now) comp <= #(delay_rise * 1s) 1'b1;

@@ -43,6 +43,8 @@ module wurx_model_tb;
   real    window_from_ns = 5700.0, window_to_ns = 6200.0;
   integer threshold = 4;
   bit     noise_off = 1'b0;
+  // trip point moved against the signal after the pattern's calibration, V at sig
+  real    trip_shift = 0.0;
 
   // calibrations judged for the threshold error, pair offsets drawn from a normal spread
   integer calibrations = 0;
@@ -184,6 +186,7 @@ module wurx_model_tb;
     void'($value$plusargs("lsb_unit_sigma=%f", lsb_unit_sigma));
     void'($value$plusargs("half_sigma=%f", half_sigma));
     void'($value$plusargs("quarter_sigma=%f", quarter_sigma));
+    void'($value$plusargs("trip_shift=%f", trip_shift));
     noise_off = $test$plusargs("noise_off");
     if (threshold < 1 || threshold > 7) $fatal(1, "threshold %0d outside 1 to 7", threshold);
     thr = 3'(threshold);
@@ -212,6 +215,7 @@ module wurx_model_tb;
 
     // calibration with the port quiet
     calibrate(took);
+    chain.trip_shift = trip_shift;
     $display("cal_time_us = %0.6g", took / 1us);
     $display("trim_code = %0.1f", trim_lsb());
     #20us;

@@ -104,14 +104,15 @@ def save(figure, path, dpi=DPI):
     print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
 
 
-def sweep(program, values, threshold):
+def sweep(program, values, threshold, folder):
     """Detected step and bit errors of the model over the input power at one threshold."""
     plusargs = model_blocks.model_plusargs(values)
+    floor = model_blocks.floor_option(folder)
     names = ["model_step_mv", "bits", "bit_errors", "missed_ones", "extra_ones"]
     results = []
     for power in SWEEP_DBM:
         output = model_blocks.run_model(
-            program, plusargs, rf_dbm=f"{power:g}", bits=SWEEP_BITS, slots=0, seed=model_blocks.SEED,
+            program, plusargs, **floor, rf_dbm=f"{power:g}", bits=SWEEP_BITS, slots=0, seed=model_blocks.SEED,
             threshold=threshold, carrier_on_ns=model_blocks.CARRIER_ON * 1e9,
             quiet_from_ns=model_blocks.QUIET_WINDOW[0] * 1e9, quiet_to_ns=model_blocks.QUIET_WINDOW[1] * 1e9,
             window_from_ns=model_blocks.LOADED_WINDOW[0] * 1e9, window_to_ns=model_blocks.LOADED_WINDOW[1] * 1e9)
@@ -122,7 +123,8 @@ def sweep(program, values, threshold):
 def corner_sweeps(program, model_folders):
     """Step and bit error rate for N = 1 to 7 at each corner, runs spread over the cores."""
     values = {name: parameters(folder / "model_parameters.txt") for name, folder in model_folders.items()}
-    jobs = {(name, count): (program, values[name], count) for name in model_folders for count in THRESHOLDS}
+    jobs = {(name, count): (program, values[name], count, model_folders[name]) for name in model_folders
+            for count in THRESHOLDS}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         done = dict(zip(jobs, pool.map(lambda job: sweep(*job), jobs.values())))
     steps = {name: np.array([result["model_step_mv"] for result in done[(name, BENCH_THRESHOLD)]])

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model_blocks import (calibration_options, calibration_records, compile_model, corner_parameters,  # noqa: E402
-                          environment, model_plusargs, run_corner_model, run_model)
+                          environment, floor_option, model_plusargs, run_corner_model, run_model)
 from wurx import model  # noqa: E402
 
 BITS = 20000
@@ -19,7 +19,8 @@ HOLD_WINDOW = 0.1
 
 
 def judged_calibrations(folder, program, parameters):
-    output = run_model(program, model_plusargs(parameters), **calibration_options(CALIBRATIONS, HOLD_WINDOW))
+    output = run_model(program, model_plusargs(parameters), **floor_option(folder),
+                       **calibration_options(CALIBRATIONS, HOLD_WINDOW))
     (folder / "model_calibrations.log").write_text(output)
     records = calibration_records(output, CALIBRATIONS)
     errors = [record["error_mv"] for record in records]

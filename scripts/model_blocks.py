@@ -43,8 +43,16 @@ HALF_SIGMA = 0.0153
 QUARTER_SIGMA = 0.0117
 MISMATCH_SEED = 11
 
+# floor law: extra currents at sig, close through the clamp's knee, up to 60 uA or the first below 0 V,
+# resampled on an even grid of FLOOR_POINTS drops for the model
+FLOOR_CURRENTS = np.concatenate((np.arange(0, 800e-9 + 1e-12, 50e-9), [1e-6, 1.25e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6],
+                                 np.arange(4e-6, 14e-6 + 1e-12, 1e-6), [16e-6, 18e-6, 20e-6, 25e-6, 30e-6, 40e-6,
+                                                                        50e-6, 60e-6]))
+FLOOR_POINTS = 513
+
 # figures of the run that only the python side reads
-REPORT_ONLY = ("half_ratio_ref", "quarter_ratio_ref", "noise_rms", "noise_median", "noise_misfit_db")
+REPORT_ONLY = ("half_ratio_ref", "quarter_ratio_ref", "noise_rms", "noise_median", "noise_misfit_db",
+               "clamp_drop_mv", "floor_current_ua")
 
 CHAIN_NAMES = ["sig_quiet", "ref_quiet", "gate_quiet", "sig_loaded", "sig_dac", "ref_dac", "sig_half", "ref_half",
                "sig_quarter", "ref_quarter", "gate_ratio"]
@@ -124,13 +132,13 @@ op
 """
 
 
-def law_deck(header, netlist, supply, folder, sig_quiet):
-    return f"""wurx model: detector law
+def second_pair(header, netlist, supply, title):
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/wurx_analog.spice
 
-* a second pair alone, its own supply, sig held at the quiet level of the chain run
+* a second pair alone, on its own supply
 vvdd vdd 0 {supply}
 ven en 0 {supply}
 vcore law_vdd 0 {supply}
@@ -138,11 +146,19 @@ venb_law law_enb 0 0
 rrf_law law_rfin 0 50
 xiref_law vdd 0 en law_enb law_pre law_idet law_idac wurx_iref
 vpre_law law_pre 0 0
-xinput_law vdd 0 law_rfin law_idet law_pre law_rfg law_repg law_sig law_repd law_ref wurx_input
+* the sig clamp has a supply of its own, since a low gate lifts ref and the clamp then feeds the held sig
+vclamp_law law_clamp 0 {supply}
+xinput_law law_clamp 0 law_rfin law_idet law_pre law_rfg law_repg law_sig law_repd law_ref wurx_input
 * dac units without current and dumping, so the pair's supply carries only the two strings
 vidac_law law_idac 0 0
 vdump_law law_dump 0 {supply}
 xcore_law law_vdd 0 law_rfg law_repg law_sig law_repd law_idet law_idac {" ".join(["law_pre"] * 10 + ["law_dump"] * 5 + ["law_pre"] * 6)} wurx_core
+"""
+
+
+def law_deck(header, netlist, supply, folder, sig_quiet):
+    return second_pair(header, netlist, supply, "wurx model: detector law") + f"""
+* sig held at the quiet level of the chain run
 vhold law_sig 0 {sig_quiet:.9g}
 itune vdd law_idet dc 0
 
@@ -154,7 +170,8 @@ dc itune -60n 120n 10n
 let law_gate = v(law_rfg)
 let law_hold = -i(vhold)
 let law_supply = -i(vcore)
-wrdata {folder}/model_law.txt law_gate law_hold law_supply
+let law_clamp = -i(vclamp_law)
+wrdata {folder}/model_law.txt law_gate law_hold law_supply law_clamp
 .endc
 .end
 """
@@ -198,6 +215,72 @@ ac dec 20 1k 100meg
 let zrep = mag(v(xana.repd))
 let filter = mag(v(xana.ref)/v(xana.repd))
 wrdata {folder}/model_replica.txt zrep filter""")
+
+
+def floor_deck(header, netlist, supply, folder):
+    levels = " ".join(f"{level:.6g}" for level in FLOOR_CURRENTS)
+    return second_pair(header, netlist, supply, "wurx model: sig floor under an extra current") + f"""
+* extra current at sig through r_l and the clamp, on to the 0 V floor
+isig law_sig 0 dc 0
+
+* an operating point for each current, since a dc sweep of this pair
+* falls back to gmin stepping at every point and is many times slower
+.control
+set num_threads=1
+set wr_singlescale
+set appendwrite
+foreach level {levels}
+  alter isig dc = $level
+  op
+  let floor_current = $level
+  let floor_sig = v(law_sig)
+  wrdata {folder}/model_floor_points.txt floor_current floor_sig
+  if floor_sig < 0
+    break
+  end
+end
+.endc
+.end
+"""
+
+
+def floor_points(path):
+    """Current and sig of each floor point, as the deck appends them: scale, current, sig."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise measure.MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise measure.MeasurementError(f"{path}:{number}: not three finite numbers: {line.strip()!r}")
+        rows.append(row[1:])
+    if not rows:
+        raise measure.MeasurementError(f"{path}: no floor points")
+    current, sig = np.array(rows).T
+    return current, sig
+
+
+def floor_table(folder, load, sig_quiet):
+    """The floor law from the floor deck, written to model_floor.txt as drop and current."""
+    current, sig = floor_points(folder / "model_floor_points.txt")
+    if abs(sig[0] - sig_quiet) > 1e-4:
+        raise measure.MeasurementError(f"the floor deck's quiet level {sig[0]:.6f} V is not the chain's "
+                                       f"{sig_quiet:.6f} V")
+    drops, currents = model.floor_law(current, sig, FLOOR_POINTS)
+    (folder / "model_floor.txt").write_text("".join(f"{drop:.12g} {value:.12g}\n" for drop, value in zip(drops, currents)))
+    return {"clamp_drop_mv": model.clamp_drop(drops, currents, load) * 1e3, "floor_current_ua": currents[-1] * 1e6}
+
+
+def floor_option(folder):
+    path = Path(folder).resolve() / "model_floor.txt"
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file, the floor deck has not run")
+    return {"floor_table": str(path)}
 
 
 def noise_deck(header, netlist, supply, temp, folder):
@@ -336,15 +419,15 @@ def block_parameters(block, folder, temp):
     if block["noise_check"] < 0.5:
         raise measure.MeasurementError(f"poly resistors make no noise in .noise (ratio {block['noise_check']:.3f})")
     load = (block["sig_quiet"] - block["sig_loaded"]) / 10e-9
-    # drain current of the held detector: its string's share of the pair's supply plus the holding current
-    law = measure.read_wrdata(folder / "model_law.txt", ["law_gate", "law_hold", "law_supply"])
+    # drain current of the held detector: its string's share of the pair's supply, the holding current and the clamp's
+    law = measure.read_wrdata(folder / "model_law.txt", ["law_gate", "law_hold", "law_supply", "law_clamp"])
     quiet = np.flatnonzero(np.abs(law["i-sweep"]) < 1e-15)
     if quiet.size != 1:
         raise measure.MeasurementError("the gate sweep has no point at zero tuning current")
-    gate, hold, supply = law["law_gate"], law["law_hold"], law["law_supply"]
-    string = (supply[quiet[0]] - hold[quiet[0]]) / 2
+    gate, hold, supply, clamp = law["law_gate"], law["law_hold"], law["law_supply"], law["law_clamp"]
+    string = (supply[quiet[0]] - hold[quiet[0]] - clamp[quiet[0]]) / 2
     span = block["gate_ratio"] * open_amplitude(RF_DBM)
-    slope, bias_current = model.detector_law(gate, string + hold, gate[quiet[0]], span, temp)
+    slope, bias_current = model.detector_law(gate, string + hold + clamp, gate[quiet[0]], span, temp)
 
     sig = measure.read_wrdata(folder / "model_sig.txt", ["zsig", "chain_mag", "chain_real"])
     replica = measure.read_wrdata(folder / "model_replica.txt", ["zrep", "filter"])
@@ -357,6 +440,7 @@ def block_parameters(block, folder, temp):
 
     lsb_sig = (block["sig_quiet"] - block["sig_dac"]) / 31
     lsb_ref = (block["ref_quiet"] - block["ref_dac"]) / 31
+    floor = floor_table(folder, load, block["sig_quiet"])
     return {
         "temp": temp,
         "bias_current": bias_current,
@@ -382,6 +466,7 @@ def block_parameters(block, folder, temp):
         "noise_flicker": fit["flicker"],
         "noise_corner": fit["corner"],
         "noise_misfit_db": fit["misfit_db"],
+        **floor,
     }
 
 
@@ -425,7 +510,9 @@ def corner_parameters(header, netlist, supply, temp, folder, workers=1):
             run_ngspice(folder, name, text)
             return None
 
-        running = [start("model_noise", noise_deck(header, netlist, supply, temp, folder))]
+        (folder / "model_floor_points.txt").unlink(missing_ok=True)
+        running = [start("model_noise", noise_deck(header, netlist, supply, temp, folder)),
+                   start("model_floor", floor_deck(header, netlist, supply, folder))]
         run_ngspice(folder, "model_blocks", chain_deck(header, netlist, supply, folder))
         block = model.figures((folder / "model_blocks.log").read_text(), CHAIN_NAMES)
         running.append(start("model_law", law_deck(header, netlist, supply, folder, block["sig_quiet"])))
@@ -501,7 +588,7 @@ def run_corner_model(folder, parameters, bits, slots, program=None, log="model_r
     if program is None:
         program = compile_model(folder)
     plusargs = model_plusargs(parameters)
-    output = run_model(program, plusargs, rf_dbm=RF_DBM, bits=bits, slots=slots, seed=SEED,
+    output = run_model(program, plusargs, **floor_option(folder), rf_dbm=RF_DBM, bits=bits, slots=slots, seed=SEED,
                        carrier_on_ns=CARRIER_ON * 1e9, window_from_ns=LOADED_WINDOW[0] * 1e9,
                        window_to_ns=LOADED_WINDOW[1] * 1e9, quiet_from_ns=QUIET_WINDOW[0] * 1e9,
                        quiet_to_ns=QUIET_WINDOW[1] * 1e9)

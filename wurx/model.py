@@ -64,6 +64,55 @@ def detector_law(gate, current, gate_quiet, span, temp):
     return 1.0 / (rate * thermal_voltage(temp)), float(np.interp(gate_quiet, gate, current))
 
 
+def floor_law(current, sig, points):
+    """SIG's drop against an extra current sunk at SIG, from a DC sweep of that current, resampled
+    on an even grid of drops from 0 to the quiet level, where SIG reaches 0 V.
+
+    A bench current source drives SIG below 0 V, which a detector can't, so the sweep is cut there.
+    Returns the drops (V) and the currents (A) that hold them.
+    """
+    current = np.asarray(current, dtype=float)
+    sig = np.asarray(sig, dtype=float)
+    if current.ndim != 1 or current.shape != sig.shape or current.size < 3:
+        raise MeasurementError("current and sig must be of one length, at least 3 points")
+    if not np.all(np.isfinite(current)) or not np.all(np.isfinite(sig)):
+        raise MeasurementError("current and sig must be finite")
+    if current[0] != 0:
+        raise MeasurementError(f"the sweep starts at {current[0]:g} A, not at zero")
+    if np.any(np.diff(current) <= 0):
+        raise MeasurementError("sweep current does not rise")
+    if points < 3:
+        raise MeasurementError(f"{points} grid points, at least 3 needed")
+    quiet = sig[0]
+    if quiet <= 0:
+        raise MeasurementError(f"quiet level {quiet:g} V is not above 0 V")
+    below = np.flatnonzero(sig <= 0)
+    if below.size == 0:
+        raise MeasurementError(f"sig is still {sig[-1]:.4f} V at {current[-1] * 1e6:.3g} uA, the sweep misses the floor")
+    end = below[0]
+    if np.any(np.diff(sig[:end + 1]) >= 0):
+        raise MeasurementError("sig does not fall with the current down to 0 V")
+    drop = quiet - sig[:end + 1]
+    floor_current = np.interp(quiet, drop, current[:end + 1])
+    drops = np.linspace(0.0, quiet, points)
+    currents = np.interp(drops, np.append(drop[:end], quiet), np.append(current[:end], floor_current))
+    return drops, currents
+
+
+def clamp_drop(drops, currents, load):
+    """Drop at which the clamp carries as much as the load resistor's extra current (drop / load)."""
+    drops = np.asarray(drops, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if drops.ndim != 1 or drops.shape != currents.shape or drops.size < 2 or load <= 0:
+        raise MeasurementError("drops and currents must be of one length, with a positive load")
+    excess = currents * load - 2 * drops
+    above = np.flatnonzero(excess[1:] >= 0) + 1
+    if above.size == 0:
+        raise MeasurementError("the clamp never carries the load's extra current above 0 V")
+    index = above[0]
+    return float(np.interp(0.0, [excess[index - 1], excess[index]], [drops[index - 1], drops[index]]))
+
+
 def corner_frequency(frequency, magnitude):
     """First frequency at which the magnitude falls 3 dB below its value at the lowest frequency."""
     frequency = np.asarray(frequency, dtype=float)
