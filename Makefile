@@ -121,8 +121,12 @@ match-tune: layout $(python_packages)
 convergence: layout $(python_packages)
 	signoff sim sweeps/wurx.toml convergence --corner tt --out build/convergence
 
+# the pattern at -20 dBm on the analog chain at each corner, half an hour or more a corner, outside ci
+strong: layout $(python_packages)
+	signoff sim sweeps/wurx.toml strong -j 3 --out build/strong
+
 # the wake pattern at -10 dBm through the whole circuit, about an hour on one core
 strong-input: layout $(python_packages)
 	signoff sim sweeps/wurx.toml strong_input --corner tt --out build/strong_input
 
-.PHONY: convergence strong-input area
+.PHONY: convergence strong strong-input area

@@ -35,13 +35,13 @@ xen2 enn 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 * gate bypass and dac precharge as the logic drives them, 16 us from 2 us after EN
 vbyp byp 0 pwl(0 0 4u 0 4.1u {vdd} 20u {vdd} 20.1u 0)
 
-* code +4, as a calibration with no offset leaves it for N = 4 (bit 2 on the replica side)
+* code +3, as a calibration with no offset leaves it for the datasheet's N = 3 (bits 1 and 0 on the replica side)
 * at 140 us bit 0 moves to the sig side, so the run reads its own lsb at sig
 vlow low 0 0
 vhigh high 0 {vdd}
 vs0 s0 0 pwl(0 0 140u 0 140.1u {vdd})
-vd0 d0 0 pwl(0 {vdd} 140u {vdd} 140.1u 0)
-xana vdd 0 rfin ibias en byp low low low low s0 low low high low low high high low high d0
+vr0 r0 0 pwl(0 {vdd} 140u {vdd} 140.1u 0)
+xana vdd 0 rfin ibias en byp low low low low s0 low low low high r0 high high high low low
 + low low high low low high comp wurx_analog
 
 * data as the top level gates it, with calibration done
@@ -49,8 +49,9 @@ xcomp_buf comp 0 0 vdd vdd comp_i sky130_fd_sc_hd__buf_1
 xand comp_i vdd 0 0 vdd vdd data sky130_fd_sc_hd__and2_1
 xld_data data 0 0 vdd vdd data_l sky130_fd_sc_hd__inv_1
 
-* the header's newton tolerance with the default truncation tolerance: the convergence record
-* reads the detected step 6.7 % low there, at 0.6 times the points of the wake settings
+* the wake settings: at the header's tolerance IDET drifts about 3 mV up in the burst and the
+* recovery reads about 10 % short
+.option reltol=1e-5 trtol=20
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,6 +1,7 @@
 wurx strong input: calibration then the 8-bit ook pattern at -10 dBm, whole circuit
 
 .param rf_dbm=-10
+.param threshold=4
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/wurx_core.spice
 .include ../spice/wurx_input.spice

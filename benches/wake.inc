@@ -17,14 +17,14 @@ brf rfsource 0 v = {rf_amplitude}*v(envelope)*sin(6.283185307*868e6*time)
 .include port_network.inc
 xport rfsource rfin wurx_port
 
-* clock, enable, threshold 4
+* clock, enable, threshold from the deck's own threshold parameter
 vclk clksource 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
 rclk clksource clk 50
 ven ensource 0 pwl(0 0 5u 0 5.1u {vdd})
 ren ensource en 50
-vthr2 thr2 0 {vdd}
-vthr1 thr1 0 0
-vthr0 thr0 0 0
+vthr2 thr2 0 {vdd*floor(threshold/4)}
+vthr1 thr1 0 {vdd*(floor(threshold/2)-2*floor(threshold/4))}
+vthr0 thr0 0 {vdd*(threshold-2*floor(threshold/2))}
 
 xdut vdd 0 rfin ibias clk en thr2 thr1 thr0 data cal_done trim5 trim4 trim3 trim2 trim1 trim0 trim_h wurx_top
 

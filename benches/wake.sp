@@ -1,6 +1,7 @@
 wurx wake: calibration then an 8-bit ook pattern at -45 dBm
 
 .param rf_dbm=-45
+.param threshold=4
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/wurx_core.spice
 .include ../spice/wurx_input.spice

@@ -1,6 +1,7 @@
 wurx wake: calibration then an 8-bit ook pattern at -50 dBm
 
 .param rf_dbm=-50
+.param threshold=3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/wurx_core.spice
 .include ../spice/wurx_input.spice

@@ -12,6 +12,8 @@ from wurx import measure, model  # noqa: E402
 WORKERS = 3
 THRESHOLDS = tuple(range(1, 8))
 BENCH_THRESHOLD = 4
+# the datasheet's threshold, the largest of the corners' own rules
+DATASHEET_THRESHOLD = 3
 
 # rule: no false one over the quiet slots and no extra one in the strong pattern
 STRONG_DBM = -20.0
@@ -186,10 +188,8 @@ def main():
         found = {threshold: run.result() for threshold, run in rule_runs.items()}
         rule = threshold_rule({threshold: (found[threshold]["false_ones"], found[threshold]["extra_ones"])
                                for threshold in THRESHOLDS})
-        if rule is not None:
-            for shift in (TAIL_SHIFT, 0.0):
-                if (rule, shift) not in sweeps:
-                    sweeps[(rule, shift)] = pool.submit(corner.margin, rule, shift)
+        for shift in (TAIL_SHIFT, 0.0):
+            sweeps[(DATASHEET_THRESHOLD, shift)] = pool.submit(corner.margin, DATASHEET_THRESHOLD, shift)
         margins = {key: run.result() for key, run in sweeps.items()}
 
     figures = {}
@@ -207,10 +207,11 @@ def main():
 
     figures = {
         "rule_n": rule,
-        "false_ones_rule": found[rule]["false_ones"],
-        "extra_ones_strong_rule": found[rule]["extra_ones"],
-        "margin_rule_db": margins[(rule, TAIL_SHIFT)][0],
-        "margin_rule_untailed_db": margins[(rule, 0.0)][0],
+        "datasheet_n": DATASHEET_THRESHOLD,
+        "false_ones_rule": found[DATASHEET_THRESHOLD]["false_ones"],
+        "extra_ones_strong_rule": found[DATASHEET_THRESHOLD]["extra_ones"],
+        "margin_rule_db": margins[(DATASHEET_THRESHOLD, TAIL_SHIFT)][0],
+        "margin_rule_untailed_db": margins[(DATASHEET_THRESHOLD, 0.0)][0],
         "tail_shift_mv": TAIL_SHIFT * 1e3,
         "sweep_bits": SWEEP_BITS,
         "quiet_slots": QUIET_SLOTS,

@@ -11,7 +11,7 @@ from wurx import measure  # noqa: E402
 PATTERN = "01100000"
 FIRST_BIT = 60e-6
 BIT = 10e-6
-THRESHOLD_LSB = 4
+THRESHOLD_LSB = 3
 ENABLE = 2.05e-6
 # a 0.1 mV move of IDET moves SIG and REF together by about 2 mV
 BIAS_BAND = 1e-4

@@ -64,7 +64,7 @@ def strong_waveform(path, pattern="01100000", recovery=1e-6, ref_move=0.0, lsb=L
         sig[index] = level
     sig = sig - np.where(time > 140.05e-6, lsb, 0.0)
     ref = QUIET + np.where(burst, ref_move, 0.0)
-    data = np.where((sig - ref) < -4 * LSB, SUPPLY, 0.0)
+    data = np.where((sig - ref) < -strong_post.THRESHOLD_LSB * LSB, SUPPLY, 0.0)
     bias = 0.5 - 0.3 * np.exp(-np.maximum(time - 2.05e-6, 0) / 3e-6)
     write_table(path, {"time": time, "v(data)": data, "v(xana.sig)": sig, "v(xana.ref)": ref, "v(xana.idet)": bias})
     return path
@@ -74,8 +74,9 @@ def test_strong_known_answer(tmp_path):
     result = strong_post.figures(strong_waveform(tmp_path / "strong.txt"), SUPPLY)
     assert result["bit_errors"] == 0 and result["extra_ones"] == 0
     assert result["lsb_mv"] == pytest.approx(6.2, abs=0.01)
-    # from 0.95 V below to within 24.8 mV
-    assert result["sig_recovery_us"] == pytest.approx(np.log(0.95 / 0.0248), abs=0.02)
+    # from 0.95 V below to within N LSB
+    band = strong_post.THRESHOLD_LSB * LSB
+    assert result["sig_recovery_us"] == pytest.approx(np.log(0.95 / band), abs=0.02)
     assert result["difference_recovery_us"] == pytest.approx(result["sig_recovery_us"], abs=0.02)
     assert result["data_fall_us"] == pytest.approx(result["sig_recovery_us"], abs=0.03)
     assert result["sig_floor_v"] == pytest.approx(0.1, abs=1e-3)
