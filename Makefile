@@ -123,7 +123,7 @@ convergence: layout $(python_packages)
 
 # the pattern at -20 dBm on the analog chain at each corner, half an hour or more a corner, outside ci
 strong: layout $(python_packages)
-	signoff sim sweeps/wurx.toml strong -j 3 --out build/strong
+	signoff sim sweeps/wurx.toml strong --corner tt,ss_cold,ff_hot -j 3 --out build/strong
 
 # the wake pattern at -10 dBm through the whole circuit, about an hour on one core
 strong-input: layout $(python_packages)

@@ -23,6 +23,15 @@ the replica, and its drain, filtered by an RC of about 0.15 us after its 1 us
 drain pole, is the reference (REF). The pair, their res_high_po loads and the
 trim DAC form the drawn core (``wurx_core``).
 
+The gate networks, the signal and replica poles and two strong-input parts
+form ``wurx_input``. Both detector gates take their bias from one diode node
+(IDET) through equal resistors, so its noise is common to SIG and REF, and a
+1 pF capacitor on IDET keeps the carrier off the diode, which would otherwise
+rectify it and move the replica in a strong burst. A native NMOS from VDD to
+SIG with its gate on REF clamps SIG about 0.35 to 0.4 V below its quiet
+level: it carries picoamps with the port quiet and recharges SIG quickly
+once a strong burst ends.
+
 A resistor-loaded differential gain stage without feedback (``wurx_gain``)
 amplifies SIG against REF, and a continuous-time comparator (``wurx_comp``)
 goes high when SIG is below REF. DATA is the comparator's output gated by

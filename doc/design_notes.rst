@@ -89,8 +89,49 @@ Detector and input network
        difference stayed under the N = 4 threshold. The replica's gate
        shares IDET with the RF gate, now through a quarter of the
        resistance, so more of the strong carrier reaches the bias node.
-     - Open (pending list). Candidates not yet run: a capacitor from IDET to
-       ground, or a larger resistor on the replica's side only.
+     - The two repairs below. Neither a larger replica-side resistor nor a
+       separate bias device for the replica gate was tried, because either
+       leaves the bias noise on one gate alone (review H3).
+   * - In a study deck of the analog chain at -20 dBm (20 us of carrier, tt,
+       schematic, reltol 1e-5 with trtol 20, run of 2026-12-25) REF rose
+       153 mV in the burst, and SIG - REF took 4.62 us after it to come
+       within 4 LSB.
+     - The carrier that leaks through the RF gate resistor rides on IDET,
+       whose only capacitance was its own devices', and the bias diode
+       rectifies it: IDET fell 8.3 mV and the replica gate 10.8 mV, so the
+       replica current fell and REF rose.
+     - A 1 pF MIM capacitor from IDET to VSS shunts the carrier (367 ohm at
+       868 MHz against the 62.5 kohm resistor). IDET then stays within
+       0.01 mV in the burst and REF moves at most 12.7 mV (same deck); 4 pF
+       gave 9.3 mV. The capacitor draws no current and closes no loop. IDET
+       settles within 0.1 mV of its final level 20.7, 26.3 and 21.8 us after
+       EN at tt, ss_cold and ff_hot (clamp bench, schematic), before the
+       first sign vote at 35 us.
+   * - In the same deck SIG sat at -0.03 V in the burst and took 3.42 us
+       after it to come within 4 LSB of its quiet level.
+     - The pair can sink about 30 uA at -20 dBm, and SIG recovers from 0 V
+       through R_L C_S alone.
+     - A native NMOS (nfet_05v0_nvt w 1 l 4.8) from VDD to SIG with its gate
+       on REF. Its level, where it carries as much of a bench sink as R_L
+       does, is 382.7, 397.3 and 352.5 mV below the quiet level at tt,
+       ss_cold and ff_hot, and it draws 2.8, 1.7 and 16.4 pA with the port
+       quiet (clamp bench, schematic). At l 5 the level was 400.0 mV at
+       ss_cold. It cannot hold SIG at its level against 30 uA, but once the
+       burst ends it recharges C_S from the floor within a few hundred
+       nanoseconds: SIG came within 4 LSB 1.54 us after the burst (clamp
+       alone, same deck). The clamp takes 0.7 % of the SIG-side DAC's reach
+       at 31 LSB (lsb_sig 6.096 against 6.138 mV, model bench at tt).
+   * - At the header's reltol 1e-4 the same deck read IDET 2.8 mV up and REF
+       49 mV down in the burst, with the clamp and the capacitor in, and
+       SIG - REF came within 4 LSB in 2.68 us against 2.98 us at reltol 1e-5
+       (trtol 20).
+     - Newton's current tolerance on IDET's high-impedance node, as for the
+       RF gate at -45 dBm (Convergence), with a carrier current about 18
+       times larger.
+     - The strong bench runs at the wake settings. It then costs about half
+       an hour a corner, and signoff starts the project's rows after the
+       locked ones, so it would end CI near 65 minutes: it runs outside CI
+       (``make strong``).
 
 Blocks
 ------
@@ -509,6 +550,29 @@ one run on a free core, both at the header's tolerances). With the tighter
 tolerances the bench took 10.3 minutes at tt, with the three corners and one
 other run sharing the cores.
 
+The detector's rise drove SIG through a linear load, so at -40 dBm and above
+the model put SIG far below 0 V and recovered from there, giving extra ones
+at N = 1 and 2 that the circuit does not make. The model now maps the
+detector's rise and the DAC's current to a drop through a floor law: a DC run
+of the second pair sinks up to 60 uA at SIG, through R_L and the clamp, down
+to SIG at 0 V. The signal pole over each step is C_S over the law's chord
+conductance, so the clamp recharges SIG fast after a burst and the pole is
+tau_sig near the quiet level. Once the clamp was in, the detector-law deck
+stopped with a drain current that was not positive: a low gate lifted REF,
+and the clamp, on the main supply, fed the held SIG. The clamp now has its
+own supply in that deck and its current is counted back into the drain
+current. At tt the model's -45 dBm figures moved by under 0.1 %
+(step 43.24 against 43.27 mV, tails unchanged).
+
+The model's REF stays at its quiet level in a strong burst, and the circuit's
+IDET moves SIG and REF together after it (a 1 to 3 mV common bump over a few
+microseconds). At ss_cold the model gives extra ones after the -20 dBm run of
+two ones at N = 2 (449 of 2,000 bits, margin bench, extracted core, run of
+2026-12-25), where the transistor study deck brings SIG - REF within 2 LSB
+3.88 us after the burst, before the next bit's centre (at reltol 1e-4,
+which reads the recovery about 10 % short). The datasheet's rule
+takes the model's answer, N = 3.
+
 Temperature hold
 ----------------
 
@@ -625,9 +689,11 @@ operating-point currents, -45 dBm from 0.21 us) at tt and reads the SIG step
 over 5.7 to 6.2 us against the quiet level. The gate rise is the RF gate's
 mean above IDET, and the IDET column IDET's own movement, both over whole
 carrier cycles. The reference is reltol 1e-6 with a largest step of 6 ps.
-The rows from ``wake_tol5_trtol7`` on were run by the same function on the
-same run folder after the first ten (schematic blocks, extracted core;
-cpu seconds on a shared machine).
+The table is the run of 2026-12-25 on the landed design (clamp and IDET
+capacitor in the input network, 62.5 kohm gate resistors, extracted core
+with the other blocks schematic), all fifteen runs in one bench run with
+seven at a time and other runs sharing the cores, so the cpu seconds are
+those of a loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -642,140 +708,141 @@ cpu seconds on a shared machine).
      - points a carrier us
      - cpu s
    * - 1e-6, 7, 6 ps (reference)
-     - 52.476
+     - 41.909
      - 0
-     - -0.0012
-     - -0.0080
-     - 24.813
-     - 168,609
-     - 1011
+     - -0.0003
+     - -0.0048
+     - 21.746
+     - 168,610
+     - 1041
    * - 1e-6, 7, 12 ps
-     - 52.620
-     - +0.27 %
-     - -0.0011
-     - -0.0080
-     - 24.840
+     - 41.910
+     - +0.00 %
+     - -0.0003
+     - -0.0047
+     - 21.741
      - 95,481
-     - 622
+     - 626
    * - 1e-6, 7, 20 ps
-     - 52.767
-     - +0.55 %
-     - -0.0010
-     - -0.0078
-     - 24.864
-     - 81,488
-     - 578
+     - 41.927
+     - +0.04 %
+     - -0.0002
+     - -0.0042
+     - 21.734
+     - 82,300
+     - 633
    * - 1e-6, 7, 30 ps
-     - 52.767
-     - +0.55 %
-     - -0.0010
-     - -0.0078
-     - 24.864
-     - 81,481
-     - 570
+     - 41.927
+     - +0.04 %
+     - -0.0002
+     - -0.0042
+     - 21.734
+     - 82,300
+     - 632
    * - 1e-5, 7, 12 ps (the agreement bench)
-     - 52.698
-     - +0.42 %
-     - +0.0001
-     - -0.0058
-     - 24.845
+     - 41.946
+     - +0.09 %
+     - +0.0000
+     - -0.0027
+     - 21.739
      - 83,334
-     - 525
+     - 518
    * - 1e-4, 7, 12 ps
-     - 57.346
-     - +9.28 %
-     - +0.1014
-     - +0.1694
-     - 24.847
+     - 46.287
+     - +10.45 %
+     - +0.0328
+     - +0.2173
+     - 21.738
      - 83,334
-     - 490
+     - 471
    * - 1e-4, 1, 200 ns (the former wake settings)
-     - 57.053
-     - +8.72 %
-     - +0.0686
-     - +0.1127
-     - 25.037
-     - 33,562
-     - 249
+     - 45.361
+     - +8.24 %
+     - +0.0282
+     - +0.1862
+     - 21.580
+     - 33,490
+     - 227
    * - 1e-4, 3, 200 ns
-     - 54.663
-     - +4.17 %
-     - +0.0667
-     - +0.1104
-     - 24.384
-     - 22,783
-     - 175
+     - 42.289
+     - +0.91 %
+     - +0.0140
+     - +0.0921
+     - 21.165
+     - 22,658
+     - 163
    * - 1e-4, 7, 200 ns
-     - 48.937
-     - -6.74 %
-     - +0.0555
-     - +0.0913
-     - 22.993
+     - 38.733
+     - -7.58 %
+     - +0.0128
+     - +0.0837
+     - 20.136
      - 16,300
-     - 126
+     - 135
    * - 3e-5, 1, 200 ns
-     - 55.151
-     - +5.10 %
-     - +0.0289
-     - +0.0440
-     - 25.071
-     - 50,843
-     - 344
+     - 43.225
+     - +3.14 %
+     - +0.0099
+     - +0.0638
+     - 21.698
+     - 50,646
+     - 370
    * - 1e-5, 7, 200 ns
-     - 53.806
-     - +2.54 %
-     - +0.0037
-     - +0.0003
-     - 24.994
-     - 38,191
-     - 256
+     - 41.782
+     - -0.30 %
+     - -0.0001
+     - -0.0034
+     - 21.638
+     - 38,091
+     - 307
    * - 1e-5, 10, 200 ns
-     - 53.426
-     - +1.81 %
+     - 41.641
+     - -0.64 %
      - -0.0001
-     - -0.0061
-     - 24.922
-     - 33,562
-     - 216
+     - -0.0037
+     - 21.582
+     - 33,488
+     - 267
    * - 1e-5, 10, 200 ns, vntol 1 uV
-     - 53.426
-     - +1.81 %
+     - 41.641
+     - -0.64 %
      - -0.0001
-     - -0.0061
-     - 24.922
-     - 33,562
-     - 218
+     - -0.0037
+     - 21.582
+     - 33,488
+     - 254
    * - 1e-5, 15, 200 ns
-     - 53.023
-     - +1.04 %
-     - -0.0006
-     - -0.0070
-     - 24.804
-     - 29,185
-     - 214
-   * - 1e-5, 20, 200 ns (the wake settings)
-     - 52.620
-     - +0.27 %
-     - -0.0005
-     - -0.0068
-     - 24.683
-     - 26,440
-     - 200
+     - 41.400
+     - -1.21 %
+     - -0.0001
+     - -0.0033
+     - 21.491
+     - 29,093
+     - 225
+   * - 1e-5, 20, 200 ns (the wake and strong settings)
+     - 41.118
+     - -1.89 %
+     - -0.0002
+     - -0.0038
+     - 21.398
+     - 26,349
+     - 203
 
-The time step alone moves the step by under 0.6 % between 6 and 30 ps. At
-reltol 1e-4 the RF gate's mean rises 0.27 mV (0.10 mV above IDET and
-0.17 mV of IDET itself) and the step reads 9 % high, with the gate
-resistors at 0.25 Mohm as with 2 Mohm: the gate's DC path ends on IDET's
-430 kohm, so a lower gate resistance alone does not converge. At reltol 1e-5
-the rise is gone. ngspice's truncation tolerance scales with reltol too, and
-the adc_bridge forces trtol to 1, which is why reltol 1e-5 alone cost the
-whole circuit about 2.2 times the time a carrier microsecond. With ``set
-xtrtol`` at 20 the truncation tolerance is that of reltol 2e-4 at trtol 1,
-and the step reads 0.27 % above the reference with 21 % fewer points than
-the former settings. vntol is 10 nV in every reltol 1e-5 row but one; at
-trtol 10 the run at the header's 1 uV gave the same step to the microvolt,
-so wake and wake50 keep the header's vntol and run at reltol 1e-5 and
-xtrtol 20 (the trtol 20 row itself was run at 10 nV only). In
+The time step alone moves the step by under 0.05 % between 6 and 30 ps. At
+reltol 1e-4 the step reads 10.4 % high with a 12 ps step and 8.2 % high at
+the former wake settings, with IDET 0.19 to 0.22 mV up: the gate's DC path
+ends on IDET's 430 kohm, and Newton's current tolerance there scales with the
+carrier current. At reltol 1e-5 the rise is gone. ngspice's truncation
+tolerance scales with reltol too, and the adc_bridge forces trtol to 1, which
+is why reltol 1e-5 alone cost the whole circuit about 2.2 times the time a
+carrier microsecond. With ``set xtrtol`` at 20 the truncation tolerance is
+that of reltol 2e-4 at trtol 1, and the step reads 1.89 % below the
+reference (0.27 % above it in the run before the front end changed), within
+the 2 % above and 10 % below that the wake benches allow, with 21 % fewer
+points than the former settings. The header's 1 uV vntol gave the same step
+to the microvolt as 10 nV at trtol 10, so wake and wake50 keep the header's
+vntol and run at reltol 1e-5 and xtrtol 20; the strong bench, with no XSPICE
+device, sets trtol 20 itself. In
 the whole circuit at tt the wake deck took 100 s to the first carrier
 (260 us) and 569 s to 4 us into it, 117 s a carrier microsecond, against
 119 s at the former settings with the same power-on detector (7 to 8 runs

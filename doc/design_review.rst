@@ -381,6 +381,48 @@ below with its fix and the run that covers it. Runs named here are benches of
        cases on both sides of every quarter-point edge, across zero with
        N = 1, 4 and 7, at both saturations; faults ``half_unit_side`` and
        ``quarter_unit_side``
+   * - G2
+     - At -20 dBm at tt one extra one followed the run of ones: SIG was
+       driven to 0 V and recovered through R_L C_S, and REF rose about
+       100 mV in the burst because the replica gate shares IDET with the RF
+       gate. The model's sweep showed extra ones at N = 1 and 2 from
+       -40 dBm.
+     - dynamic range under 25 dB
+     - The carrier on IDET was the cause of REF's rise: the bias diode
+       rectified what leaks through the RF gate resistor. A 1 pF MIM
+       capacitor on IDET holds IDET within 0.01 mV in the burst (study deck,
+       tt). A native clamp from VDD to SIG with its gate on REF recharges
+       SIG from its floor once the burst ends. The strong bench (analog
+       chain at code +3, -20 dBm, wake settings, extracted core, run of
+       2026-12-25 08:26) decodes 01100000 without error at tt, ss_cold and
+       ff_hot, DATA falling 3.95, 4.75 and 3.15 us after the burst, before
+       the next bit's centre at 5 us; REF moves at most 20.6, 15.5 and
+       25.8 mV. The model carries SIG's floor law from a DC run of the pair
+       with R_L and the clamp.
+     - ``make strong`` (three corners, outside CI); ``make strong-input``
+       (-10 dBm, whole circuit, tt); ``extra_ones_strong`` counts of the
+       margin bench (every corner)
+   * - G3
+     - At ff_hot the -45 dBm step (35.1 mV) stood within 0.4 to 1.7 dB of
+       failing at N = 4.
+     - main figure's margin
+     - The datasheet's rule for N: the smallest N with no false one over
+       20,000 quiet slots and no extra one after a -20 dBm run of two ones
+       in the model, at every corner. The corners' own answers are
+       @RULE@, so the rule is N = 3. The margin bench sweeps the model down
+       from -45 dBm in 0.5 dB steps with the trip point moved 4 mV against
+       the signal: @MARGIN@.
+     - ``decode_margin_n4``, ``decode_margin_rule``, ``threshold_rule`` and
+       ``false_ones_rule`` (margin bench, every corner); wake at N = 4
+   * - G4
+     - ``make convergence``, ``make temperature-hold`` and ``make
+       dac-mismatch`` had run on an older front end, and the README quoted
+       them.
+     - stale evidence
+     - All four records, with ``make crossings``, were rerun on the landed
+       design on 2026-12-25 (design notes, Convergence, Temperature hold and
+       Crossings; README).
+     - the four make targets
    * - G5
      - No room in the current budget: ``idd_rx`` was 2.443 uA at tt against
        the 2.5 uA stretch, and every addition draws from it.
@@ -405,3 +447,28 @@ below with its fix and the run that covers it. Runs named here are benches of
        7.25 LSB settles to about 0.17 mV).
      - model bench tail rows; the model without noise or mismatch equals the
        noiseless half-LSB search (test); trim with mismatch
+   * - H3
+     - Separate bias devices for the two gates would put each device's
+       noise on one gate alone, about 1 mV rms at SIG per gate in the votes'
+       band.
+     - tail rows
+     - One bias node for both gates, made stiff at the carrier by a 1 pF
+       capacitor, which draws no current and closes no loop. IDET settles
+       within 0.1 mV 20.7 to 26.3 us after EN from all nodes at zero, before
+       the first sign vote at 35 us (clamp bench). ``vote_noise`` is @VOTE@
+       and both tail rows hold (@TAILS@).
+     - ``bias_startup`` (clamp bench), ``vote_noise`` (noise_chain),
+       ``cal_error_p999`` and ``hold_error_p999`` (model), every corner
+   * - H4
+     - A subthreshold clamp a few times the step below SIG's quiet level
+       would leak a good part of R_L's conductance at ff_hot and halve the
+       step, and its temperature coefficient would move the trip point after
+       CAL_DONE.
+     - main figure at ff_hot
+     - The clamp's level, where it carries as much of a bench sink as R_L,
+       is 352 to 397 mV below the quiet level over the three corners, and it
+       draws 1.7 to 16.4 pA with the port quiet, about 18 uV at SIG through
+       R_L at ff_hot. Its level follows REF, so supply, R_L and the trim code
+       move both.
+     - ``clamp_level`` and ``clamp_leak`` (clamp bench, every corner); wake
+       step at every corner; ``make temperature-hold``
