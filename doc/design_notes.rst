@@ -595,24 +595,30 @@ whole-LSB codes the same omission had been hidden in the larger rounding.
 The bench now takes that offset from the held code's trip point at 27 C
 (the trip point's drop less SIG - REF at the same code) and, where the
 counted offset moves the searched code, runs the hold again with the
-corrected code. Two samples at tt then gave 0.80 and 1.01 mV, moving by
-0.08 and 0.09 mV over 20 C each way (``signoff sim`` run of 2026-12-25,
-schematic blocks around the extracted core); the 8-sample record has not
-been rerun on this design.
+corrected code. The 8 samples at tt then gave 0.11 to 2.23 mV at the worst
+of the three temperatures, moving by at most 0.41 mV from the value at
+27 C, with held codes from 1.5 to 8.5 LSB (``make temperature-hold``, run of
+2026-12-25 09:19 on the landed design with the clamp and the IDET capacitor,
+schematic blocks around the extracted core).
 
 Crossings
 ---------
 
 Each block's shortest bench (range, startup, noise, noise_chain) was run
 once at six crossings beyond the sign-off corners with ``make crossings``
-(schematic blocks around the extracted core), last after the front end
-changed to 62.5 kohm gate resistors and the pair of twice the gate area
-(runs of 2026-12-24 17:01). Every row of these benches held (chain_delay
-0.35 to 0.68 us). Noise columns are estimates from .noise at SIG, 10 Hz to
-1 MHz and 7 kHz to 1 MHz. Two printed figures missed their aim, and both are listed here rather
-than mended: the unit-current error at the first MSB vote (review D1, aim
-0.2 %) and the replica-side settling (review R6, aim 1.9 us). The vote
-noise is above its aim of about 0.4 mV everywhere (Threshold budget).
+(schematic blocks around the extracted core), last on the landed design with
+the clamp and the IDET capacitor (runs of 2026-12-25 09:20). Every row of
+these benches held (chain_delay 0.35 to 0.68 us). Noise columns are
+estimates from .noise at SIG, 10 Hz to 1 MHz and 7 kHz to 1 MHz. Two printed
+figures missed their aim, and both are listed here rather than mended: the
+unit-current error at the first MSB vote (review D1, aim 0.2 %) and the
+replica-side settling (review R6, aim 1.9 us). The vote noise is above its
+aim of about 0.4 mV everywhere (Threshold budget). The clamp costs trim
+reach hot at the low supply: at ff, 70 C, 1.62 V the reach is 170.8 mV
+against 185.8 mV before the clamp, and at ss, 70 C, 1.62 V 176.6 against
+184.2 mV. There the quiet SIG sits lowest, the clamp's body effect is least
+and its level closest, and at 31 LSB on the SIG side it carries a few
+percent of the DAC's current. The sign-off corners keep 186 mV or more.
 
 .. list-table::
    :header-rows: 1
@@ -630,50 +636,50 @@ noise is above its aim of about 0.4 mV everywhere (Threshold budget).
      - 194.0
      - 6.37
      - 14.3
-     - 0.06
-     - 2.31 (missed)
-     - 885
-     - 737
-   * - ss, 70 C, 1.62 V
-     - 184.2
-     - 6.06
-     - 15.5
-     - -0.33 (missed)
-     - 2.94 (missed)
-     - 826
-     - 699
-   * - ff, 70 C, 1.62 V
-     - 185.8
-     - 6.10
-     - 8.3
-     - 0.02
-     - 2.07 (missed)
-     - 743
-     - 651
-   * - ff, 0 C, 1.98 V
-     - 195.6
-     - 6.43
-     - 9.3
      - 0.07
+     - 2.32 (missed)
+     - 879
+     - 730
+   * - ss, 70 C, 1.62 V
+     - 176.6
+     - 6.05
+     - 15.5
+     - -0.44 (missed)
+     - 2.96 (missed)
+     - 818
+     - 690
+   * - ff, 70 C, 1.62 V
+     - 170.8
+     - 6.08
+     - 8.3
+     - 0.01
+     - 2.09 (missed)
+     - 736
+     - 643
+   * - ff, 0 C, 1.98 V
+     - 195.4
+     - 6.42
+     - 9.3
+     - 0.08
      - 1.62
-     - 785
-     - 678
+     - 780
+     - 671
    * - ff, 70 C, 1.98 V, res and cap high
-     - 191.6
-     - 6.31
+     - 184.5
+     - 6.29
      - 16.1
-     - 0.28 (missed)
-     - 3.18 (missed)
-     - 884
-     - 742
+     - 0.31 (missed)
+     - 3.20 (missed)
+     - 876
+     - 733
    * - ss, 0 C, 1.62 V, res and cap low
-     - 187.3
+     - 187.0
      - 6.14
      - 12.6
      - -0.01
-     - 1.41
-     - 736
-     - 639
+     - 1.42
+     - 732
+     - 634
 
 The first run of the startup bench at ss, 0 C, 1.98 V gave 127 us: the
 current of the reference's own case left the 1 % band at 132 us, when the
