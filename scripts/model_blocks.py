@@ -78,9 +78,16 @@ vhd hd 0 {supply}
 vqs qs 0 0
 vqr qr 0 0
 vqd qd 0 {supply}
-xana vdd 0 rfin ibias en byp s s s s s r r r r r d d d d d hs hr hd qs qr qd comp wurx_analog
+* bit 4 stays on its dump: at 31 units on the sig side the clamp carries a few percent hot
+vs4 s4 0 0
+vr4 r4 0 0
+vd4 d4 0 {supply}
+xana vdd 0 rfin ibias en byp s4 s s s s r4 r r r r d4 d d d d hs hr hd qs qr qd comp wurx_analog
 xload comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__inv_1"""
 
+
+# lsb from bits 3 to 0, a drop of about 90 mV
+DAC_UNITS = 15
 
 # each case turns one group of dac switches on, its dump group off, and reads one node
 DAC_CASES = [("sig_dac", "vs", "vd", "sig"), ("ref_dac", "vr", "vd", "ref"),
@@ -192,7 +199,7 @@ let loaded = v(xana.sig)
 let sig_loaded = loaded[1]
 echo "sig_loaded = $&sig_loaded"
 
-* dac reach, all five units on each side, then the half unit
+* dac reach, bits 3 to 0 on each side, then the half and quarter units
 {dac_points(supply)}
 
 * network gate gain at the carrier
@@ -438,8 +445,8 @@ def block_parameters(block, folder, temp):
     if fit["misfit_db"] > NOISE_MISFIT_DB:
         raise measure.MeasurementError(f"noise fit off by {fit['misfit_db']:.2f} dB rms, more than {NOISE_MISFIT_DB} dB")
 
-    lsb_sig = (block["sig_quiet"] - block["sig_dac"]) / 31
-    lsb_ref = (block["ref_quiet"] - block["ref_dac"]) / 31
+    lsb_sig = (block["sig_quiet"] - block["sig_dac"]) / DAC_UNITS
+    lsb_ref = (block["ref_quiet"] - block["ref_dac"]) / DAC_UNITS
     floor = floor_table(folder, load, block["sig_quiet"])
     return {
         "temp": temp,

@@ -218,7 +218,8 @@ pending list.
 | run the sign-off, both configurations | `make signoff` |
 | draw the core (build/layout/wurx_core.gds) | `make layout` |
 | run the main bench (wake, typical corner, about 45 minutes) | `make wake` |
-| the wake pattern at -20 dBm, typical corner, about an hour | `make strong-input` |
+| the pattern at -20 dBm on the analog chain, three corners, about 40 minutes | `make strong` |
+| the wake pattern at -10 dBm through the whole circuit, typical corner, over an hour | `make strong-input` |
 | step against Newton tolerance and time step, tt, about half an hour | `make convergence` |
 | off-chip network sweep on the extracted RFIN load, tt | `make match-tune` |
 | block areas into the datasheet | `make area` |
@@ -234,9 +235,10 @@ the model, and the reset test) and the pytest
 suite of the measurement code. CI (`.ci/run`) builds the logic and the
 layout, runs `make test`, then `signoff run` whole on each configuration in
 `signoff/`: `wurx.toml` (kind models, the whole macro) and `wurx_core.toml`
-(kind analog, the drawn core alone). The crossings and the temperature hold
-run from `sweeps/wurx.toml`, outside CI, and their results are kept in the
-design notes.
+(kind analog, the drawn core alone). The crossings, the temperature hold,
+the strong-input runs and the convergence record run from
+`sweeps/wurx.toml`, outside CI, and their results are kept in the design
+notes.
 
 ## Layout of the tree
 
@@ -250,5 +252,5 @@ design notes.
 | wurx | measurement library |
 | tests | pytest suite, own cases in `tests/cases`, planted faults in `tests/faults` |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| sweeps | configuration of the runs kept outside CI (crossings, temperature hold) |
+| sweeps | configuration of the runs kept outside CI (crossings, temperature hold, strong input, convergence) |
 | doc | datasheet and its plots (written by `make datasheet`), design review, design notes, the layout plot (written by `layout/wurx_core_png.py` from the GDS) |
