@@ -986,3 +986,30 @@ Benches
        spec 3111 s, faults 171 s), with trim runs ending 33 minutes in, the
        power-on bench 41 minutes in and the wake runs, 50 to 52 minutes
        each, ending the spec part.
+   * - The clean-clone ``.ci/run`` of b031d8c failed after 3982 s (66
+       minutes, spec 3740 s, faults 198 s): ``hold_error_p999`` was
+       4.41 mV at ff_hot (``cal_error_p999`` 3.81 mV), against 3.35 to
+       3.58 mV before the clamp.
+     - The model took each side's LSB from all 31 units, a drop of about
+       190 mV, where the clamp hot carries a few percent of the DAC's
+       current. It read the sig-side LSB 2.9 % below the replica side's
+       (6.013 against 6.193 mV) and the half unit at 0.524 of it, so the
+       modelled DAC was off by that much near the null, where the clamp
+       carries nothing. The trim bench, on transistors, gave at most
+       1.51 mV in the same run.
+     - The block runs read the LSB from bits 3 to 0 (15 units, about
+       90 mV), with bit 4 on its dump. At ff_hot the LSBs are then 6.221
+       and 6.242 mV and the tails 2.82 and 3.67 mV; at tt 2.89 and 3.72 mV,
+       at ss_cold 2.68 and 3.47 mV (``signoff sim`` of 9cc0789, extracted
+       core with other blocks schematic). No clean-clone CI has run since.
+   * - The same run took 66 minutes against the 60 it aims at. The wake
+       runs took 58 to 62 minutes against 50 to 52 in the run of 0786f7b.
+     - Not yet separated. The margin bench runs three model threads a
+       corner, and its three corners started 41 minutes in beside the four
+       carrier runs and the power-on bench (load about 13 on 8 cores for
+       about 8 minutes); the clamp and the IDET capacitor may also cost
+       carrier time. A make strong-input run shared a core for the last 10
+       minutes.
+     - Open. One worker a corner for the margin bench, and a timed wake
+       run at tt on a free core against the figure of 0786f7b, are the
+       next steps.
