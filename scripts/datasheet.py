@@ -27,6 +27,8 @@ VIEWS = {
     "logic_tb": "RTL",
     "logic_reset": "RTL",
     "flow": "routed logic",
+    "clamp": "extracted core with other blocks schematic",
+    "margin": "model",
 }
 
 COLUMNS = ["parameter", "limit", "typical (tt)", "worst", "corner of the worst", "view", "run"]

@@ -52,61 +52,70 @@ on the wrong side of its limit.
 
 | parameter | limit | typical (tt) | worst | corner of the worst | view | run |
 |---|---|---|---|---|---|---|
-| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 148 us | 148 us | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
-| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
-| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
-| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
-| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of 0786f7b, 2026-12-25 05:04 |
-| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
-| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 6.314 % | 6.611 % | ss_cold | model against the extracted core with its input network | agreement, ci run of 0786f7b, 2026-12-25 05:04 |
-| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
-| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
-| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.04646 to 1.552 mV | 1.703 mV | ff_hot sample 3 | extracted core with other blocks schematic | trim, ci run of 0786f7b, 2026-12-25 05:04 |
-| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 0786f7b, 2026-12-25 05:04 |
-| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.3 mV | 187.3 mV | ss_cold | extracted core with other blocks schematic | range, ci run of 0786f7b, 2026-12-25 05:04 |
-| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of 0786f7b, 2026-12-25 05:04 |
-| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of 0786f7b, 2026-12-25 05:04 |
-| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of 0786f7b, 2026-12-25 05:04 |
-| `flow_setup_slow` | at least 0 ns | 7.614 ns | 7.614 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
-| `flow_hold_slow` | at least 0 ns | 0.2883 ns | 0.2883 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
-| `flow_setup_fast` | at least 0 ns | 9.151 ns | 9.151 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
-| `flow_hold_fast` | at least 0 ns | 0.134 ns | 0.134 ns | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
-| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
-| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
-| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -24.89 to 16.19 mV | -24.89 mV | tt sample 1 | extracted core with other blocks schematic | trim, ci run of 0786f7b, 2026-12-25 05:04 |
-| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of 0786f7b, 2026-12-25 05:04 |
-| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3911 um2 | 3911 um2 | tt | routed logic | flow, ci run of 0786f7b, 2026-12-25 05:04 |
-| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 5.585e-05 LSB | 0.0001521 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of 0786f7b, 2026-12-25 05:04 |
-| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of 0786f7b, 2026-12-25 05:04 |
-| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 813.3 uV rms | 833.1 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 0786f7b, 2026-12-25 05:04 |
-| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 693.7 uV rms | 695.4 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of 0786f7b, 2026-12-25 05:04 |
-| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 409.5 pC | 480 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of 0786f7b, 2026-12-25 05:04 |
-| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | -0.01836 % | -0.01836 % | tt | extracted core with other blocks schematic | match, ci run of 0786f7b, 2026-12-25 05:04 |
-| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.127 | 6.195 | ss_cold | extracted core with other blocks schematic | match, ci run of 0786f7b, 2026-12-25 05:04 |
-| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.85 dB | -12.85 dB | ff_hot | extracted core with other blocks schematic | match, ci run of 0786f7b, 2026-12-25 05:04 |
-| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 3.126 mV | 3.126 mV | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
-| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 3.579 mV | 3.579 mV | tt | model | model, ci run of 0786f7b, 2026-12-25 05:04 |
-| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of 0786f7b, 2026-12-25 05:04 |
+| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 148 us | 148 us | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
+| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
+| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
+| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
+| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of b031d8c, 2026-12-25 09:44 |
+| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
+| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 4.755 % | 5.567 % | ss_cold | model against the extracted core with its input network | agreement, ci run of b031d8c, 2026-12-25 09:44 |
+| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of b031d8c, 2026-12-25 09:44 |
+| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of b031d8c, 2026-12-25 09:44 |
+| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.09476 to 1.506 mV | 1.506 mV | tt sample 3 | extracted core with other blocks schematic | trim, ci run of b031d8c, 2026-12-25 09:44 |
+| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of b031d8c, 2026-12-25 09:44 |
+| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 189 mV | 186.4 mV | ff_hot | extracted core with other blocks schematic | range, ci run of b031d8c, 2026-12-25 09:44 |
+| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of b031d8c, 2026-12-25 09:44 |
+| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of b031d8c, 2026-12-25 09:44 |
+| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of b031d8c, 2026-12-25 09:44 |
+| `flow_setup_slow` | at least 0 ns | 7.614 ns | 7.614 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
+| `flow_hold_slow` | at least 0 ns | 0.2883 ns | 0.2883 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
+| `flow_setup_fast` | at least 0 ns | 9.151 ns | 9.151 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
+| `flow_hold_fast` | at least 0 ns | 0.134 ns | 0.134 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
+| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
+| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
+| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -23.62 to 18.65 mV | -23.62 mV | tt sample 7 | extracted core with other blocks schematic | trim, ci run of b031d8c, 2026-12-25 09:44 |
+| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of b031d8c, 2026-12-25 09:44 |
+| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3911 um2 | 3911 um2 | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
+| `clamp_level` drop of SIG below its quiet level at which the SIG clamp carries as much of a bench sink as the load does | at least 350 mV and at most 400 mV | 382.7 mV | 352.5 mV | ff_hot | extracted core with other blocks schematic | clamp, ci run of b031d8c, 2026-12-25 09:44 |
+| `bias_startup` IDET with its capacitor, from all nodes at zero: enable rising to staying within 0.1 mV of its final level, before the first sign vote 35 us after EN | at most 35 us | 20.63 us | 26.17 us | ss_cold | extracted core with other blocks schematic | clamp, ci run of b031d8c, 2026-12-25 09:44 |
+| `clamp_leak` SIG clamp current with the port quiet, code 0 | at most 1000 pA | 2.755 pA | 16.44 pA | ff_hot | extracted core with other blocks schematic | clamp, ci run of b031d8c, 2026-12-25 09:44 |
+| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 5.867e-05 LSB | 0.0001537 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of b031d8c, 2026-12-25 09:44 |
+| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of b031d8c, 2026-12-25 09:44 |
+| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 808.4 uV rms | 828.3 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of b031d8c, 2026-12-25 09:44 |
+| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 688 uV rms | 689.6 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of b031d8c, 2026-12-25 09:44 |
+| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 411.2 pC | 479.7 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
+| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.004785 % | 0.004785 % | tt | extracted core with other blocks schematic | match, ci run of b031d8c, 2026-12-25 09:44 |
+| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.115 | 6.187 | ss_cold | extracted core with other blocks schematic | match, ci run of b031d8c, 2026-12-25 09:44 |
+| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.82 dB | -12.82 dB | tt | extracted core with other blocks schematic | match, ci run of b031d8c, 2026-12-25 09:44 |
+| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 3.089 mV | 3.806 mV | ff_hot | model | model, ci run of b031d8c, 2026-12-25 09:44 |
+| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 3.611 mV | 4.415 mV | ff_hot | model | model, ci run of b031d8c, 2026-12-25 09:44 |
+| `decode_margin_n4` -45 dBm minus the lowest input power down to which every 0.5 dB step decodes under 1e-3 missed bits (4,000 bits a step, model after its calibration), at N = 4 with the trip point moved 4 mV against the signal, every corner | reported (stretch) | 1.5 dB | 2 dB | ss_cold | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
+| `decode_margin_rule` the same margin at the datasheet's threshold, N = 3, the largest of the corners' rules, every corner | at least 3 dB (stretch) | 2 dB | 1.5 dB | ff_hot | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
+| `threshold_rule` no larger than the datasheet's N = 3: the smallest N from 1 to 7 with no false one over 20,000 quiet slots and no extra one in 2,000 bits at -20 dBm, model after its calibration, every corner | at most 3 LSB | 2 LSB | 3 LSB | ss_cold | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
+| `false_ones_rule` ones decoded over 20,000 quiet slots at the datasheet's N = 3 (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
+| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of b031d8c, 2026-12-25 09:44 |
 
 <!-- end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand -->
 
 <!-- begin of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
 
-Bench run times of the ci run of 0786f7b, 2026-12-25 05:04, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
+Bench run times of the ci run of b031d8c, 2026-12-25 09:44, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
 
 | bench | runs | least, min | greatest, min |
 |---|---|---|---|
-| wake | 3 | 49.9 | 51.8 |
-| wake50 | 1 | 51.6 | 51.6 |
-| agreement | 3 | 10.7 | 11.1 |
-| por | 3 | 5.9 | 6.9 |
-| trim | 24 | 2.9 | 4.5 |
-| flow | 1 | 2.9 | 2.9 |
-| model | 3 | 1.7 | 1.8 |
-| startup | 3 | 1.0 | 1.3 |
-| noise_chain | 3 | 0.3 | 1.3 |
-| noise | 3 | 0.1 | 1.0 |
-| range | 3 | 0.8 | 1.0 |
+| wake | 3 | 58.3 | 62.3 |
+| wake50 | 1 | 61.8 | 61.8 |
+| agreement | 3 | 10.4 | 10.8 |
+| margin | 3 | 7.4 | 8.8 |
+| por | 3 | 6.9 | 8.0 |
+| trim | 24 | 3.4 | 4.3 |
+| clamp | 3 | 1.0 | 2.8 |
+| flow | 1 | 2.5 | 2.5 |
+| model | 3 | 1.7 | 2.0 |
+| noise_chain | 3 | 0.3 | 1.8 |
+| startup | 3 | 0.9 | 1.3 |
+| range | 3 | 0.9 | 1.0 |
+| noise | 3 | 0.1 | 0.9 |
 | logic_tb | 1 | 0.3 | 0.3 |
 | match | 3 | 0.2 | 0.2 |
 | core_range | 3 | 0.0 | 0.0 |
@@ -119,33 +128,36 @@ Magic) and an LVS match on a core of 23,317 um2.
 
 Other printed figures of the same run (extracted core with other blocks
 schematic): the pattern 01100000 at -45 dBm decoded with a SIG step of
-41.0 mV at tt, 45.0 mV at ss_cold and 34.9 mV at ff_hot, trim code 4, and
+41.3 mV at tt, 45.3 mV at ss_cold and 35.3 mV at ff_hot, trim code 4, and
 a receive current of 2.19 uA at ss_cold and 2.84 uA at ff_hot, each with
 the logic's leakage of 0.6 nA from the typical Liberty; the calibration
-drew 355 to 480 pC from EN rising to CAL_DONE (2.40 to 3.24 uA for 148 us,
-the logic's switching not in the run) (wake); at -50 dBm a SIG step of
-12.9 mV at tt, below the N = 4 threshold, and 2 bit errors (wake50); the
-power-on detector releasing at 1.487 to 1.524 V after a hold-off of 1.33 to
-1.73 ms and drawing 0.8 to 5.9 nA once released, with power-on and EN-edge
-calibrations both at code 4 (por); the off-chip network giving 6.03 to 6.19
-times the source voltage on the RF gate at 868 MHz, a peak 0.16 % below to
-0.14 % above 868 MHz and S11 of -12.5 to -12.9 dB (match); LSB 6.15 to
-6.29 mV, half-unit ratio 0.500 to 0.501 and quarter-unit ratio 0.253 to
-0.258 of the LSB, tau_sig 0.33 to 1.14 us and tau_ref 2.06 to 2.33 us
-(range); IDAC within 0.019 to 0.068 % at the first MSB vote (startup);
-noise at SIG of 0.78 to 0.83 mV rms from 10 Hz to 1 MHz
-and 0.68 to 0.70 mV from 7 kHz to 1 MHz, the band of the calibration's votes
-(noise_chain, estimates from .noise). Outside CI, `make dac-mismatch` (run
-of 2026-12-25, 30 samples, tt, schematic core) gave an LSB-unit sigma of
-0.99 %, the half and quarter units at 1.012 and 0.990 of their shares of
-the array's mean unit with sigmas of 1.5 % and 1.2 %, and a reference
-spread of -7.6 % to +4.8 %; the model draws each part's units from these.
-`make temperature-hold` was last run in full with whole-LSB codes and the
-former front end (at most 2.14 mV from 7 C to 47 C, 8 samples, tt,
-extracted core); its bench now counts the chain's offset in the searched
-code, and two samples on this design gave 0.80 and 1.01 mV (design notes,
-Temperature hold). The crossings, rerun after the front end changed and not
-since, are in the design notes.
+drew 356 to 480 pC from EN rising to CAL_DONE (2.41 to 3.24 uA for 148 us,
+the logic's switching not in the run) (wake); at -50 dBm and the datasheet's
+N = 3 a SIG step of 12.9 mV at tt, below the threshold, and 2 bit errors
+(wake50); the power-on detector releasing at 1.487 to 1.524 V (por); the
+off-chip network giving 6.01 to 6.19 times the source voltage on the RF
+gate at 868 MHz, a peak 0.14 % below to 0.16 % above 868 MHz and S11 of
+-12.5 to -12.8 dB (match); LSB 6.15 to 6.29 mV, half-unit ratio 0.500 to
+0.501 and quarter-unit ratio 0.253 to 0.258 of the LSB, tau_ref 2.06 to
+2.33 us (range); IDAC within 0.019 to 0.068 % at the first MSB vote
+(startup); noise at SIG of 0.77 to 0.83 mV rms from 10 Hz to 1 MHz and
+0.68 to 0.69 mV from 7 kHz to 1 MHz, the band of the calibration's votes
+(noise_chain, estimates from .noise); the SIG clamp's level 352 to 397 mV
+below the quiet level with 1.7 to 16.4 pA drawn with the port quiet, and
+IDET settled within 0.1 mV 20.6 to 26.2 us after EN (clamp).
+
+Records outside CI, each on the landed design with the clamp and the IDET
+capacitor (schematic blocks around the extracted core unless named):
+`make dac-mismatch` (run of 2026-12-25 08:29, 30 samples, tt, schematic
+core, DAC unchanged) gave an LSB-unit sigma of 0.99 %, the half and quarter
+units at 1.012 and 0.990 of their shares of the array's mean unit with
+sigmas of 1.5 % and 1.2 %, and a reference spread of -7.6 % to +4.8 %; the
+model draws each part's units from these. `make temperature-hold` (run of
+2026-12-25 09:19, 8 samples, tt) gave at most 2.23 mV from 7 C to 47 C,
+moving at most 0.41 mV from 27 C. `make crossings` (runs of 2026-12-25
+09:20) held every row of its benches at six crossings, with the clamp
+taking the trim reach to 170.8 mV at ff, 70 C, 1.62 V (design notes,
+Crossings). `make convergence` (run of 2026-12-25 08:36) is below.
 
 The front end has 62.5 kohm gate resistors and detector pair halves of
 w 7 l 1.4 (twice the former gate area), with the off-chip network retuned
@@ -155,52 +167,66 @@ above and cost about a quarter of the step.
 
 The wake and wake50 decks run at reltol 1e-5 with ngspice's truncation
 tolerance restored by `set xtrtol` 20. On the agreement circuit at tt those
-settings read the detected step 0.27 % above a reference at reltol 1e-6 and
-a largest step of 6 ps, where the header's reltol 1e-4 read it 9 % high
-(`make convergence`, extracted core with other blocks schematic, design
-notes, Convergence; run before the front end changed and not rerun); the
-wake step at tt (41.0 mV) is 1.3 % below the agreement bench's 41.5 mV. At
--20 dBm the pattern decoded at tt with one extra one (`make strong-input`,
-one run outside CI with the quieter front end and whole-LSB codes, extracted
-core with other blocks schematic, not rerun with the half-LSB code): DATA
-fell 5.1 us after the burst, 0.1 us after the next bit's centre, with REF
-still 8 mV above its quiet level; open in the pending list.
+settings read the detected step 1.89 % below a reference at reltol 1e-6 and
+a largest step of 6 ps, where the header's reltol 1e-4 read it 8.2 to
+10.4 % high (`make convergence`, design notes, Convergence).
+
+At -20 dBm the detector sinks about 30 uA and holds SIG near 0 V for the
+burst. A 1 pF capacitor on the detector bias node keeps the carrier off the
+bias diode, which had rectified it and moved REF by about 150 mV, and a
+native clamp from VDD to SIG with its gate on REF recharges SIG once the
+burst ends. `make strong` (the pattern at -20 dBm on the analog chain at
+code +3, the wake settings, run of 2026-12-25 08:26) decoded 01100000
+without error at tt, ss_cold and ff_hot, DATA falling 3.95, 4.75 and
+3.15 us after the burst, before the next bit's centre at 5 us, with REF
+moving at most 20.6, 15.5 and 25.8 mV. It runs outside CI, because a corner
+takes about 40 minutes and would end CI near 65 (pending list).
+The whole circuit at -10 dBm (`make strong-input`) has not been run to its
+end on this design, so -20 dBm is the largest input known to decode.
+
+The datasheet's threshold is N = 3, the smallest N with no false one and no
+extra one after the -20 dBm run of ones in the model at every corner (the
+corners alone give 2 at tt, 3 at ss_cold, 1 at ff_hot, margin bench). The
+decode margin at -45 dBm with the trip point moved 4 mV against the signal
+is 2.0, 3.0 and 1.5 dB at N = 3 and 1.5, 2.0 and 0.5 dB at N = 4 at tt,
+ss_cold and ff_hot, short of the 3 dB aim at tt and ff_hot (pending list).
 
 The search rounds to the nearest half LSB, with a quarter unit on the side
 opposite the sign during the trials, so rounding takes about 1.6 mV of the
-4 mV where whole-LSB codes took 3.1 mV. The worst threshold error (1.70 mV,
+4 mV where whole-LSB codes took 3.1 mV. The worst threshold error (1.51 mV,
 trim, 24 samples) is from a noiseless bench. With the chain's noise and each
 part's unit, half and quarter mismatch the model judges the search as a
-tail: over 1,200 modelled calibrations a corner the 99.9th percentile is
-2.83 to 3.13 mV at CAL_DONE (`cal_error_p999`) and 3.35 to 3.58 mV with the
-code held for the 0.1 s receive window (`hold_error_p999`), both within
-their 4 mV (design notes, Threshold budget), against 4.10 to 4.25 and 4.99
-to 5.25 mV with whole-LSB codes.
+tail over 1,200 modelled calibrations a corner. In this run the 99.9th
+percentile at ff_hot was 3.81 mV at CAL_DONE and 4.41 mV held for the 0.1 s
+receive window, over its 4 mV, because the model read the SIG-side LSB from
+all 31 units, where the clamp carries a few percent hot. With the LSB read
+from bits 3 to 0 (9cc0789) the tails are 2.89 and 3.72 mV at tt, 2.68 and
+3.47 mV at ss_cold, 2.82 and 3.67 mV at ff_hot (`signoff sim` of the model
+bench, not yet in a clean-clone CI run; design notes, Benches).
 
 The real-number model (`model/wurx_model.sv`) takes its parameters from
 block runs at each corner (the model bench, `scripts/model_bench.py`),
 including white and flicker noise fitted to the .noise density at SIG, and
 runs with the search logic in Icarus: it missed no bit in 20,000 at -45 dBm
-and decoded no one in 20,000 quiet slots at each corner. Its step is 6.3 %
+and decoded no one in 20,000 quiet slots at each corner. Its step is 4.8 %
 above the agreement bench's 12 ps transistor transient of the extracted core
-with its input network at tt (6.6 % at ss_cold, 6.2 % at ff_hot), within the
+with its input network at tt (5.6 % at ss_cold, 4.2 % at ff_hot), within the
 15 % of model_agreement. The search logic's bench (logic_tb) runs wurx_ctrl
 around the model, and the stock OpenROAD flow on sky130_fd_sc_hd (`make
 flow`) gave setup slack of 7.61 ns (slow) and 9.15 ns (fast), hold slack of
 0.29 and 0.13 ns with a 5 % derate, no routing violation and 3,911 um2 of
 cells.
 
-The whole `.ci/run` on a clean clone of 0786f7b with an empty HOME took
-3325 s, 55 minutes, on 8 cores (`signoff run signoff/wurx.toml` 3283 s:
-spec 3111 s, faults 171 s; `signoff/wurx_core.toml` 12 s), within the 60
-minutes it aims at. The wake runs, 50 to 52 minutes each with the cores
-shared, start first, since the lock lists the whole-circuit rows first, and
-end the spec part. The 24 trim runs fill the other cores until 33 minutes,
-and the power-on bench then runs to 41 minutes. The trim and power-on decks
-restore ngspice's default truncation tolerance over the one that its
-bridges force (design notes, Benches). The model fault reruns only the
-model bench, and the agreement bench holds the 12 ps transient. The bench
-times above are each run folder's first to last file.
+The whole `.ci/run` on a clean clone of b031d8c with an empty HOME took
+3982 s, 66 minutes, on 8 cores (`signoff run signoff/wurx.toml`: spec
+3740 s, faults 198 s), over the 60 minutes it aims at, and failed on
+`hold_error_p999` at ff_hot (above). The wake runs took 58 to 62 minutes
+against 50 to 52 in the run of 0786f7b and end the spec part; the margin
+bench's three model threads a corner ran beside them for about 8 minutes
+(design notes, Benches). The trim and power-on decks restore ngspice's
+default truncation tolerance over the one that its bridges force. The model
+fault reruns only the model bench, and the agreement bench holds the 12 ps
+transient. The bench times above are each run folder's first to last file.
 
 ## Use
 
