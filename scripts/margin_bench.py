@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_blocks  # noqa: E402
 from wurx import measure, model  # noqa: E402
 
-WORKERS = 3
+WORKERS = 1
 THRESHOLDS = tuple(range(1, 8))
 BENCH_THRESHOLD = 4
 # the datasheet's threshold, the largest of the corners' own rules
