@@ -1010,6 +1010,7 @@ Benches
        about 8 minutes); the clamp and the IDET capacitor may also cost
        carrier time. A make strong-input run shared a core for the last 10
        minutes.
-     - Open. One worker a corner for the margin bench, and a timed wake
-       run at tt on a free core against the figure of 0786f7b, are the
-       next steps.
+     - The margin bench now runs one worker a corner (11.8 minutes at
+       ff_hot with the same figures, ``signoff sim`` with one other run on
+       the machine). Open until a clean-clone run: a timed wake run at tt
+       on a free core against the figure of 0786f7b is the next step.
