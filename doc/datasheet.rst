@@ -76,8 +76,10 @@ Pins
      - 1 MHz calibration clock, gated at the pin once CAL_DONE is high
    * - EN
      - in
-     - High runs the macro and each rising edge restarts calibration. Low
-       turns the bias off and resets the logic.
+     - High runs the macro and each rising edge after the power-on hold-off
+       restarts calibration. Low turns the bias off and resets the logic.
+       The comparator's output then floats and the kit buffer behind it can
+       conduct, so the supply current with EN low is not specified.
    * - THR[2:0]
      - in
      - threshold N in LSBs, read at the end of calibration (0 gives 1)
@@ -128,7 +130,11 @@ Operating conditions
    * - THR[2:0]
      - static while EN is high
    * - supply ramp
-     - 10 us to 1 ms from 0 V to VDD, EN may already be high
+     - 10 us to 1 ms from 0 V to VDD, EN may already be high. With EN high
+       as the supply comes up, or raised before the power-on hold-off ends,
+       calibration starts when the hold-off ends, so CAL_DONE rises about
+       148 us after it. ``cal_time`` counts from an EN rising edge after the
+       hold-off.
 
 The power-on detector releases the logic's reset once VDD passes a level
 of Vbe plus a multiple of delta-Vbe, then holds it for a hold-off of a small
@@ -697,8 +703,12 @@ is -20 dBm, on the analog chain at every corner.
 Calibration
 -----------
 
-Calibration starts on every rising edge of EN and needs the RF port quiet. The
-sequence below is counted in cycles of the 1 MHz clock from EN rising.
+Calibration starts on every rising edge of EN and needs the RF port quiet.
+With EN high as the supply comes up, or raised before the power-on hold-off
+ends, calibration starts when the hold-off ends, so CAL_DONE rises about
+148 us after it. ``cal_time`` counts from an EN rising edge after the
+hold-off. The sequence below is counted in cycles of the 1 MHz clock from EN
+rising.
 
 .. list-table::
    :header-rows: 1
@@ -799,7 +809,9 @@ Over the window the 99.9th percentile of the threshold error stays within
 4 mV in the model (``hold_error_p999`` in the table above), about 0.5 mV
 above its figure at CAL_DONE (``cal_error_p999``), because the pair's flicker
 keeps moving the trip point once the code is held. A shorter window helps
-only through the logarithm of its length.
+only through the logarithm of its length. The held tail assumes that the
+supply and temperature stay as they were at calibration. After a change of
+either, EN is cycled to recalibrate.
 
 Threshold error
 ---------------

@@ -1014,3 +1014,38 @@ Benches
        ff_hot with the same figures, ``signoff sim`` with one other run on
        the machine). Open until a clean-clone run: a timed wake run at tt
        on a free core against the figure of 0786f7b is the next step.
+
+Datasheet
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - failure
+     - cause
+     - fix
+   * - The pin tables said that EN low turns the bias off, but the whole
+       macro then drew more than in receive, for milliseconds after EN fell.
+     - The comparator loses its bias and COMP floats between the rails, so
+       the kit buffer behind it (``xcomp_buf`` in ``wurx_top``) conducts.
+       The startup bench reads only the reference and bias blocks with EN
+       low. DATA stays low, gated by CAL_DONE.
+     - No row of the specification bounds this current: both pin tables say
+       that the supply current with EN low is not specified.
+   * - The Calibration section counted CAL_DONE from any rising edge of EN,
+       but with EN high through the supply ramp it rose only after the
+       power-on hold-off.
+     - The power-on detector holds the logic in reset until its hold-off
+       ends, so an EN edge during the hold-off waits for it.
+     - The Calibration section and the supply-ramp row say that CAL_DONE
+       then rises about 148 us after the hold-off ends, and that
+       ``cal_time`` counts from an EN edge after it.
+   * - The Receive window section held the code's tail over 0.1 s without
+       naming the conditions.
+     - A held code's trip point moves with temperature (``make
+       temperature-hold``) and supply, and the held tail leaves little of
+       the 4 mV.
+     - The section says that the held tail assumes the supply and
+       temperature of the calibration, and that EN is cycled after a change
+       of either.

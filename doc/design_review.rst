@@ -478,3 +478,10 @@ below with its fix and the run that covers it. Runs named here are benches of
        move both.
      - ``clamp_level`` and ``clamp_leak`` (clamp bench, every corner); wake
        step at every corner; ``make temperature-hold``
+   * - H5
+     - Documents omitted the comparator buffer's current with EN low,
+       calibration's wait for the power-on hold-off, and the held tail's need
+       for calibration's supply and temperature.
+     - misleads users
+     - Stated in datasheet and README.
+     - por bench; ``make temperature-hold``; EN low: none

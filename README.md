@@ -30,7 +30,7 @@ a continuous-time comparator follow. The logic clock stops after calibration.
 | RFIN | in | RF from the off-chip L network; DC-coupled to ground by the shunt coil, biased on chip behind 1 pF |
 | IBIAS | in | 100 nA drawn by the bench; its current comes from VDD and is counted in the supply current |
 | CLK | in | 1 MHz calibration clock; gated at the pin once CAL_DONE is high |
-| EN | in | high runs the macro; each rising edge restarts calibration; low turns the bias off and resets the logic |
+| EN | in | high runs the macro; each rising edge after the power-on hold-off restarts calibration; low turns the bias off and resets the logic. The comparator's output then floats and the kit buffer behind it can conduct, so the supply current with EN low is not specified |
 | THR[2:0] | in | threshold N in LSBs, read at the end of calibration (0 gives 1) |
 | DATA | out | demodulated bits, held low until CAL_DONE |
 | CAL_DONE | out | high once the trim code and threshold are applied |
