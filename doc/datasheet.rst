@@ -178,294 +178,294 @@ Known limits. Stretch rows are printed and gate nothing.
      - 148 us
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of b031d8c, 2026-12-25 09:44
+     - wake, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``decode`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of b031d8c, 2026-12-25 09:44
+     - wake, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``decode_typical`` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of b031d8c, 2026-12-25 09:44
+     - wake, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``idd_rx`` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors)
      - at most 4 uA
      - 2.444 uA
      - 2.444 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of b031d8c, 2026-12-25 09:44
+     - wake, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``decode_50dbm`` 8-bit pattern at -50 dBm decoded without error, typical
      - at most 0 bits (stretch)
      - 2 bits
      - 2 bits
      - tt
      - extracted core with other blocks schematic
-     - wake50, ci run of b031d8c, 2026-12-25 09:44
+     - wake50, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``idd_rx_stretch``
      - at most 2.5 uA (stretch)
      - 2.444 uA
      - 2.444 uA
      - tt
      - extracted core with other blocks schematic
-     - wake, ci run of b031d8c, 2026-12-25 09:44
+     - wake, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``model_agreement`` model's detected step at -45 dBm against the transistors at the same corner
      - at most 15 %
      - 4.755 %
      - 5.567 %
      - ss\_cold
      - model against the extracted core with its input network
-     - agreement, ci run of b031d8c, 2026-12-25 09:44
+     - agreement, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``missed_bits`` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner
      - at most 0.000999
      - 0
      - 0
      - tt
      - model
-     - model, ci run of b031d8c, 2026-12-25 09:44
+     - model, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``false_ones`` ones decoded while the port is quiet, over a long window (model), every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - model
-     - model, ci run of b031d8c, 2026-12-25 09:44
+     - model, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``threshold_error`` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core)
      - at most 4 mV
      - 0.09476 to 1.506 mV
      - 1.506 mV
      - tt sample 3
      - extracted core with other blocks schematic
-     - trim, ci run of b031d8c, 2026-12-25 09:44
+     - trim, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``trim_range_pos`` trim DAC reach above its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 190.1 mV
      - 187.2 mV
      - ss\_cold
      - extracted core with other blocks schematic
-     - range, ci run of b031d8c, 2026-12-25 09:44
+     - range, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``trim_range_neg`` trim DAC reach below its centre at the detector output, every corner (extracted core)
      - at least 170 mV
      - 189 mV
      - 186.4 mV
      - ff\_hot
      - extracted core with other blocks schematic
-     - range, ci run of b031d8c, 2026-12-25 09:44
+     - range, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``iref_startup`` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner
      - at most 20 us
      - 11.95 us
      - 14.63 us
      - ss\_cold
      - extracted core with other blocks schematic
-     - startup, ci run of b031d8c, 2026-12-25 09:44
+     - startup, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``logic_bench`` self-checking bench of the search logic around the model
      - at most 0
      - 0
      - 0
      - tt
      - RTL
-     - logic\_tb, ci run of b031d8c, 2026-12-25 09:44
+     - logic\_tb, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``logic_reset`` outputs that are X or Z after reset in Icarus
      - at most 0
      - 0
      - 0
      - tt
      - RTL
-     - logic\_reset, ci run of b031d8c, 2026-12-25 09:44
+     - logic\_reset, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``flow_setup_slow``
      - at least 0 ns
      - 7.614 ns
      - 7.614 ns
      - tt
      - routed logic
-     - flow, ci run of b031d8c, 2026-12-25 09:44
+     - flow, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``flow_hold_slow``
      - at least 0 ns
      - 0.2883 ns
      - 0.2883 ns
      - tt
      - routed logic
-     - flow, ci run of b031d8c, 2026-12-25 09:44
+     - flow, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``flow_setup_fast``
      - at least 0 ns
      - 9.151 ns
      - 9.151 ns
      - tt
      - routed logic
-     - flow, ci run of b031d8c, 2026-12-25 09:44
+     - flow, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``flow_hold_fast``
      - at least 0 ns
      - 0.134 ns
      - 0.134 ns
      - tt
      - routed logic
-     - flow, ci run of b031d8c, 2026-12-25 09:44
+     - flow, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``flow_violations`` detailed-route DRC violations, antenna violations and unrouted nets, summed
      - at most 0
      - 0
      - 0
      - tt
      - routed logic
-     - flow, ci run of b031d8c, 2026-12-25 09:44
+     - flow, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``flow_derate`` on-chip-variation derate applied to the slack figures above
      - at least 5 %
      - 5 %
      - 5 %
      - tt
      - routed logic
-     - flow, ci run of b031d8c, 2026-12-25 09:44
+     - flow, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``untrimmed_offset`` detector-pair offset at the detector output with the trim DAC at its centre, reported only
      - reported (stretch)
      - -23.62 to 18.65 mV
      - -23.62 mV
      - tt sample 7
      - extracted core with other blocks schematic
-     - trim, ci run of b031d8c, 2026-12-25 09:44
+     - trim, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``comparator_noise`` gain stage and comparator noise referred to the detector output, an estimate from .noise
      - reported (stretch)
      - 108.5 uV rms
      - 125.6 uV rms
      - ff\_hot
      - schematic
-     - noise, ci run of b031d8c, 2026-12-25 09:44
+     - noise, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``logic_area`` core area of the search logic after the stock flow
      - reported (stretch)
      - 3911 um2
      - 3911 um2
      - tt
      - routed logic
-     - flow, ci run of b031d8c, 2026-12-25 09:44
+     - flow, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``clamp_level`` drop of SIG below its quiet level at which the SIG clamp carries as much of a bench sink as the load does
      - at least 350 mV and at most 400 mV
      - 382.7 mV
      - 352.5 mV
      - ff\_hot
      - extracted core with other blocks schematic
-     - clamp, ci run of b031d8c, 2026-12-25 09:44
+     - clamp, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``bias_startup`` IDET with its capacitor, from all nodes at zero: enable rising to staying within 0.1 mV of its final level, before the first sign vote 35 us after EN
      - at most 35 us
      - 20.63 us
      - 26.17 us
      - ss\_cold
      - extracted core with other blocks schematic
-     - clamp, ci run of b031d8c, 2026-12-25 09:44
+     - clamp, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``clamp_leak`` SIG clamp current with the port quiet, code 0
      - at most 1000 pA
      - 2.755 pA
      - 16.44 pA
      - ff\_hot
      - extracted core with other blocks schematic
-     - clamp, ci run of b031d8c, 2026-12-25 09:44
+     - clamp, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``por_trip_shift`` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner
      - at most 0.5 LSB
      - 5.867e-05 LSB
      - 0.0001537 LSB
      - ff\_hot
      - extracted core with other blocks schematic
-     - por, ci run of b031d8c, 2026-12-25 09:44
+     - por, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``chain_delay`` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner
      - at most 1 us
      - 0.3946 us
      - 0.5994 us
      - ff\_hot
      - schematic
-     - noise, ci run of b031d8c, 2026-12-25 09:44
+     - noise, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``chain_noise`` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise
      - reported (stretch)
      - 808.4 uV rms
      - 828.3 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of b031d8c, 2026-12-25 09:44
+     - noise\_chain, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``vote_noise`` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise
      - reported (stretch)
      - 688 uV rms
      - 689.6 uV rms
      - ss\_cold
      - extracted core with other blocks schematic
-     - noise\_chain, ci run of b031d8c, 2026-12-25 09:44
+     - noise\_chain, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``cal_charge`` charge drawn through the VDD pin from EN rising to CAL\_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run)
      - reported (stretch)
      - 411.2 pC
      - 479.7 pC
      - ff\_hot
      - extracted core with other blocks schematic
-     - wake, ci run of b031d8c, 2026-12-25 09:44
+     - wake, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``match_peak`` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC
      - at least -0.5 % and at most 0.5 %
      - 0.004785 %
      - 0.004785 %
      - tt
      - extracted core with other blocks schematic
-     - match, ci run of b031d8c, 2026-12-25 09:44
+     - match, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``match_gain`` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner
      - reported (stretch)
      - 6.115
      - 6.187
      - ss\_cold
      - extracted core with other blocks schematic
-     - match, ci run of b031d8c, 2026-12-25 09:44
+     - match, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``match_s11`` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner
      - reported (stretch)
      - -12.82 dB
      - -12.82 dB
      - tt
      - extracted core with other blocks schematic
-     - match, ci run of b031d8c, 2026-12-25 09:44
+     - match, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``cal_error_p999`` 99.9th percentile of \|trip point - N x LSB\| at CAL\_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn
      - at most 4 mV
-     - 3.089 mV
-     - 3.806 mV
-     - ff\_hot
+     - 2.887 mV
+     - 2.887 mV
+     - tt
      - model
-     - model, ci run of b031d8c, 2026-12-25 09:44
+     - model, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``hold_error_p999`` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point
      - at most 4 mV
-     - 3.611 mV
-     - 4.415 mV
-     - ff\_hot
+     - 3.721 mV
+     - 3.721 mV
+     - tt
      - model
-     - model, ci run of b031d8c, 2026-12-25 09:44
+     - model, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``decode_margin_n4`` -45 dBm minus the lowest input power down to which every 0.5 dB step decodes under 1e-3 missed bits (4,000 bits a step, model after its calibration), at N = 4 with the trip point moved 4 mV against the signal, every corner
      - reported (stretch)
-     - 1.5 dB
+     - 1 dB
      - 2 dB
      - ss\_cold
      - model
-     - margin, ci run of b031d8c, 2026-12-25 09:44
+     - margin, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``decode_margin_rule`` the same margin at the datasheet's threshold, N = 3, the largest of the corners' rules, every corner
      - at least 3 dB (stretch)
      - 2 dB
      - 1.5 dB
      - ff\_hot
      - model
-     - margin, ci run of b031d8c, 2026-12-25 09:44
+     - margin, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``threshold_rule`` no larger than the datasheet's N = 3: the smallest N from 1 to 7 with no false one over 20,000 quiet slots and no extra one in 2,000 bits at -20 dBm, model after its calibration, every corner
      - at most 3 LSB
      - 2 LSB
      - 3 LSB
      - ss\_cold
      - model
-     - margin, ci run of b031d8c, 2026-12-25 09:44
+     - margin, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``false_ones_rule`` ones decoded over 20,000 quiet slots at the datasheet's N = 3 (model), every corner
      - at most 0 bits
      - 0 bits
      - 0 bits
      - tt
      - model
-     - margin, ci run of b031d8c, 2026-12-25 09:44
+     - margin, ci run of ba0ac9a, 2026-12-25 22:00
    * - ``core_trim_range`` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner
      - at least 170 mV
      - 194.2 mV
      - 184.7 mV
      - ss\_cold
      - extracted core alone
-     - core\_range, ci run of b031d8c, 2026-12-25 09:44
+     - core\_range, ci run of ba0ac9a, 2026-12-25 22:00
 
 .. end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand
 
@@ -555,60 +555,60 @@ threshold.
    * - 1
      - -53.5
      - -54.0
-     - -52.8
+     - -52.7
      - -50 to -40
-     - -52.5 to -42.5
+     - -50 to -42.5
      - -50 to -40
    * - 2
      - -50.5
      - -51.0
-     - -49.8
+     - -49.7
      - -47.5 to -40
      - -50 to -40
      - -47.5 to -40
    * - 3
-     - -48.8
-     - -49.3
-     - -48.1
+     - -48.7
+     - -49.2
+     - -47.9
      - -47.5 to -40
      - -47.5 to -40
      - -45 to -40
    * - 4
      - -47.5
      - -48.0
-     - -46.8
+     - -46.7
      - -45 to -40
      - -47.5 to -40
      - -45 to -40
    * - 5
-     - -46.6
-     - -47.1
-     - -45.9
+     - -46.5
+     - -47.0
+     - -45.7
      - -45 to -40
      - -45 to -40
      - -45 to -40
    * - 6
-     - -45.8
+     - -45.7
      - -46.3
-     - -45.1
+     - -44.9
      - -45 to -40
      - -45 to -40
      - -42.5 to -40
    * - 7
      - -45.1
      - -45.6
-     - -44.4
+     - -44.3
      - -42.5 to -40
      - -45 to -40
      - -42.5 to -40
 
-Model with the parameters of ci run of b031d8c, 2026-12-25 09:44 at each corner, LSB 6.10 mV at tt, 6.03 mV at ss_cold, 6.01 mV at ff_hot (``lsb_sig``); the step column has no noise, the error column has noise on and a sweep step of 2.5 dB.
+Model with the parameters of ci run of ba0ac9a, 2026-12-25 22:00 at each corner, LSB 6.19 mV at tt, 6.10 mV at ss_cold, 6.22 mV at ff_hot (``lsb_sig``); the step column has no noise, the error column has noise on and a sweep step of 2.5 dB.
 
 .. end of the sensitivity table generated by scripts/datasheet_plots.py from the model bench's parameters, not to be edited by hand
 
 The gap between the model line and the agreement bench's transistor marker
 at -45 dBm is the ``model_agreement`` row (model 4.8 % above the transistors at tt,
-ci run of b031d8c, 2026-12-25 09:44). With the extracted core in the same run,
+ci run of ba0ac9a, 2026-12-25 22:00). With the extracted core in the same run,
 the wake bench's step at -45 dBm (41.3 mV at tt) is about 1.7 times the N = 4
 threshold, and wake50's at -50 dBm (12.9 mV) is below the N = 3 threshold.
 
@@ -640,7 +640,7 @@ threshold error's tail.
    * - tt
      - 2
      - 2.0
-     - 1.5
+     - 1.0
      - 3.0
    * - ss_cold
      - 3
@@ -654,7 +654,7 @@ threshold error's tail.
      - 2.0
 
 Model with the search logic, parameters from block runs on the extracted
-core (margin bench, ci run of b031d8c, 2026-12-25 09:44; the ff_hot figures were the same after the model's LSB was read from bits 3 to 0).
+core (margin bench, ci run of ba0ac9a, 2026-12-25 22:00).
 
 Strong input
 ~~~~~~~~~~~~
@@ -806,8 +806,9 @@ current in the run, so it is not in the figure.
      - ``idd_rx``
 
 Over the window the 99.9th percentile of the threshold error stays within
-4 mV in the model (``hold_error_p999`` in the table above), about 0.5 mV
-above its figure at CAL_DONE (``cal_error_p999``), because the pair's flicker
+4 mV in the model (``hold_error_p999`` in the table above), 0.80 to
+0.85 mV above its figure at CAL_DONE (``cal_error_p999``, model bench, ci
+run of ba0ac9a, 2026-12-25 22:00), because the pair's flicker
 keeps moving the trip point once the code is held. A shorter window helps
 only through the logarithm of its length. The held tail assumes that the
 supply and temperature stay as they were at calibration. After a change of
@@ -927,11 +928,6 @@ with their figures.
   error's tail, and it gives extra ones after a -20 dBm burst at ss_cold.
 - The decode margin at N = 3 is 2.0 dB at tt and 1.5 dB at ff_hot, against
   an aim of 3 dB (Threshold).
-- In the run shown, ``hold_error_p999`` at ff_hot was 4.41 mV, over its
-  4 mV, because the model read the SIG-side LSB from all 31 units, where the
-  clamp carries a few percent hot. Read from bits 3 to 0 the model gives
-  3.67 mV there (``signoff sim`` of the model bench at ff_hot), not yet in a
-  clean-clone run.
 - The noise at SIG in the votes' band (7 kHz to 1 MHz) is 0.68 to 0.69 mV
   rms over the three corners (``vote_noise``, estimate from .noise), against
   an aim of about 0.4 mV; from 10 Hz to 1 MHz it is 0.77 to 0.83 mV

@@ -1001,7 +1001,8 @@ Benches
        90 mV), with bit 4 on its dump. At ff_hot the LSBs are then 6.221
        and 6.242 mV and the tails 2.82 and 3.67 mV; at tt 2.89 and 3.72 mV,
        at ss_cold 2.68 and 3.47 mV (``signoff sim`` of 9cc0789, extracted
-       core with other blocks schematic). No clean-clone CI has run since.
+       core with other blocks schematic), and the same in the clean-clone
+       ``.ci/run`` of ba0ac9a.
    * - The same run took 66 minutes against the 60 it aims at. The wake
        runs took 58 to 62 minutes against 50 to 52 in the run of 0786f7b.
      - Not yet separated. The margin bench runs three model threads a
@@ -1012,8 +1013,11 @@ Benches
        minutes.
      - The margin bench now runs one worker a corner (11.8 minutes at
        ff_hot with the same figures, ``signoff sim`` with one other run on
-       the machine). Open until a clean-clone run: a timed wake run at tt
-       on a free core against the figure of 0786f7b is the next step.
+       the machine). The clean-clone ``.ci/run`` of ba0ac9a then took
+       3479 s (58 minutes: spec 3280 s, faults 145 s), with wake runs of
+       51.4 to 52.5 minutes and margin runs of 9.4 to 11.3. A timed wake
+       run on a free core, which would show the clamp's and the
+       capacitor's own cost, has not been made.
 
 Datasheet
 ---------

@@ -411,8 +411,8 @@ below with its fix and the run that covers it. Runs named here are benches of
        in the model, at every corner. The corners' own answers are
        2 at tt, 3 at ss_cold and 1 at ff_hot, so the rule is N = 3. The margin bench sweeps the model down
        from -45 dBm in 0.5 dB steps with the trip point moved 4 mV against
-       the signal: 2.0, 3.0 and 1.5 dB at N = 3 and 1.5, 2.0 and 0.5 dB at N = 4
-       at tt, ss_cold and ff_hot (ci run of b031d8c), so the 3 dB aim is
+       the signal: 2.0, 3.0 and 1.5 dB at N = 3 and 1.0, 2.0 and 0.5 dB at N = 4
+       at tt, ss_cold and ff_hot (ci run of ba0ac9a), so the 3 dB aim is
        missed at tt and ff_hot (pending list).
      - ``decode_margin_n4``, ``decode_margin_rule``, ``threshold_rule`` and
        ``false_ones_rule`` (margin bench, every corner); wake at N = 4
@@ -460,9 +460,8 @@ below with its fix and the run that covers it. Runs named here are benches of
        the first sign vote at 35 us (clamp bench). ``vote_noise`` is 0.68 to
        0.69 mV (ci run of b031d8c, against 0.68 to 0.70 before). The tail
        rows hold with the model's LSB read from bits 3 to 0: 2.68 to 2.89 mV
-       at CAL_DONE and 3.47 to 3.72 mV held (``signoff sim`` of 9cc0789);
-       the ci run of b031d8c, with the LSB from 31 units, gave 4.41 mV held
-       at ff_hot.
+       at CAL_DONE and 3.47 to 3.72 mV held (model bench, ci run of
+       ba0ac9a).
      - ``bias_startup`` (clamp bench), ``vote_noise`` (noise_chain),
        ``cal_error_p999`` and ``hold_error_p999`` (model), every corner
    * - H4

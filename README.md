@@ -52,72 +52,72 @@ on the wrong side of its limit.
 
 | parameter | limit | typical (tt) | worst | corner of the worst | view | run |
 |---|---|---|---|---|---|---|
-| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 148 us | 148 us | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
-| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
-| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
-| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
-| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of b031d8c, 2026-12-25 09:44 |
-| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
-| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 4.755 % | 5.567 % | ss_cold | model against the extracted core with its input network | agreement, ci run of b031d8c, 2026-12-25 09:44 |
-| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of b031d8c, 2026-12-25 09:44 |
-| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of b031d8c, 2026-12-25 09:44 |
-| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.09476 to 1.506 mV | 1.506 mV | tt sample 3 | extracted core with other blocks schematic | trim, ci run of b031d8c, 2026-12-25 09:44 |
-| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of b031d8c, 2026-12-25 09:44 |
-| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 189 mV | 186.4 mV | ff_hot | extracted core with other blocks schematic | range, ci run of b031d8c, 2026-12-25 09:44 |
-| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of b031d8c, 2026-12-25 09:44 |
-| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of b031d8c, 2026-12-25 09:44 |
-| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of b031d8c, 2026-12-25 09:44 |
-| `flow_setup_slow` | at least 0 ns | 7.614 ns | 7.614 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
-| `flow_hold_slow` | at least 0 ns | 0.2883 ns | 0.2883 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
-| `flow_setup_fast` | at least 0 ns | 9.151 ns | 9.151 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
-| `flow_hold_fast` | at least 0 ns | 0.134 ns | 0.134 ns | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
-| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
-| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
-| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -23.62 to 18.65 mV | -23.62 mV | tt sample 7 | extracted core with other blocks schematic | trim, ci run of b031d8c, 2026-12-25 09:44 |
-| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of b031d8c, 2026-12-25 09:44 |
-| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3911 um2 | 3911 um2 | tt | routed logic | flow, ci run of b031d8c, 2026-12-25 09:44 |
-| `clamp_level` drop of SIG below its quiet level at which the SIG clamp carries as much of a bench sink as the load does | at least 350 mV and at most 400 mV | 382.7 mV | 352.5 mV | ff_hot | extracted core with other blocks schematic | clamp, ci run of b031d8c, 2026-12-25 09:44 |
-| `bias_startup` IDET with its capacitor, from all nodes at zero: enable rising to staying within 0.1 mV of its final level, before the first sign vote 35 us after EN | at most 35 us | 20.63 us | 26.17 us | ss_cold | extracted core with other blocks schematic | clamp, ci run of b031d8c, 2026-12-25 09:44 |
-| `clamp_leak` SIG clamp current with the port quiet, code 0 | at most 1000 pA | 2.755 pA | 16.44 pA | ff_hot | extracted core with other blocks schematic | clamp, ci run of b031d8c, 2026-12-25 09:44 |
-| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 5.867e-05 LSB | 0.0001537 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of b031d8c, 2026-12-25 09:44 |
-| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of b031d8c, 2026-12-25 09:44 |
-| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 808.4 uV rms | 828.3 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of b031d8c, 2026-12-25 09:44 |
-| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 688 uV rms | 689.6 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of b031d8c, 2026-12-25 09:44 |
-| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 411.2 pC | 479.7 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of b031d8c, 2026-12-25 09:44 |
-| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.004785 % | 0.004785 % | tt | extracted core with other blocks schematic | match, ci run of b031d8c, 2026-12-25 09:44 |
-| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.115 | 6.187 | ss_cold | extracted core with other blocks schematic | match, ci run of b031d8c, 2026-12-25 09:44 |
-| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.82 dB | -12.82 dB | tt | extracted core with other blocks schematic | match, ci run of b031d8c, 2026-12-25 09:44 |
-| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 3.089 mV | 3.806 mV | ff_hot | model | model, ci run of b031d8c, 2026-12-25 09:44 |
-| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 3.611 mV | 4.415 mV | ff_hot | model | model, ci run of b031d8c, 2026-12-25 09:44 |
-| `decode_margin_n4` -45 dBm minus the lowest input power down to which every 0.5 dB step decodes under 1e-3 missed bits (4,000 bits a step, model after its calibration), at N = 4 with the trip point moved 4 mV against the signal, every corner | reported (stretch) | 1.5 dB | 2 dB | ss_cold | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
-| `decode_margin_rule` the same margin at the datasheet's threshold, N = 3, the largest of the corners' rules, every corner | at least 3 dB (stretch) | 2 dB | 1.5 dB | ff_hot | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
-| `threshold_rule` no larger than the datasheet's N = 3: the smallest N from 1 to 7 with no false one over 20,000 quiet slots and no extra one in 2,000 bits at -20 dBm, model after its calibration, every corner | at most 3 LSB | 2 LSB | 3 LSB | ss_cold | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
-| `false_ones_rule` ones decoded over 20,000 quiet slots at the datasheet's N = 3 (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | margin, ci run of b031d8c, 2026-12-25 09:44 |
-| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of b031d8c, 2026-12-25 09:44 |
+| `cal_time` enable rising to calibration-done rising, whole circuit on transistors, every corner | at most 150 us | 148 us | 148 us | tt | extracted core with other blocks schematic | wake, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `decode` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `decode_typical` 8-bit OOK pattern at -45 dBm after calibration decoded without error, whole circuit on transistors, typical | at most 0 bits | 0 bits | 0 bits | tt | extracted core with other blocks schematic | wake, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `idd_rx` supply current in receive after calibration, port quiet: VDD pin plus the IBIAS reference plus the logic's leakage (transistors) | at most 4 uA | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `decode_50dbm` 8-bit pattern at -50 dBm decoded without error, typical | at most 0 bits (stretch) | 2 bits | 2 bits | tt | extracted core with other blocks schematic | wake50, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `idd_rx_stretch` | at most 2.5 uA (stretch) | 2.444 uA | 2.444 uA | tt | extracted core with other blocks schematic | wake, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `model_agreement` model's detected step at -45 dBm against the transistors at the same corner | at most 15 % | 4.755 % | 5.567 % | ss_cold | model against the extracted core with its input network | agreement, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `missed_bits` missed-bit rate below 1e-3 at -45 dBm over a long pattern (model), every corner | at most 0.000999 | 0 | 0 | tt | model | model, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `false_ones` ones decoded while the port is quiet, over a long window (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | model, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `threshold_error` largest \|trip point - N x LSB\| after trim, referred to the detector output, every corner with mismatch (extracted core) | at most 4 mV | 0.09476 to 1.506 mV | 1.506 mV | tt sample 3 | extracted core with other blocks schematic | trim, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `trim_range_pos` trim DAC reach above its centre at the detector output, every corner (extracted core) | at least 170 mV | 190.1 mV | 187.2 mV | ss_cold | extracted core with other blocks schematic | range, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `trim_range_neg` trim DAC reach below its centre at the detector output, every corner (extracted core) | at least 170 mV | 189 mV | 186.4 mV | ff_hot | extracted core with other blocks schematic | range, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `iref_startup` self-biased trim reference: from all nodes at zero, enable rising to its current staying within 1% of final, every corner | at most 20 us | 11.95 us | 14.63 us | ss_cold | extracted core with other blocks schematic | startup, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `logic_bench` self-checking bench of the search logic around the model | at most 0 | 0 | 0 | tt | RTL | logic_tb, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `logic_reset` outputs that are X or Z after reset in Icarus | at most 0 | 0 | 0 | tt | RTL | logic_reset, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `flow_setup_slow` | at least 0 ns | 7.614 ns | 7.614 ns | tt | routed logic | flow, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `flow_hold_slow` | at least 0 ns | 0.2883 ns | 0.2883 ns | tt | routed logic | flow, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `flow_setup_fast` | at least 0 ns | 9.151 ns | 9.151 ns | tt | routed logic | flow, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `flow_hold_fast` | at least 0 ns | 0.134 ns | 0.134 ns | tt | routed logic | flow, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `flow_violations` detailed-route DRC violations, antenna violations and unrouted nets, summed | at most 0 | 0 | 0 | tt | routed logic | flow, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `flow_derate` on-chip-variation derate applied to the slack figures above | at least 5 % | 5 % | 5 % | tt | routed logic | flow, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `untrimmed_offset` detector-pair offset at the detector output with the trim DAC at its centre, reported only | reported (stretch) | -23.62 to 18.65 mV | -23.62 mV | tt sample 7 | extracted core with other blocks schematic | trim, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `comparator_noise` gain stage and comparator noise referred to the detector output, an estimate from .noise | reported (stretch) | 108.5 uV rms | 125.6 uV rms | ff_hot | schematic | noise, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `logic_area` core area of the search logic after the stock flow | reported (stretch) | 3911 um2 | 3911 um2 | tt | routed logic | flow, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `clamp_level` drop of SIG below its quiet level at which the SIG clamp carries as much of a bench sink as the load does | at least 350 mV and at most 400 mV | 382.7 mV | 352.5 mV | ff_hot | extracted core with other blocks schematic | clamp, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `bias_startup` IDET with its capacitor, from all nodes at zero: enable rising to staying within 0.1 mV of its final level, before the first sign vote 35 us after EN | at most 35 us | 20.63 us | 26.17 us | ss_cold | extracted core with other blocks schematic | clamp, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `clamp_leak` SIG clamp current with the port quiet, code 0 | at most 1000 pA | 2.755 pA | 16.44 pA | ff_hot | extracted core with other blocks schematic | clamp, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `por_trip_shift` trip point after a 10 us and a 1 ms supply ramp with EN high, against an EN-edge calibration in the same run, every corner | at most 0.5 LSB | 5.867e-05 LSB | 0.0001537 LSB | ff_hot | extracted core with other blocks schematic | por, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `chain_delay` gain stage and comparator delay for 1 mV either side of the trip point at SIG, worse of the two edges, SIG driven through 10 kohm, every corner | at most 1 us | 0.3946 us | 0.5994 us | ff_hot | schematic | noise, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `chain_noise` detector pair, gate network, gain stage and comparator noise referred to the detector output, 10 Hz to 1 MHz, an estimate from .noise | reported (stretch) | 808.4 uV rms | 828.3 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `vote_noise` the same noise in the band of the calibration's votes, 7 kHz to 1 MHz, an estimate from .noise | reported (stretch) | 688 uV rms | 689.6 uV rms | ss_cold | extracted core with other blocks schematic | noise_chain, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `cal_charge` charge drawn through the VDD pin from EN rising to CAL_DONE, plus the logic's leakage, once per enable (the logic's switching is not in the run) | reported (stretch) | 411.2 pC | 479.7 pC | ff_hot | extracted core with other blocks schematic | wake, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `match_peak` frequency of the largest gate gain against 868 MHz, extracted core behind the off-chip network, AC | at least -0.5 % and at most 0.5 % | 0.004785 % | 0.004785 % | tt | extracted core with other blocks schematic | match, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `match_gain` RF gate amplitude over the open-circuit source amplitude at 868 MHz, extracted core behind the off-chip network, every corner | reported (stretch) | 6.115 | 6.187 | ss_cold | extracted core with other blocks schematic | match, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `match_s11` S11 of the off-chip network and the chip at 868 MHz, 50 ohm port, every corner | reported (stretch) | -12.82 dB | -12.82 dB | tt | extracted core with other blocks schematic | match, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `cal_error_p999` 99.9th percentile of \|trip point - N x LSB\| at CAL_DONE over 1,200 modelled calibrations with white and flicker noise fitted to .noise at the corner, pair offsets spread as the trim samples', N = 1, 4 and 7 in turn | at most 4 mV | 2.887 mV | 2.887 mV | tt | model | model, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `hold_error_p999` the same percentile of the largest \|trip point - N x LSB\| with the code held over the 0.1 s receive window (read from 100 us at half-decade steps), flicker slower than a calibration moving the trip point | at most 4 mV | 3.721 mV | 3.721 mV | tt | model | model, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `decode_margin_n4` -45 dBm minus the lowest input power down to which every 0.5 dB step decodes under 1e-3 missed bits (4,000 bits a step, model after its calibration), at N = 4 with the trip point moved 4 mV against the signal, every corner | reported (stretch) | 1 dB | 2 dB | ss_cold | model | margin, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `decode_margin_rule` the same margin at the datasheet's threshold, N = 3, the largest of the corners' rules, every corner | at least 3 dB (stretch) | 2 dB | 1.5 dB | ff_hot | model | margin, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `threshold_rule` no larger than the datasheet's N = 3: the smallest N from 1 to 7 with no false one over 20,000 quiet slots and no extra one in 2,000 bits at -20 dBm, model after its calibration, every corner | at most 3 LSB | 2 LSB | 3 LSB | ss_cold | model | margin, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `false_ones_rule` ones decoded over 20,000 quiet slots at the datasheet's N = 3 (model), every corner | at most 0 bits | 0 bits | 0 bits | tt | model | margin, ci run of ba0ac9a, 2026-12-25 22:00 |
+| `core_trim_range` the smaller of the trim DAC's two reaches at the detector output, drawn core alone after extraction, unit current set through a kit resistor, every corner | at least 170 mV | 194.2 mV | 184.7 mV | ss_cold | extracted core alone | core_range, ci run of ba0ac9a, 2026-12-25 22:00 |
 
 <!-- end of the table generated by scripts/datasheet.py from the sign-off's spec/values.csv, not to be edited by hand -->
 
 <!-- begin of the bench times generated by scripts/datasheet.py from the sign-off's run folders, not to be edited by hand -->
 
-Bench run times of the ci run of b031d8c, 2026-12-25 09:44, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
+Bench run times of the ci run of ba0ac9a, 2026-12-25 22:00, each from the first to the last file of its run folder, with the sign-off's runs sharing the cores.
 
 | bench | runs | least, min | greatest, min |
 |---|---|---|---|
-| wake | 3 | 58.3 | 62.3 |
-| wake50 | 1 | 61.8 | 61.8 |
-| agreement | 3 | 10.4 | 10.8 |
-| margin | 3 | 7.4 | 8.8 |
-| por | 3 | 6.9 | 8.0 |
-| trim | 24 | 3.4 | 4.3 |
-| clamp | 3 | 1.0 | 2.8 |
+| wake50 | 1 | 54.6 | 54.6 |
+| wake | 3 | 51.4 | 52.5 |
+| margin | 3 | 9.4 | 11.3 |
+| agreement | 3 | 9.8 | 10.0 |
+| por | 3 | 6.0 | 6.2 |
+| trim | 24 | 3.0 | 4.5 |
 | flow | 1 | 2.5 | 2.5 |
-| model | 3 | 1.7 | 2.0 |
-| noise_chain | 3 | 0.3 | 1.8 |
-| startup | 3 | 0.9 | 1.3 |
-| range | 3 | 0.9 | 1.0 |
+| clamp | 3 | 0.9 | 2.4 |
+| model | 3 | 1.6 | 1.7 |
+| noise_chain | 3 | 0.2 | 1.7 |
+| startup | 3 | 1.3 | 1.4 |
+| range | 3 | 0.7 | 0.9 |
 | noise | 3 | 0.1 | 0.9 |
 | logic_tb | 1 | 0.3 | 0.3 |
-| match | 3 | 0.2 | 0.2 |
+| match | 3 | 0.1 | 0.2 |
 | core_range | 3 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
 
@@ -188,7 +188,7 @@ The datasheet's threshold is N = 3, the smallest N with no false one and no
 extra one after the -20 dBm run of ones in the model at every corner (the
 corners alone give 2 at tt, 3 at ss_cold, 1 at ff_hot, margin bench). The
 decode margin at -45 dBm with the trip point moved 4 mV against the signal
-is 2.0, 3.0 and 1.5 dB at N = 3 and 1.5, 2.0 and 0.5 dB at N = 4 at tt,
+is 2.0, 3.0 and 1.5 dB at N = 3 and 1.0, 2.0 and 0.5 dB at N = 4 at tt,
 ss_cold and ff_hot, short of the 3 dB aim at tt and ff_hot (pending list).
 
 The search rounds to the nearest half LSB, with a quarter unit on the side
@@ -196,13 +196,10 @@ opposite the sign during the trials, so rounding takes about 1.6 mV of the
 4 mV where whole-LSB codes took 3.1 mV. The worst threshold error (1.51 mV,
 trim, 24 samples) is from a noiseless bench. With the chain's noise and each
 part's unit, half and quarter mismatch the model judges the search as a
-tail over 1,200 modelled calibrations a corner. In this run the 99.9th
-percentile at ff_hot was 3.81 mV at CAL_DONE and 4.41 mV held for the 0.1 s
-receive window, over its 4 mV, because the model read the SIG-side LSB from
-all 31 units, where the clamp carries a few percent hot. With the LSB read
-from bits 3 to 0 (9cc0789) the tails are 2.89 and 3.72 mV at tt, 2.68 and
-3.47 mV at ss_cold, 2.82 and 3.67 mV at ff_hot (`signoff sim` of the model
-bench, not yet in a clean-clone CI run; design notes, Benches).
+tail over 1,200 modelled calibrations a corner, each side's LSB read from
+bits 3 to 0. In this run the 99.9th percentile is 2.89, 2.68 and 2.82 mV at
+CAL_DONE and 3.72, 3.47 and 3.67 mV held for the 0.1 s receive window at
+tt, ss_cold and ff_hot (model bench), within the 4 mV of both rows.
 
 The real-number model (`model/wurx_model.sv`) takes its parameters from
 block runs at each corner (the model bench, `scripts/model_bench.py`),
@@ -217,16 +214,18 @@ flow`) gave setup slack of 7.61 ns (slow) and 9.15 ns (fast), hold slack of
 0.29 and 0.13 ns with a 5 % derate, no routing violation and 3,911 um2 of
 cells.
 
-The whole `.ci/run` on a clean clone of b031d8c with an empty HOME took
-3982 s, 66 minutes, on 8 cores (`signoff run signoff/wurx.toml`: spec
-3740 s, faults 198 s), over the 60 minutes it aims at, and failed on
-`hold_error_p999` at ff_hot (above). The wake runs took 58 to 62 minutes
-against 50 to 52 in the run of 0786f7b and end the spec part; the margin
-bench's three model threads a corner ran beside them for about 8 minutes
-(design notes, Benches). The trim and power-on decks restore ngspice's
-default truncation tolerance over the one that its bridges force. The model
-fault reruns only the model bench, and the agreement bench holds the 12 ps
-transient. The bench times above are each run folder's first to last file.
+The whole `.ci/run` on a clean clone of ba0ac9a with an empty HOME took
+3479 s, 58 minutes, on 8 cores, with SIGNOFF PASS on both configurations
+(`signoff run signoff/wurx.toml` 3427 s: spec 3280 s, faults 145 s;
+`signoff/wurx_core.toml` 10 s). The clone had no shared lock beside it, so
+both runs printed the lock check as not applicable; the locked limit files
+in `signoff/` were the same as the shared lock's (`rsync` dry run). The wake runs
+took 51 to 53 minutes and wake50 55, and end the spec part; the margin
+bench runs one model worker a corner. The trim and power-on decks restore
+ngspice's default truncation tolerance over the one that its bridges force.
+The model fault reruns only the model bench, and the agreement bench holds
+the 12 ps transient. The bench times above are each run folder's first to
+last file.
 
 ## Use
 
