@@ -706,8 +706,10 @@ Calibration
 Calibration starts on every rising edge of EN and needs the RF port quiet.
 With EN high as the supply comes up, or raised before the power-on hold-off
 ends, calibration starts when the hold-off ends, so CAL_DONE rises about
-148 us after it. ``cal_time`` counts from an EN rising edge after the
-hold-off. The sequence below is counted in cycles of the 1 MHz clock from EN
+148 us after it (147.2 to 148.0 us after the power-on release on both ramps
+at the three corners, por bench, ci run of ba0ac9a, 2026-12-25 22:00,
+extracted core with other blocks schematic). ``cal_time`` counts from an EN
+rising edge after the hold-off. The sequence below is counted in cycles of the 1 MHz clock from EN
 rising.
 
 .. list-table::

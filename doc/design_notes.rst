@@ -1029,12 +1029,13 @@ Datasheet
    * - failure
      - cause
      - fix
-   * - The pin tables said that EN low turns the bias off, but the whole
-       macro then drew more than in receive, for milliseconds after EN fell.
+   * - The pin tables said that EN low turns the bias off, as if the
+       macro then drew next to nothing.
      - The comparator loses its bias and COMP floats between the rails, so
-       the kit buffer behind it (``xcomp_buf`` in ``wurx_top``) conducts.
+       the kit buffer behind it (``xcomp_buf`` in ``wurx_top``) can conduct.
        The startup bench reads only the reference and bias blocks with EN
-       low. DATA stays low, gated by CAL_DONE.
+       low, and no bench of the project reads the whole macro's current
+       then. DATA stays low, gated by CAL_DONE.
      - No row of the specification bounds this current: both pin tables say
        that the supply current with EN low is not specified.
    * - The Calibration section counted CAL_DONE from any rising edge of EN,
@@ -1043,13 +1044,17 @@ Datasheet
      - The power-on detector holds the logic in reset until its hold-off
        ends, so an EN edge during the hold-off waits for it.
      - The Calibration section and the supply-ramp row say that CAL_DONE
-       then rises about 148 us after the hold-off ends, and that
-       ``cal_time`` counts from an EN edge after it.
+       then rises about 148 us after the hold-off ends (147.2 to 148.0 us
+       after the release, por bench, ci run of ba0ac9a, extracted core with
+       other blocks schematic), and that ``cal_time`` counts from an EN edge
+       after it.
    * - The Receive window section held the code's tail over 0.1 s without
        naming the conditions.
-     - A held code's trip point moves with temperature (``make
-       temperature-hold``) and supply, and the held tail leaves little of
-       the 4 mV.
+     - A held code's trip point moves with temperature (at most 0.41 mV
+       over 20 C, ``make temperature-hold``, run of 2026-12-25 09:19,
+       schematic blocks around the extracted core), no run of the project
+       holds a code over a supply change, and the held tail (3.47 to
+       3.72 mV, model bench, ci run of ba0ac9a) leaves little of the 4 mV.
      - The section says that the held tail assumes the supply and
        temperature of the calibration, and that EN is cycled after a change
        of either.
